@@ -1,0 +1,68 @@
+* linkbody.spice: the body of the link benches (bench/link.sp, link32.sp, link15.sp), which set
+* its parameters: tper (the bit period), pat (0 PRBS7 at 1 Gb/s, 1 PRBS7 at 1.5 Gb/s, 2 run32),
+* skew_ps, vos_mv, tstop (the run's end).
+* Asleep from power-up; en rises at 5 ns; the logic wakes, trims and releases the link; 127 fixed
+* bit slots start at en + 100 ns. Each end gets the bench clock through its own kit buffer (a real
+* source impedance and real edges), the receiver's delayed by skew_ps. The pattern is launched on
+* the clock's falling edge through a kit buffer. vdd feeds the IP's analog blocks (driver, receiver,
+* bias, clocking) and is the supply whose power is measured, over the 127 slots; vdd_d feeds the
+* logic and its output buffers, vb the bench's own buffers.
+* Prints power_mw; writes link.dat, from which bench/linkmeas.py prints errors, latency_ps,
+* wakeup_ns, eye_mv and swing_mv.
+.include $ROOT/ip/gl_link.spice
+.include $ROOT/ip/gl_cal_io.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/bench/common/stimulus.spice
+.include $ROOT/bench/common/patterns.spice
+
+* supplies ramp up from 0 in the first ns: the run starts from power-up, with no operating point
+vdd vdd 0 pwl(0 0 1n {vdd})
+vdd_d vdd_d 0 pwl(0 0 1n {vdd})
+vb vb 0 pwl(0 0 1n {vdd})
+
+* clocks, reset and enable (bench/common/stimulus.spice), PRBS7 data (bench/common/patterns.spice)
+xstim ck_tx ck_rx rstn_s en_s 0 gl_stim skew={skew_ps*1e-12} ten=5n
+* the pattern chosen by pat: each pattern source runs, one reaches the buffer (bench side only)
+xp0 p0 0 gl_pat_prbs7_1g
+xp1 p1 0 gl_pat_prbs7_1g5
+xp2 p2 0 gl_pat_run32_1g
+bpat dd 0 v = (pat == 0) * v(p0) + (pat == 1) * v(p1) + (pat == 2) * v(p2)
+
+* every bench signal enters through a kit buffer on the bench supply
+xbctx clk_tx ck_tx vb 0 sg13g2_buf_4
+xbcrx clk_rx ck_rx vb 0 sg13g2_buf_4
+xbd d dd vb 0 sg13g2_buf_2
+xbr rst_n rstn_s vb 0 sg13g2_buf_1
+xbe en en_s vb 0 sg13g2_buf_1
+* cal_en = 1 (search), trim_in = 0: tie cells, as on the die
+xcal1 cal_en vdd_d 0 sg13g2_tiehi
+xl clk_tx clk_rx d rst_n en cal_en 0 0 0 0 0 0 rx_out ready sat vdd vdd_d 0 gl_link vos={vos_mv*1e-3}
+* rx_out's load: the logic's input bridge and a kit buffer, as a real receiver output would see
+xbo rxo_b rx_out vdd_d 0 sg13g2_buf_1
+
+.tran 50p {tstop}
+* the bit period as a node, for the control block's power window
+vtper tperv 0 {tper}
+.control
+set num_threads=1
+* only the measured nodes are kept: the run is long
+save v(clk_tx) v(xl.clk_sa) v(xl.ip) v(xl.in) v(rx_out) v(ready) v(d) v(en) i(vdd) v(vdd) v(tperv)
+run
+let clk_tx = v(clk_tx)
+let clk_sa = v(xl.clk_sa)
+let ip = v(xl.ip)
+let in = v(xl.in)
+let rx_out = v(rx_out)
+let ready = v(ready)
+let d = v(d)
+let en = v(en)
+set wr_singlescale
+set wr_vecnames
+wrdata link.dat clk_tx clk_sa ip in rx_out ready d en
+* power over the 127 fixed slots
+let tslots = 105e-9 + 127 * v(tperv)[0]
+meas tran iavg avg i(vdd) from=105n to=$&tslots
+let power_mw = -iavg*v(vdd)[length(v(vdd))-1]*1e3
+print power_mw
+.endc
+.end
