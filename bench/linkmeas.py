@@ -18,9 +18,10 @@ Definitions:
   the LFSR output: b[n] = b[n-6] ^ b[n-7] for all n >= 7, or the reverse, b[n] = b[n-1] ^ b[n-7]; not
   all zero; at least 14 slots. --expect run32: the sent bits start with 32 ones then 32 zeros. Sent bits
   that do not match are a broken stimulus: an error exit, never a score.
-- A slot is correct when, at its check instant (launch + --check-ps), ready is high and rx_out is
-  within 0.2*vdd of the rail of the bit sent (so also on its side of th; mid-rail is wrong). A missing or
-  late bit is therefore wrong. errors = wrong fixed slots; ready never high gives errors = slots.
+- A slot is correct when, at its check instant (launch + --check-ps), ready is high and rx_out is on
+  the side of th of the bit sent (the 50% point that latency_ps uses too), and a quarter period later
+  rx_out is within 0.2*vdd of that bit's rail (an output stuck mid-rail is wrong). A missing or late
+  bit is therefore wrong. errors = wrong fixed slots; ready never high gives errors = slots.
 - latency_ps: for every fixed slot k >= 1 whose bit differs from slot k-1's, the time from its launch to
   the first crossing of rx_out in the bit's direction in (launch, launch + 2T); none counts 2T.
   latency_ps = the worst (max) over all such transitions.
@@ -155,7 +156,7 @@ def measure(rec, vdd, period_ps, en_ns, first_ns, slots, check_ps, expect=None):
     first = bisect.bisect_left(launch, first_ns * 1e-9 - 1e-15)
     if len(launch) - first < slots:
         raise Bad(f"record too short: {len(launch) - first} launch edges after {first_ns} ns, need {slots}")
-    if launch[first + slots - 1] + check > end:
+    if launch[first + slots - 1] + check + T / 4 > end:
         raise Bad("record too short: it ends before the last slot's check instant")
     woke = bisect.bisect_right(launch, t_en)
     edges = launch[woke:first + slots]          # every slot from en to the last fixed one
@@ -169,8 +170,10 @@ def measure(rec, vdd, period_ps, en_ns, first_ns, slots, check_ps, expect=None):
         b, s = sent(x), x + check
         if b is None or level("ready", s) < th:
             return False
-        v = level("rx_out", s)
-        return v >= 0.8 * vdd if b else v <= 0.2 * vdd
+        v, settled = level("rx_out", s), level("rx_out", s + T / 4)
+        if b:
+            return v > th and settled >= 0.8 * vdd
+        return v < th and settled <= 0.2 * vdd
 
     bits = [sent(x) for x in fixed]
     if None in bits:

@@ -45,7 +45,7 @@ aaout [dclk_en dtx_en dpre deq dtrim0 dtrim1 dtrim2 dtrim3 dtrim4 dtrim5 dready 
 XBCE clk_en xclk_en vdd_d vss sg13g2_buf_1
 * tx_en: crosses the 4 mm bus as a control wire (about 1 pF): the strongest of the small buffers
 XBTX tx_en xtx_en vdd_d vss sg13g2_buf_4
-* pre: gl_bias's two precharge PMOS gates and the receiver's reset, a few tens of fF
+* pre: gl_bias's precharge inverter (the receiver's SR latch is reset by clk_en, not pre)
 XBPR pre xpre vdd_d vss sg13g2_buf_2
 * eq: gl_bias's input-short switch, a few tens of fF
 XBEQ eq xeq vdd_d vss sg13g2_buf_2

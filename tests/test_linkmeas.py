@@ -246,6 +246,13 @@ class LinkMeas(unittest.TestCase):
         self.assertEqual(f["errors"], SLOTS)
         self.assertAlmostEqual(f["latency_ps"], 2000, delta=2)
 
+    def test_bit_past_half_swing_at_the_check_instant(self):
+        # rx_out's 40 ps edge is centred 790 ps after the launch: 75% of the swing at the 800 ps
+        # check instant, at the rail 10 ps later. On time by the latency's own 50% point.
+        f = self.figures(link(lat={n: 790e-12 for n in range(CYCLES)}))
+        self.assertEqual(f["errors"], 0)
+        self.assertAlmostEqual(f["latency_ps"], 790, delta=2)
+
     def test_late_bit(self):
         f = self.figures(link(lat={n: 850e-12 for n in range(CYCLES)}))
         self.assertEqual(f["errors"], TRANSITIONS)

@@ -27,13 +27,36 @@ R. Drost, Sun Microsystems; ISSCC paper 22.8).
 | gl_wire | ip/gl_wire.spice | the 4 mm Metal4 pair, 40 pi-sections, R and C from the corner |
 | gl_bias | ip/gl_bias.spice | precharge, input short, leaky keepers |
 | gl_rx | ip/gl_rx.spice | StrongArm, switched-MOS trim (5 bits plus sign), SR latch |
-| gl_clk | ip/gl_clk.spice | the receiver's sampling clock: NOR gate and driver |
+| gl_clk | ip/gl_clk.spice | the receiver's sampling clock: one NOR gate |
 | gl_cal | rtl/gl_cal.sv | the start-up calibration sequencer |
 | gl_link | ip/gl_link.spice | the whole link (includes the blocks; not a sign-off cell) |
 
 ## Results
 
-RESULTS_TABLE
+| row | limit | tt | ss_hot | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|---|
+| PRBS7 errors, 127 bits at 1 Gb/s | 0 | 0 | 0 | 0 | 0 | met |
+| latency, driver clk to rx_out (ps) | <= 800 | 686 | 792 | 787 | 641 | met |
+| analog power at 1 Gb/s (mW) | <= 0.7 at tt | 0.361 | 0.267 | 0.264 | 0.469 | met |
+| wake-up, en to first correct bit (ns) | <= 100 | 35.3 | 36.3 | 36.3 | 35.3 | met |
+| inner eye at the sampling instant (mV) | >= 8 at ss_hot | 101.6 | 90.5 | 90.4 | 111.8 | met |
+| received swing (mV) | reported | 50.9 | 45.8 | 45.6 | 56.0 | reported |
+| offset after trim, worst of 16 samples (mV) | <= 4 | 62.2 | 51.6 | 42.2 | 20.9 | unmet, pending |
+| offset before trim, sigma of 16 samples (mV) | reported | 9.34 | 8.69 | 7.75 | 11.95 | reported |
+| cal10: error after recovering +-10 mV (LSB) | <= 1 | 26.6 | 25.4 | 25.0 | 1.59 | unmet, pending |
+| cal10: sign right | 1 | 1 | 1 | 1 | 1 | met |
+| sleep current at ff_hot (uA) | <= 1 | | | | 0.706 | met |
+| stretch: 32 identical bits, errors | 0 | 0 | 0 | 0 | 0 | met (stretch) |
+| PRBS7 errors with a -36 / +36 mV receiver offset, ss_cold | 0 | | | 32 / 32 | | unmet, pending |
+| stretch: PRBS7 at 1.5 Gb/s, errors | 0 | 0 | 64 | 64 | 0 | unmet at ss (stretch) |
+| latency with a -36 / +36 mV receiver offset, ss_cold (ps) | <= 800 | | | 842 / 1010 | | unmet, pending |
+| logic reset test: unknown outputs | 0 | 0 | | | | met |
+| model, logic bench, flow, layout | | | | | | not built, pending |
+
+All figures: schematic (transistors, the kit's models), from the sign-off run of commit 182c4ae
+(`signoff run signoff/gomlink.toml`, 2026-12-21), the link rows re-measured from that run's records
+by bench/linkmeas.py as now committed (the first script counted a bit whose output had crossed 50%
+but not yet 80% of the swing at the 800 ps check instant as an error; see docs/design-notes.md).
 
 Figures come from `signoff sim` or `signoff run` on the schematic (transistors, with the kit's
 models; no layout is drawn yet). The run that made each figure is named beside it; the datasheet

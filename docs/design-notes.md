@@ -40,15 +40,43 @@ one gate after the StrongArm; a 16 um input pair and 6.4 um tail. Link at tt: 0 
 at ss_cold: 0 errors, 744 ps (runs named in the datasheet).
 
 ### Calibration decisions alternated
-Seen: in the trim bench, samples ended at code 0 or at full scale with 63 mV left; during the
-search the receiver's decisions on shorted inputs alternated 1, 0, 1, 0 (trim bench at tt, 2
-mismatch samples, decisions read in the wake transient). Three causes, found in turn: the
-internal nodes' 0.3 um reset PMOS left xp and xn short of VDD at the next decision; the 0.4 um
-cross-coupled PMOS left both outputs near mid-rail for 0.4 ns on a small input; and the latch
-gates on yp and yn loaded them by an amount that depended on the last decision (a hysteresis of
-more than 5 mV, the input difference at the decision instant being 0.03 mV). Fix: 2 um internal
-reset, 2 um cross-coupled PMOS, and mirror gates so that yp and yn drive the same gates with the
-same partner inputs. Trim bench at tt, 2 samples: residual 0.16 and 1.41 mV after trim.
+Seen: in the trim bench (tt, 2 mismatch samples) with the first fast receiver, one sample ended at
+code 0 and the other at full scale with 63 mV left; during the search the decisions on shorted
+inputs alternated 1, 0, 1, 0 (decisions read in the wake transient), while the input difference at
+the decision instant was 0.03 mV. Cause: the SR latch and output gates on the StrongArm's outputs
+yp and yn load them by an amount that depends on the last decision (a stacked gate's input
+capacitance depends on its partner input), a hysteresis of 3 to 6 mV, larger than the offset
+being trimmed. Fix: dummy gates, so that yp and yn each drive the same gates, at the same stack
+position, with partner inputs in the same state, whatever was decided last (ip/gl_rx.spice).
+Tried on the way and dropped: a 2 um internal-node reset and 2 um cross-coupled PMOS with mirror
+gates on q and qb; decisions were clean, but the link's latency at ss_cold rose from 744 to 889 ps
+(64 errors), because the mirrors loaded q and qb, whose edges carry a 0 to rx_out. Trim bench at
+tt, 2 samples, with the first mirror version: residual 0.16 and 1.41 mV after trim.
+
+### The calibration ends at the wrong code (open)
+Seen: in the whole sign-off run (trim bench, 16 mismatch samples at tt), the search takes the right
+sign but keeps magnitude bits that overshoot: codes 31, 47, 63 for raw offsets of 0.3 to 16 mV, and
+28 to 62 mV left after trim. The bisections at a fixed code, each a single decision from reset, show
+the trim working; the search, a run of decisions every cycle, does not flip where the bisection says
+it should. Cause, in part: the internal nodes' 0.3 um reset PMOS leaves xp and xn short of VDD when
+the next decision starts, and a switched-in trim unit's capacitor adds to what they must recover, so
+the loaded side starts ahead instead of behind. With a 1 um or 2 um reset (trim bench at tt, seeds 1
+and 2, run by hand) the lower bits behave but the MSB stays set: codes 16 and 48, 27 to 29 mV left.
+An earlier version of the receiver, with 2 um cross-coupled PMOS, a 2 um internal reset and mirror
+gates, trimmed the same two seeds to 0.16 and 1.41 mV, but its latency at ss_cold was 889 ps. A third
+lead, not run in the sign-off run and not in the netlist: the switches' gate overlap couples each
+fall of xp and xn into the enable lines, which a minimum NAND lets bounce by an amount that depends
+on the sign bit; gate capacitors on the enable lines would hold them. Not fixed yet: the rows
+offset_trimmed and cal10_error stand in signoff/pending with this reason.
+
+### The measurement counted on-time bits as errors
+Seen: the sign-off run of commit 182c4ae printed 32 errors at ss_hot and ss_cold with a latency of
+792 and 787 ps, under the 800 ps limit. Cause: bench/linkmeas.py took a bit as valid only when
+rx_out was within 20% of its rail at the 800 ps check instant, while latency is taken at the 50%
+point; an output that crossed 50% at 787 ps was still on its edge at 800 ps. Fix: a bit is right
+when rx_out is on its side of vdd/2 at the check instant and within 20% of its rail a quarter period
+later, so an output stuck mid-rail is still wrong; a test holds an edge centred at 790 ps. Re-measured
+from the same run's records: 0 errors at every corner.
 
 ### The link bench is slow
 Seen: one 234 ns link run takes 8 to 20 minutes at one thread (about 20 ms a time step for ~370
@@ -58,4 +86,20 @@ reltol stays at 1e-3, and CI runs the corners in parallel.
 
 ## Wall time of each bench, one thread
 
-TIMES
+Measured in the sign-off run of commit 182c4ae (8 cores, the runs of a bench started together and
+sharing them with the other benches' runs), from each run's deck to its log:
+
+| bench | runs | wall time a run |
+|---|---|---|
+| link (234 ns, PRBS7 at 1 Gb/s) | 4 | 797 to 906 s |
+| link32 | 4 | 745 to 848 s |
+| link15 (192 ns) | 4 | 680 to 945 s |
+| linkvos (link with a receiver offset, ss_cold) | 2 | see the next run's log |
+| trim (one mismatch sample) | 64 | 141 to 377 s |
+| cal10 | 8 | 427 to 508 s |
+| sleep | 1 | 148 s |
+| logic (Icarus reset test) | 1 | under 1 s |
+
+Alone on one thread (runs by hand while designing, `signoff sim` at tt): link about 8 minutes, trim
+about 3 minutes, cal10 about 6 minutes. The whole sign-off run, faults included, takes longer than
+the 30 minutes aimed at: the link benches and the 64 trim runs dominate.
