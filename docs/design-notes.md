@@ -94,12 +94,13 @@ sharing them with the other benches' runs), from each run's deck to its log:
 | link (234 ns, PRBS7 at 1 Gb/s) | 4 | 797 to 906 s |
 | link32 | 4 | 745 to 848 s |
 | link15 (192 ns) | 4 | 680 to 945 s |
-| linkvos (link with a receiver offset, ss_cold) | 2 | see the next run's log |
+| linkvos (link with a receiver offset, ss_cold) | 2 | 484 and 593 s |
 | trim (one mismatch sample) | 64 | 141 to 377 s |
 | cal10 | 8 | 427 to 508 s |
 | sleep | 1 | 148 s |
 | logic (Icarus reset test) | 1 | under 1 s |
 
 Alone on one thread (runs by hand while designing, `signoff sim` at tt): link about 8 minutes, trim
-about 3 minutes, cal10 about 6 minutes. The whole sign-off run, faults included, takes longer than
-the 30 minutes aimed at: the link benches and the 64 trim runs dominate.
+about 3 minutes, cal10 about 6 minutes. The whole sign-off run took about 85 minutes: the spec check 4252 s, the
+two planted faults 843 s (cal10 at every corner in a patched copy each). That is far over the 30
+minutes aimed at, though inside CI's 120: the link benches and the 64 trim runs dominate.
