@@ -1,28 +1,30 @@
-# gomlink: the only entry point.
-#   make link       the whole link at typical (schematic, logic in the loop): errors, latency, power, wake-up
-#   make test       the project's own tests, then signoff run on each configuration in signoff/
-#   make rtl        the calibration logic as a library for ngspice's d_cosim
-#   make sim BENCH=trim CORNER=ss_cold   one bench at one corner while designing
+#------------------------------------------------------------------------------
+# Makefile   Build, layout and sign-off of gomlink
+#------------------------------------------------------------------------------
 SHELL := /bin/bash
 CONFIG ?= signoff/gomlink.toml
 BENCH ?= link
 CORNER ?= tt
 
 .PHONY: all link test unit signoff sim clean
-all: rtl
+all: rtl layout
 
 include rtl/build.mk
+include layout/layout.mk
+include crossings/crossings.mk
 
-link: rtl
+#----- while designing --------------------------------------------------------
+link: rtl layout
 	signoff sim $(CONFIG) link --corner tt
 
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+#----- tests and sign-off -----------------------------------------------------
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-test: rtl unit
+test: rtl layout unit
 	@set -e ; for cfg in signoff/*.toml ; do \
 	  case $$cfg in *.limits.toml) continue ;; esac ; \
 	  echo "== signoff run $$cfg" ; signoff run $$cfg ; done

@@ -1,60 +1,62 @@
 cal10: a known offset on shorted inputs, recovered by the calibration, waking twice
-* The receiver end (bench/common/rxfix.spice) with the calibration logic and no mismatch. The bench
-* source vos, in series with gl_rx's ip, holds {vos_mv} while the logic wakes with the inputs
-* precharged and shorted; the logic wakes, sleeps and wakes again, and searches from zero each time.
-* Then, by bisection of vos with the bench's code on the receiver (as in bench/trim.sp), the flip
-* points at each wake's code, at code 0 and at full scale with that sign. LSB = (flip at full scale -
-* flip at 0)/31, in magnitude. Prints error_lsb = the worst over the two wakes of
-* |flip at the wake's code - vos_mv| / LSB (a perfect trim balances the receiver at vos = vos_mv), and
-* sign_ok = 1 when both wakes ended ready with the sign bit of vos_mv (trim5 = 1 raises the
-* threshold: it answers an offset that favours 1, as a positive vos does).
+*------------------------------------------------------------------------------
+* cal10.sp   Known offset recovered by the calibration
+*------------------------------------------------------------------------------
 .include $ROOT/ip/gl_cal_io.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/bench/common/rxfix.spice
+.include $ROOT/bench/common/clocked_offset.spice
 .param tper = 1n
 
-vdd vdd 0 {vdd}
-vdd_d vdd_d 0 {vdd}
-vb vb 0 {vdd}
-* bench clock: high at the start (receiver in reset), first falling edge, and so the first
-* decision, at 0.5 ns
-vck ck 0 pulse({vdd} 0 0.5n 30p 30p {0.5*tper-30p} {tper})
-* reset for the first 2 ns; en rises at 4 ns, falls at 48 ns and rises again at 52 ns
-vrst rstn 0 pwl(0 0 2n 0 2.03n {vdd})
-ven ens 0 pwl(0 0 4n 0 4.03n {vdd} 48n {vdd} 48.03n 0 52n 0 52.03n {vdd})
-xbe en ens vb 0 sg13g2_buf_1
-xbr rst_n rstn vb 0 sg13g2_buf_1
-* the bench's side of the OR gates: bon and the code, altered from the control block
-vbon bon 0 dc 0
-vb0 b0 0 dc 0
-vb1 b1 0 dc 0
-vb2 b2 0 dc 0
-vb3 b3 0 dc 0
-vb4 b4 0 dc 0
-vb5 b5 0 dc 0
-vvos ipr ipw dc {vos_mv*1e-3}
-* the offset under test, as a node the control block can read
-vvosp vosp 0 {vos_mv*1e-3}
-xf ck en rst_n bon b0 b1 b2 b3 b4 b5 ipw ipr rx_out lt0 lt1 lt2 lt3 lt4 lt5 ready vdd vdd_d vb 0
-+ gl_rxfix
+*----- supplies and bench clock ------------------------------------------------
+vdd    vdd    0  {vdd}
+vdd_d  vdd_d  0  {vdd}
+vb     vb     0  {vdd}
+* high at the start, so the first decision is at 0.5 ns
+vck    ck     0  pulse({vdd} 0 0.5n 30p 30p {0.5*tper-30p} {tper})
+vrst   rstn   0  pwl(0 0 1n 0 1.03n {vdd})
+* en rises at 2 ns, falls at 46 ns and rises again at 50 ns
+ven    ens    0  pwl(0 0 2n 0 2.03n {vdd} 46n {vdd} 46.03n 0 50n 0 50.03n {vdd})
+xbe    en     ens   vb  0  sg13g2_buf_1
+xbr    rst_n  rstn  vb  0  sg13g2_buf_1
+
+*----- bench side of the control gates -----------------------------------------
+vbon  bon  0  dc 0
+vb0   b0   0  dc 0
+vb1   b1   0  dc 0
+vb2   b2   0  dc 0
+vb3   b3   0  dc 0
+vb4   b4   0  dc 0
+vb5   b5   0  dc 0
+vbh   bh   0  dc 0
+
+*----- offset source and receiver end ------------------------------------------
+* the offset under test, held through both wakes
+vc    c    0  dc {vos_mv*1e-3}
+vt1   t1   0  dc 0
+vt0   t0   0  dc 0
+vf    f    0  dc 0
+xvos  ipr  ipw  c  t1  t0  f  gl_vos
+xf    ck en rst_n bon b0 b1 b2 b3 b4 b5 bh ipw ipr rx_out lt0 lt1 lt2 lt3 lt4 lt5 ready vdd vdd_d vb 0
++     gl_rxfix
 
 .control
 set num_threads=1
-* the supply and the offset under test
 op
 let vddv = v(vdd)
 set vh = "$&vddv"
-let vosv = v(vosp)
+let vosv = v(c)
 set vos = "$&vosv"
 destroy all
-* --- two wakes with vos on the shorted inputs; each wake's code is read before en falls ---
+
+*----- two wakes with the offset on the shorted inputs ------------------------
 alter vbon dc = 0
 delete all
 save v(lt0) v(lt1) v(lt2) v(lt3) v(lt4) v(lt5) v(ready)
-tran 50p 96n
+tran 50p 94n
 set codes = ( )
 set rdys = ( )
-foreach at 47n 95.9n
+foreach at 45.9n 93.9n
   meas tran rdy find v(ready) at=$at
   let c = 0
   let w = 1
@@ -71,14 +73,42 @@ foreach at 47n 95.9n
   set rdys = ( $rdys $rv )
 end
 destroy all
-* full scale with the first wake's sign
+
+*----- clocked flip points with the bench holding the receiver ----------------
+* The offset source is cleared; each code is set on b0..b5 and bisected as in bench/trim.sp.
+* Codes: the first wake's, the second wake's where it differs, 0 and full scale of the first wake's
+* sign. Windows: a wake's code within +-12 mV of the offset in 0.19 mV, code 0 within +-24 mV in
+* 0.75 mV, full scale within 0..96 mV of its sign in 1.5 mV
 let c1 = $codes[1]
-let full = 32 * floor(c1 / 32) + 31
+let c2 = $codes[2]
+let sgn = floor(c1 / 32)
+let full = 32 * sgn + 31
 set fullv = "$&full"
-* --- bisections with the bench's code on the receiver: each wake's code, 0, full scale ---
+let flo = -0.096 * (1 - sgn)
+let fhi = 0.096 * sgn
+set flov = "$&flo"
+set fhiv = "$&fhi"
+let wlo = $vos - 0.012
+let whi = $vos + 0.012
+set wlov = "$&wlo"
+set whiv = "$&whi"
+if c1 = c2
+  set blist = ( $codes[1] 0 $fullv )
+  set los = ( $wlov -0.024 $flov )
+  set his = ( $whiv 0.024 $fhiv )
+  set halves = ( 7 6 6 )
+else
+  set blist = ( $codes[1] $codes[2] 0 $fullv )
+  set los = ( $wlov $wlov -0.024 $flov )
+  set his = ( $whiv $whiv 0.024 $fhiv )
+  set halves = ( 7 7 6 6 )
+end
+alter vc dc = 0
 alter vbon dc = $vh
+alter vf dc = 0.15
 set flips = ( )
-foreach code $codes[1] $codes[2] 0 $fullv
+set pass = 1
+foreach code $blist
   let rest = $code
   foreach src vb0 vb1 vb2 vb3 vb4 vb5
     let bit = rest - 2 * floor(rest / 2)
@@ -87,41 +117,67 @@ foreach code $codes[1] $codes[2] 0 $fullv
     alter $src dc = $lvlv
     let rest = floor(rest / 2)
   end
-  set lo = -0.08
-  set hi = 0.08
-  repeat 8
-    let mid = ($lo + $hi) / 2
-    set midv = "$&mid"
-    alter vvos dc = $midv
+  set lo1 = $los[$pass]
+  set hi1 = $his[$pass]
+  set lo0 = $los[$pass]
+  set hi0 = $his[$pass]
+  repeat $halves[$pass]
+    let mid1 = ($lo1 + $hi1) / 2
+    let mid0 = ($lo0 + $hi0) / 2
+    set mid1v = "$&mid1"
+    set mid0v = "$&mid0"
+    alter vt1 dc = $mid1v
+    alter vt0 dc = $mid0v
     delete all
     save v(rx_out)
-    tran 50p 1.45n
-    let dec = v(rx_out)[length(v(rx_out)) - 1]
-    if dec > $vh / 2
-      set hi = "$midv"
+    tran 50p 4.5n
+    meas tran d1 find v(rx_out) at=2.45n
+    meas tran d0 find v(rx_out) at=4.45n
+    if d1 > $vh / 2
+      set hi1 = "$mid1v"
     else
-      set lo = "$midv"
+      set lo1 = "$mid1v"
+    end
+    if d0 > $vh / 2
+      set hi0 = "$mid0v"
+    else
+      set lo0 = "$mid0v"
     end
     destroy all
   end
-  let flip = ($lo + $hi) / 2
-  set flipv = "$&flip"
-  set flips = ( $flips $flipv )
+  let f1 = ($lo1 + $hi1) / 2
+  let f0 = ($lo0 + $hi0) / 2
+  set f1v = "$&f1"
+  set f0v = "$&f0"
+  set flips = ( $flips $f1v $f0v )
+  let pass = $pass + 1
+  set pass = "$&pass"
 end
-let lsb = abs($flips[4] - $flips[3]) / 31
-let e1 = abs($flips[1] - $vos) / lsb
-let e2 = abs($flips[2] - $vos) / lsb
-let error_lsb = e1
-if e2 > e1
-  let error_lsb = e2
+
+*----- figures -----------------------------------------------------------------
+* A perfect trim balances the receiver at the offset under test. error_lsb: the worst distance of a
+* wake's flip points from it, in steps of (full scale - code 0)/31. sign_ok: both wakes ended ready
+* with the sign of the offset (trim5 = 1 answers an offset that favours 1, as a positive one does)
+if c1 = c2
+  let e1 = abs($flips[1] - $vos)
+  let e0 = abs($flips[2] - $vos)
+  let zm = ($flips[3] + $flips[4]) / 2
+  let fm = ($flips[5] + $flips[6]) / 2
+else
+  let e1 = max(abs($flips[1] - $vos), abs($flips[3] - $vos))
+  let e0 = max(abs($flips[2] - $vos), abs($flips[4] - $vos))
+  let zm = ($flips[5] + $flips[6]) / 2
+  let fm = ($flips[7] + $flips[8]) / 2
 end
+let lsb = abs(fm - zm) / 31
 let lsb_mv = lsb * 1000
+let error_lsb = max(e1, e0) / lsb
 let want = 0
 if $vos > 0
   let want = 1
 end
-let s1 = floor($codes[1] / 32)
-let s2 = floor($codes[2] / 32)
+let s1 = floor(c1 / 32)
+let s2 = floor(c2 / 32)
 let ready_both = 0
 if $rdys[1] > $vh / 2
   if $rdys[2] > $vh / 2
@@ -136,15 +192,13 @@ if ready_both = 1
     end
   end
 end
-print sign_ok lsb_mv
+echo "cal10: flip points $flips"
+print sign_ok lsb_mv c1 c2
 * error_lsb is printed only when both wakes ended ready: a missing figure fails the row
 if ready_both = 1
   print error_lsb
 else
   echo "cal10: a wake did not end ready, so no error is printed"
 end
-let code1 = $codes[1]
-let code2 = $codes[2]
-print code1 code2
 .endc
 .end

@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
+#------------------------------------------------------------------------------
+# linkmeas.py   Link bench figures from a wrdata record
+#------------------------------------------------------------------------------
 """Link bench figures from an ngspice wrdata record: bit errors, latency, wake-up, eye and swing.
 
 Input: a file written by ngspice `wrdata` with `set wr_singlescale` and `set wr_vecnames`: one header
 line of vector names, then rows of numbers, time steps non-uniform. A name is taken bare or as v(name);
 the record needs time, clk_tx (the driver's clock pin), clk_sa (the receiver's sampling clock), ip, in
-(receiver inputs), rx_out, ready, d (the driver's data pin) and en. Values between rows are interpolated
-linearly. th = vdd/2 is every threshold: a signal is high at or above th, and a crossing is the
-interpolated instant at which it passes th. T = --period-ps.
+(receiver inputs), rx_out, ready, d (the driver's data pin), en, out_p and out_n (the driver's outputs).
+Values between rows are interpolated linearly. th = vdd/2 is every threshold: a signal is high at or
+above th, and a crossing is the interpolated instant at which it passes th. T = --period-ps.
 
 Definitions:
 - en rises once (one rising crossing, no falling one), within T of --en-ns; t_en is that crossing, and
@@ -25,6 +28,9 @@ Definitions:
 - latency_ps: for every fixed slot k >= 1 whose bit differs from slot k-1's, the time from its launch to
   the first crossing of rx_out in the bit's direction in (launch, launch + 2T); none counts 2T.
   latency_ps = the worst (max) over all such transitions.
+- t_drv_ps: for the same transitions, the time from the launch to out_p's first crossing in the bit's
+  direction and to out_n's first crossing in the other, each in (launch, launch + T); none counts T.
+  t_drv_ps = the worst (max) over both outputs and all such transitions.
 - wakeup_ns: the slots counted here are all launch edges after t_en up to the last fixed slot. From
   t_en to the check instant of the first slot of the unbroken run of correct slots that ends with the
   last fixed slot; if the last fixed slot is wrong, the record length from en.
@@ -43,7 +49,8 @@ without a 1, a 0 or a transition, a missing or non-positive --vdd.
 
 Usage: linkmeas.py FILE --vdd 1.2 --period-ps 1000 --en-ns 5 --first-ns 105 --slots 127 --check-ps 800
                    [--expect prbs7|run32]        (--vdd defaults to $SIGNOFF_VDD)
-Prints errors, latency_ps, wakeup_ns, eye_mv, swing_mv, ready_ns, slots: one `name = value` a line.
+Prints errors, latency_ps, t_drv_ps, wakeup_ns, eye_mv, swing_mv, ready_ns, slots: one `name = value`
+a line.
 """
 import argparse
 import bisect
@@ -51,7 +58,7 @@ import math
 import os
 import sys
 
-NEEDED = ("time", "clk_tx", "clk_sa", "ip", "in", "rx_out", "ready", "d", "en")
+NEEDED = ("time", "clk_tx", "clk_sa", "ip", "in", "rx_out", "ready", "d", "en", "out_p", "out_n")
 
 
 class Bad(Exception):
@@ -113,6 +120,12 @@ def crossings(t, v, th, rising):
             if high == rising:
                 out.append(t[i - 1] + (th - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1]))
     return out
+
+
+def delay(edges, x, limit):
+    """From x to the first of edges in (x, x + limit), or limit if there is none."""
+    i = bisect.bisect_right(edges, x)
+    return edges[i] - x if i < len(edges) and edges[i] < x + limit else limit
 
 
 def at(t, v, x):
@@ -199,18 +212,17 @@ def measure(rec, vdd, period_ps, en_ns, first_ns, slots, check_ps, expect=None):
               file=sys.stderr)
         ready = end
 
-    rx = {True: rise("rx_out"), False: crossings(t, rec["rx_out"], th, False)}
-    delays = []
-    for k in range(1, slots):
-        if bits[k] != bits[k - 1]:
-            edge = rx[bits[k]]
-            i = bisect.bisect_right(edge, fixed[k])
-            late = i == len(edge) or edge[i] >= fixed[k] + 2 * T
-            delays.append(2 * T if late else edge[i] - fixed[k])
-    if not delays:
+    moves = [k for k in range(1, slots) if bits[k] != bits[k - 1]]
+    if not moves:
         raise Bad("no transition among the fixed slots")
+    crossed = {name: {True: rise(name), False: crossings(t, rec[name], th, False)}
+               for name in ("rx_out", "out_p", "out_n")}
+    latency = max(delay(crossed["rx_out"][bits[k]], fixed[k], 2 * T) for k in moves)
+    drive = max(max(delay(crossed["out_p"][bits[k]], fixed[k], T),
+                    delay(crossed["out_n"][not bits[k]], fixed[k], T)) for k in moves)
 
-    figures = [("errors", errors), ("latency_ps", max(delays) * 1e12), ("wakeup_ns", wakeup * 1e9)]
+    figures = [("errors", errors), ("latency_ps", latency * 1e12), ("t_drv_ps", drive * 1e12),
+               ("wakeup_ns", wakeup * 1e9)]
     sa = rise("clk_sa")
     vdiff = []
     for k, x in enumerate(fixed):

@@ -1,53 +1,55 @@
 trim: receiver offset before and after the calibration, one mismatch sample
-* The receiver end (bench/common/rxfix.spice) with the calibration logic. Offsets are found by
-* bisection of the bench source vos in series with gl_rx's ip, with the receiver's inputs
-* precharged and shorted, in short transients that each take one decision; the run keeps its
-* mismatch sample through them all.
-*   1. bench code 0: the raw offset, offset_raw_mv (signed: the vos at which the decision flips)
-*   2. the logic wakes and trims (vos = 0), and its code is read
-*   3. bench code = that code: the residual, offset_trimmed_mv (magnitude)
-* Also prints trim_code (sign x 32 + magnitude).
+*------------------------------------------------------------------------------
+* trim.sp   Receiver offset before and after calibration
+*------------------------------------------------------------------------------
 .include $ROOT/ip/gl_cal_io.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/bench/common/rxfix.spice
+.include $ROOT/bench/common/clocked_offset.spice
 .param tper = 1n
 
-vdd vdd 0 {vdd}
-vdd_d vdd_d 0 {vdd}
-vb vb 0 {vdd}
-* bench clock: high at the start (receiver in reset), first falling edge, and so the first
-* decision, at 0.5 ns
-vck ck 0 pulse({vdd} 0 0.5n 30p 30p {0.5*tper-30p} {tper})
-* reset for the first 2 ns, then en at 4 ns (the wake of step 2)
-vrst rstn 0 pwl(0 0 2n 0 2.03n {vdd})
-ven ens 0 pwl(0 0 4n 0 4.03n {vdd})
-xbe en ens vb 0 sg13g2_buf_1
-xbr rst_n rstn vb 0 sg13g2_buf_1
-* the bench's side of the OR gates: bon and the code, altered from the control block
-vbon bon 0 dc 0
-vb0 b0 0 dc 0
-vb1 b1 0 dc 0
-vb2 b2 0 dc 0
-vb3 b3 0 dc 0
-vb4 b4 0 dc 0
-vb5 b5 0 dc 0
-vvos ipr ipw dc 0
-xf ck en rst_n bon b0 b1 b2 b3 b4 b5 ipw ipr rx_out lt0 lt1 lt2 lt3 lt4 lt5 ready vdd vdd_d vb 0
-+ gl_rxfix
+*----- supplies and bench clock ------------------------------------------------
+vdd    vdd    0  {vdd}
+vdd_d  vdd_d  0  {vdd}
+vb     vb     0  {vdd}
+* high at the start, so the first decision is at 0.5 ns
+vck    ck     0  pulse({vdd} 0 0.5n 30p 30p {0.5*tper-30p} {tper})
+vrst   rstn   0  pwl(0 0 1n 0 1.03n {vdd})
+ven    ens    0  pwl(0 0 2n 0 2.03n {vdd})
+xbe    en     ens   vb  0  sg13g2_buf_1
+xbr    rst_n  rstn  vb  0  sg13g2_buf_1
+
+*----- bench side of the control gates -----------------------------------------
+vbon  bon  0  dc 0
+vb0   b0   0  dc 0
+vb1   b1   0  dc 0
+vb2   b2   0  dc 0
+vb3   b3   0  dc 0
+vb4   b4   0  dc 0
+vb5   b5   0  dc 0
+vbh   bh   0  dc 0
+
+*----- offset source and receiver end ------------------------------------------
+vc    c    0  dc 0
+vt1   t1   0  dc 0
+vt0   t0   0  dc 0
+vf    f    0  dc 0
+xvos  ipr  ipw  c  t1  t0  f  gl_vos
+xf    ck en rst_n bon b0 b1 b2 b3 b4 b5 bh ipw ipr rx_out lt0 lt1 lt2 lt3 lt4 lt5 ready vdd vdd_d vb 0
++     gl_rxfix
 
 .control
 set num_threads=1
-* the supply, for the bench's logic levels
 op
 let vddv = v(vdd)
 set vh = "$&vddv"
 destroy all
-* --- the calibration: the logic wakes at 4 ns with vos = 0, and its code is read ---
+
+*----- calibration: the logic wakes with no offset ----------------------------
 alter vbon dc = 0
-alter vvos dc = 0
 delete all
 save v(lt0) v(lt1) v(lt2) v(lt3) v(lt4) v(lt5) v(ready)
-tran 50p 48n
+tran 50p 45n
 let rdy = v(ready)[length(v(ready)) - 1]
 set rdyv = "$&rdy"
 let c = 0
@@ -61,12 +63,17 @@ foreach b v(lt0) v(lt1) v(lt2) v(lt3) v(lt4) v(lt5)
 end
 set found = "$&c"
 destroy all
-* --- the bisections, with the bench's code on the receiver: 0 (raw), then the logic's code ---
-* Each step is one short transient: the bench clock falls at 0.5 ns, the receiver decides once,
-* and rx_out is read at 1.45 ns, before the next decision. 8 halvings of +-80 mV: 0.63 mV; a
-* flip point beyond +-80 mV gives the bound itself.
+
+*----- clocked flip points: code 0, then the logic's code ---------------------
+* Each transient makes four decisions: forced 1, test with the last decision a 1, forced 0, test with
+* the last decision a 0. Both tests are bisected together. Windows and halvings: code 0 within
+* +-64 mV in 0.5 mV, the logic's code within +-16 mV in 0.25 mV
 alter vbon dc = $vh
+alter vf dc = 0.15
 set flips = ( )
+set halves = ( 8 7 )
+set spans = ( 0.064 0.016 )
+set pass = 1
 foreach code 0 $found
   let rest = $code
   foreach src vb0 vb1 vb2 vb3 vb4 vb5
@@ -76,37 +83,63 @@ foreach code 0 $found
     alter $src dc = $lvlv
     let rest = floor(rest / 2)
   end
-  set lo = -0.08
-  set hi = 0.08
-  repeat 8
-    let mid = ($lo + $hi) / 2
-    set midv = "$&mid"
-    alter vvos dc = $midv
+  set span = $spans[$pass]
+  set lo1 = -$span
+  set hi1 = $span
+  set lo0 = -$span
+  set hi0 = $span
+  repeat $halves[$pass]
+    let mid1 = ($lo1 + $hi1) / 2
+    let mid0 = ($lo0 + $hi0) / 2
+    set mid1v = "$&mid1"
+    set mid0v = "$&mid0"
+    alter vt1 dc = $mid1v
+    alter vt0 dc = $mid0v
     delete all
     save v(rx_out)
-    tran 50p 1.45n
-    let dec = v(rx_out)[length(v(rx_out)) - 1]
-    if dec > $vh / 2
-      set hi = "$midv"
+    tran 50p 4.5n
+    meas tran d1 find v(rx_out) at=2.45n
+    meas tran d0 find v(rx_out) at=4.45n
+    if d1 > $vh / 2
+      set hi1 = "$mid1v"
     else
-      set lo = "$midv"
+      set lo1 = "$mid1v"
+    end
+    if d0 > $vh / 2
+      set hi0 = "$mid0v"
+    else
+      set lo0 = "$mid0v"
     end
     destroy all
   end
-  let flip = ($lo + $hi) / 2
-  set flipv = "$&flip"
-  set flips = ( $flips $flipv )
+  let f1 = ($lo1 + $hi1) / 2
+  let f0 = ($lo0 + $hi0) / 2
+  set f1v = "$&f1"
+  set f0v = "$&f0"
+  set flips = ( $flips $f1v $f0v )
+  let pass = $pass + 1
+  set pass = "$&pass"
 end
-* offset_raw_mv: the flip point at code 0, signed; offset_trimmed_mv: its magnitude at the logic's code
-set raw = $flips[1]
-set trimmed = $flips[2]
-let offset_raw_mv = $raw * 1000
+
+*----- figures -----------------------------------------------------------------
+* offset_raw_mv: the mean of the two flip points at code 0, signed. offset_trimmed_mv: the worse of
+* the two at the logic's code, in magnitude; hysteresis_mv: their difference
+let offset_raw_mv = ($flips[1] + $flips[2]) / 2 * 1000
 print offset_raw_mv
+let t1 = abs($flips[3])
+let t0 = abs($flips[4])
+let offset_trimmed_mv = t1 * 1000
+if t0 > t1
+  let offset_trimmed_mv = t0 * 1000
+end
+let hysteresis_mv = abs($flips[3] - $flips[4]) * 1000
+let trim_code = $found
+if offset_trimmed_mv > 15.7
+  echo "trim: a flip point at the logic's code lies at the edge of the +-16 mV window; the figure is a lower bound"
+end
 * the residual is printed only when the logic finished its search: a missing figure fails the row
 if $rdyv > $vh / 2
-  let offset_trimmed_mv = abs($trimmed) * 1000
-  let trim_code = $found
-  print offset_trimmed_mv trim_code
+  print offset_trimmed_mv hysteresis_mv trim_code
 else
   echo "trim: the logic did not raise ready, so no residual is printed"
 end

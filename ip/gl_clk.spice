@@ -1,26 +1,28 @@
-* gl_clk: the receiver's sampling clock.
-*
-* clk_sa = NOR(clk, clk_en_b). clk_sa rises on clk's falling edge and is held low (StrongArm in reset)
-* while clk_en is low. The NOR is sized to drive one gl_rx's clock load itself (tail 6.4 um, reset
-* PMOS 2 x 3.6 um + 2 x 0.3 um, about 25 fF): one stage gives 55..60 ps at ss, 1.08 V, 0 C, where a NOR
-* followed by two inverters gave 105..120 ps. Only static gates see clk, and only on their clk input;
-* asleep the NOR's pull-up is cut at the vdd side, so a running clock costs leakage alone.
-*
-* Ports: clk (from the clock tree or a bench buffer), clk_en (static; changes while clk is high),
-*        clk_sa (to one gl_rx), vdd, vss.
-* Budget: clk falling (50%) to clk_sa rising (50%) <= 80 ps at ss, 1.08 V, 0 C.
+*------------------------------------------------------------------------------
+* gl_clk.spice   Receiver sampling clock, gated by clk_en
+*------------------------------------------------------------------------------
 .subckt gl_clk clk clk_en clk_sa vdd vss
-* clk_en_b: static inverter; it switches while clk is high, so its speed is of no concern
-XMI1 enb clk_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMI2 enb clk_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-* NOR pull-up, clk_en_b device on the vdd side: awake, the stack's middle node already sits at vdd when
-* clk falls; asleep, it cuts the stack at vdd
-XMP1 nx enb vdd vdd sg13_lv_pmos w=9u l=0.13u ng=6
-* NOR pull-up, clk device next to the output: its turn-on is the delay. 9 um sets the rise into the
-* clock load; wider loaded the clk pin more than it gained
-XMP2 clk_sa clk nx vdd sg13_lv_pmos w=9u l=0.13u ng=6
-* NOR pull-downs: clk rising ends the decision and starts the reset, with the half period to do it
-XMN1 clk_sa clk vss vss sg13_lv_nmos w=0.64u l=0.13u ng=1
-* clk_en_b holds clk_sa low asleep
-XMN2 clk_sa enb vss vss sg13_lv_nmos w=0.64u l=0.13u ng=1
+.param cwire = 0.18e-15
+
+*----- enable inverter ---------------------------------------------------------
+* static: clk_en changes only while clk is high
+XMI1  enb     clk_en  vss  vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
+XMI2  enb     clk_en  vdd  vdd  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
+
+*----- clk_sa = NOR(clk, enb) --------------------------------------------------
+* One stage into the StrongArm's clock load (about 40 fF with its wire): the decision edge is one
+* PMOS turn-on after clk falls. The enb device sits at vdd, so asleep it cuts the stack and a
+* running clock costs leakage alone
+XMP1  nx      enb     vdd  vdd  sg13_lv_pmos  w=18u    l=0.13u  ng=12
+XMP2  clk_sa  clk     nx   vdd  sg13_lv_pmos  w=18u    l=0.13u  ng=12
+* clk pull-down: it starts the reset phase, which must bring every StrongArm node back to its rail
+* within the half period at ss 0 C; 0.64 um took 300 ps to do it and left the nodes short
+XMN1  clk_sa  clk     vss  vss  sg13_lv_nmos  w=3u     l=0.13u  ng=2
+XMN2  clk_sa  enb     vss  vss  sg13_lv_nmos  w=0.64u  l=0.13u  ng=1
+
+*----- estimated wire loads ----------------------------------------------------
+* 0.18 fF/um as in gl_rx, lengths in um; gl_rx carries the run of clk_sa to its devices
+cw_nx   nx      vss  {5*cwire*wire_cscale}
+cw_sa   clk_sa  vss  {5*cwire*wire_cscale}
+cw_clk  clk     vss  {10*cwire*wire_cscale}
 .ends gl_clk

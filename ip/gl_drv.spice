@@ -1,107 +1,157 @@
-* gl_drv: the capacitive-link driver. A bit is held in a master latch while clk is low and fired on
-* clk's rising edge through a clocked (C2MOS) slave stage straight into the final gates, which hold
-* it for the cycle (NRZ). tx_en = 0 holds both outputs high (the wake state of the link).
-* Ports: clk (the transmitter's local clock), d (data, changes on clk's falling edge), tx_en (from
-*        the calibration logic, over the 4 mm control wire), out_p, out_n (to the pitchforks), vdd, vss.
-* Budget: t_drv (clk 50% -> out 50%) <= 90 ps at ss; R_d (C_1 + C_c) <= 40 ps into C_c ~ 40 fF.
-* Data: out_p = d, out_n = not d.
-* Asleep nothing toggles: tx_en is retimed by a latch that is clocked only while tx_en and its
-* retimed copy differ, and the clock is gated by a static NOR; both gates see the running clock only
-* on an input. With tx_en low the internal clock stands high, so the master latch is opaque and a
-* toggling d moves no internal node. The retimed enable en_r changes only while clk is high, where
-* the NOR's output is low anyway, so the gated clock never makes a runt pulse.
+*------------------------------------------------------------------------------
+* gl_drv.spice   Capacitive-link driver, clocked output stage
+*------------------------------------------------------------------------------
 .subckt gl_drv clk d tx_en out_p out_n vdd vss
 
-* --- tx_en retiming: a latch transparent while clk is high, clocked only on a pending change ---
-* x = tx_en xor en_r (static CMOS, complementary inputs from the inverters below)
-XT1N txb tx_en vss vss sg13_lv_nmos w=0.3u l=0.13u
-XT1P txb tx_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-* xor: pull-down branches (tx_en.en_rb) + (txb.en_r), pull-up (tx_en+en_r).(txb+en_rb)... written as
-* x = not((tx_en and en_r) or (txb and en_rb)) - an XOR, minimum sizes: a slow, rare signal
-XXN1 x tx_en xa vss sg13_lv_nmos w=0.3u l=0.13u
-XXN2 xa en_r vss vss sg13_lv_nmos w=0.3u l=0.13u
-XXN3 x txb xb vss sg13_lv_nmos w=0.3u l=0.13u
-XXN4 xb en_rb vss vss sg13_lv_nmos w=0.3u l=0.13u
-XXP1 xc tx_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XXP2 xc en_r vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XXP3 x txb xc vdd sg13_lv_pmos w=0.6u l=0.13u
-XXP4 x en_rb xc vdd sg13_lv_pmos w=0.6u l=0.13u
-* latch clock lclk = clk and x: NAND2 + inverter; with x = 0 (asleep) lclkb stands high
-XL1N lclkb clk la vss sg13_lv_nmos w=0.3u l=0.13u
-XL2N la x vss vss sg13_lv_nmos w=0.3u l=0.13u
-XL1P lclkb clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XL2P lclkb x vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XL3N lclk lclkb vss vss sg13_lv_nmos w=0.3u l=0.13u
-XL3P lclk lclkb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-* C2MOS latch: tx_en -> en_rb while lclk is high
-XR1P rp1 tx_en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XR2P en_rb lclkb rp1 vdd sg13_lv_pmos w=0.6u l=0.13u
-XR2N en_rb lclk rn1 vss sg13_lv_nmos w=0.3u l=0.13u
-XR1N rn1 tx_en vss vss sg13_lv_nmos w=0.3u l=0.13u
-* its keeper: en_r fed back while lclk is low
-XK1P kp1 en_r vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XK2P en_rb lclk kp1 vdd sg13_lv_pmos w=0.3u l=0.13u
-XK2N en_rb lclkb kn1 vss sg13_lv_nmos w=0.15u l=0.13u
-XK1N kn1 en_r vss vss sg13_lv_nmos w=0.15u l=0.13u
-* en_r drives the two final gates' enable inputs (static, ~16 um of gate): a modest inverter
-XENN en_r en_rb vss vss sg13_lv_nmos w=0.6u l=0.13u
-XENP en_r en_rb vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+* Metal1 at 0.16 um or Metal2 at 0.20 um, one neighbour at twice the minimum
+* space: about 0.18 fF/um either way (kit Magic extraction coefficients)
+.param cwire = 0.18e-15
 
-* --- clock gate: gclkb = nor(clk, en_rb), gclk = not gclkb ---
-* gclkb drives the slaves' PMOS clock devices (2 x 6 um), the master's NMOS clock device and the
-* gclk inverter: ~22 um of gate, so a 4 um NMOS and a 2 x 6 um PMOS stack (the edge that fires
-* the slaves is gclkb falling, on the NMOS)
-XG1N gclkb clk vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-XG2N gclkb en_rb vss vss sg13_lv_nmos w=1u l=0.13u
-XG1P gp1 en_rb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4
-XG2P gclkb clk gp1 vdd sg13_lv_pmos w=6u l=0.13u ng=4
-* gclk drives the slaves' NMOS clock devices (2 x 3 um) and the master's PMOS clock device
-XG3N gclk gclkb vss vss sg13_lv_nmos w=3u l=0.13u ng=2
-XG3P gclk gclkb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4
+*----- tx_en retiming ----------------------------------------------------------
+* latch transparent while clk is high, clocked while tx_en and enable differ
+XT1N   tx_en_b   tx_en      vss       vss  sg13_lv_nmos  w=0.3u   l=0.13u
+XT1P   tx_en_b   tx_en      vdd       vdd  sg13_lv_pmos  w=0.6u   l=0.13u
 
-* --- master latch: transparent while gclk is low, m = not d; clock devices at the rails so that
-* a toggling d moves no node while the latch is opaque ---
-XM1P mp1 gclk vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
-XM2P m d mp1 vdd sg13_lv_pmos w=3u l=0.13u ng=2
-XM2N m d mn1 vss sg13_lv_nmos w=1.5u l=0.13u
-XM1N mn1 gclkb vss vss sg13_lv_nmos w=1.5u l=0.13u
-* mb = d, for the second slave (its 9 um of data gate)
-XMIN mb m vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMIP mb m vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
-* master keeper: mb fed back into m while gclk is high (opaque), minimum size
-XMK1P mk1 mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMK2P m gclkb mk1 vdd sg13_lv_pmos w=0.3u l=0.13u
-XMK2N m gclk mk2 vss sg13_lv_nmos w=0.15u l=0.13u
-XMK1N mk2 mb vss vss sg13_lv_nmos w=0.15u l=0.13u
+* pending = tx_en xor enable
+XX1N   pending   tx_en      xor_a     vss  sg13_lv_nmos  w=0.3u   l=0.13u
+XX2N   xor_a     enable     vss       vss  sg13_lv_nmos  w=0.3u   l=0.13u
+XX3N   pending   tx_en_b    xor_b     vss  sg13_lv_nmos  w=0.3u   l=0.13u
+XX4N   xor_b     enable_b   vss       vss  sg13_lv_nmos  w=0.3u   l=0.13u
+XX1P   xor_c     tx_en      vdd       vdd  sg13_lv_pmos  w=0.6u   l=0.13u
+XX2P   xor_c     enable     vdd       vdd  sg13_lv_pmos  w=0.6u   l=0.13u
+XX3P   pending   tx_en_b    xor_c     vdd  sg13_lv_pmos  w=0.6u   l=0.13u
+XX4P   pending   enable_b   xor_c     vdd  sg13_lv_pmos  w=0.6u   l=0.13u
 
-* --- slaves: C2MOS, transparent while gclk is high; clock devices next to the output so that the
-* data devices have settled and the output moves as soon as the clock does.
-* sa = not m = d (for out_n), sb = not mb = not d (for out_p). Each drives a final gate of
-* 6 um + 6 um: 3 um NMOS and 6 um PMOS stacks.
-XSA1P sap1 m vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4
-XSA2P sa gclkb sap1 vdd sg13_lv_pmos w=6u l=0.13u ng=4
-XSA2N sa gclk san1 vss sg13_lv_nmos w=3u l=0.13u ng=2
-XSA1N san1 m vss vss sg13_lv_nmos w=3u l=0.13u ng=2
-XSB1P sbp1 mb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4
-XSB2P sb gclkb sbp1 vdd sg13_lv_pmos w=6u l=0.13u ng=4
-XSB2N sb gclk sbn1 vss sg13_lv_nmos w=3u l=0.13u ng=2
-XSB1N sbn1 mb vss vss sg13_lv_nmos w=3u l=0.13u ng=2
-* slave keeper: sa and sb are complementary, so a weak cross-coupled pair (long, narrow: ~1/40
-* of the slave's strength) holds them while the slaves are opaque
-XKA1N sb sa vss vss sg13_lv_nmos w=0.15u l=0.5u
-XKA1P sb sa vdd vdd sg13_lv_pmos w=0.15u l=0.5u
-XKB1N sa sb vss vss sg13_lv_nmos w=0.15u l=0.5u
-XKB1P sa sb vdd vdd sg13_lv_pmos w=0.15u l=0.5u
+* retime clock = clk and pending
+XL1N   retime_b  clk        retime_n  vss  sg13_lv_nmos  w=0.3u   l=0.13u
+XL2N   retime_n  pending    vss       vss  sg13_lv_nmos  w=0.3u   l=0.13u
+XL1P   retime_b  clk        vdd       vdd  sg13_lv_pmos  w=0.3u   l=0.13u
+XL2P   retime_b  pending    vdd       vdd  sg13_lv_pmos  w=0.3u   l=0.13u
+XL3N   retime    retime_b   vss       vss  sg13_lv_nmos  w=0.3u   l=0.13u
+XL3P   retime    retime_b   vdd       vdd  sg13_lv_pmos  w=0.6u   l=0.13u
 
-* --- final gates: out = nand(s, en_r), so tx_en low holds both outputs high ---
-* R_d ~ 600 ohm each way: 2 x 6 um NMOS in series and one 6 um PMOS; with C_1 ~ 15 fF and
-* C_c = 40 fF, R_d (C_1 + C_c) ~ 35 ps. The en_r PMOS only holds the output high asleep: 1 um.
-XON1N out_n sa on1 vss sg13_lv_nmos w=6u l=0.13u ng=4
-XON2N on1 en_r vss vss sg13_lv_nmos w=6u l=0.13u ng=4
-XON1P out_n sa vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4
-XON2P out_n en_r vdd vdd sg13_lv_pmos w=1u l=0.13u
-XOP1N out_p sb op1 vss sg13_lv_nmos w=6u l=0.13u ng=4
-XOP2N op1 en_r vss vss sg13_lv_nmos w=6u l=0.13u ng=4
-XOP1P out_p sb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4
-XOP2P out_p en_r vdd vdd sg13_lv_pmos w=1u l=0.13u
+* C2MOS latch and its keeper; the latch node drives one small inverter only,
+* so that it flips within one high phase of clk
+XR1P   latch_p    tx_en      vdd        vdd  sg13_lv_pmos  w=0.6u   l=0.13u
+XR2P   retimed_b  retime_b   latch_p    vdd  sg13_lv_pmos  w=0.6u   l=0.13u
+XR2N   retimed_b  retime     latch_n    vss  sg13_lv_nmos  w=0.3u   l=0.13u
+XR1N   latch_n    tx_en      vss        vss  sg13_lv_nmos  w=0.3u   l=0.13u
+XK1P   keep_p     enable     vdd        vdd  sg13_lv_pmos  w=0.3u   l=0.13u
+XK2P   retimed_b  retime     keep_p     vdd  sg13_lv_pmos  w=0.3u   l=0.13u
+XK2N   retimed_b  retime_b   keep_n     vss  sg13_lv_nmos  w=0.15u  l=0.13u
+XK1N   keep_n     enable     vss        vss  sg13_lv_nmos  w=0.15u  l=0.13u
+
+* enable and enable_b buffers
+XE1N   enable     retimed_b  vss        vss  sg13_lv_nmos  w=1u     l=0.13u
+XE1P   enable     retimed_b  vdd        vdd  sg13_lv_pmos  w=2u     l=0.13u
+XE2N   enable_b   enable     vss        vss  sg13_lv_nmos  w=1u     l=0.13u
+XE2P   enable_b   enable     vdd        vdd  sg13_lv_pmos  w=2u     l=0.13u
+
+*----- master clock ------------------------------------------------------------
+* master_clk_b = nor(clk, enable_b): low asleep, so the master stays opaque
+XG1N   master_clk_b  clk           vss      vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XG2N   master_clk_b  enable_b      vss      vss  sg13_lv_nmos  w=0.5u  l=0.13u
+* its rise opens the master: 3 um keeps the data inside the low half at ss
+XG1P   gate_p        enable_b      vdd      vdd  sg13_lv_pmos  w=3u    l=0.13u
+XG2P   master_clk_b  clk           gate_p   vdd  sg13_lv_pmos  w=3u    l=0.13u
+XG3N   master_clk    master_clk_b  vss      vss  sg13_lv_nmos  w=2u    l=0.13u
+XG3P   master_clk    master_clk_b  vdd      vdd  sg13_lv_pmos  w=1u    l=0.13u
+
+*----- master latch ------------------------------------------------------------
+* held_b = not d while clk is low. Clock devices at the rails: asleep a
+* toggling d then trades charge with inner nodes only, never with vdd.
+XM1P   master_p  master_clk    vdd       vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2
+XM2P   held_b    d             master_p  vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2
+XM2N   held_b    d             master_n  vss  sg13_lv_nmos  w=2u    l=0.13u
+XM1N   master_n  master_clk_b  vss       vss  sg13_lv_nmos  w=2u    l=0.13u
+XMIN   held      held_b        vss       vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XMIP   held      held_b        vdd       vdd  sg13_lv_pmos  w=1u    l=0.13u
+XMK1P  hold_p    held          vdd       vdd  sg13_lv_pmos  w=0.3u  l=0.13u
+XMK2P  held_b    master_clk_b  hold_p    vdd  sg13_lv_pmos  w=0.3u  l=0.13u
+XMK2N  held_b    master_clk    hold_n    vss  sg13_lv_nmos  w=0.15u l=0.13u
+XMK1N  hold_n    held          vss       vss  sg13_lv_nmos  w=0.15u l=0.13u
+
+*----- launch data -------------------------------------------------------------
+* fire_one = d and enable, fire_zero = not d and enable; both low asleep
+XAN1   fire_one   held_b    vss      vss  sg13_lv_nmos  w=4u   l=0.13u  ng=2
+XAN2   fire_one   enable_b  vss      vss  sg13_lv_nmos  w=4u   l=0.13u  ng=2
+XAP1   one_p      enable_b  vdd      vdd  sg13_lv_pmos  w=16u  l=0.13u  ng=8
+XAP2   fire_one   held_b    one_p    vdd  sg13_lv_pmos  w=16u  l=0.13u  ng=8
+* fire_zero through a NAND and an inverter, not a NOR after held: one stage
+* less behind the master's slow (PMOS) edge
+XBN1   zero_b     held_b    zero_n   vss  sg13_lv_nmos  w=4u   l=0.13u  ng=2
+XBN2   zero_n     enable    vss      vss  sg13_lv_nmos  w=4u   l=0.13u  ng=2
+XBP1   zero_b     held_b    vdd      vdd  sg13_lv_pmos  w=4u   l=0.13u  ng=2
+XBP2   zero_b     enable    vdd      vdd  sg13_lv_pmos  w=4u   l=0.13u  ng=2
+XBIN   fire_zero  zero_b    vss      vss  sg13_lv_nmos  w=4u   l=0.13u  ng=2
+XBIP   fire_zero  zero_b    vdd      vdd  sg13_lv_pmos  w=8u   l=0.13u  ng=4
+
+*----- pull-up strobes ---------------------------------------------------------
+* strobe_p = nand(clk, fire_one), strobe_n = nand(clk, fire_zero)
+XSP1N  strobe_p  clk        strobe_pm  vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
+XSP2N  strobe_pm fire_one   vss        vss  sg13_lv_nmos  w=12u   l=0.13u  ng=4
+XSP1P  strobe_p  clk        vdd        vdd  sg13_lv_pmos  w=0.5u  l=0.13u
+XSP2P  strobe_p  fire_one   vdd        vdd  sg13_lv_pmos  w=0.5u  l=0.13u
+XSN1N  strobe_n  clk        strobe_nm  vss  sg13_lv_nmos  w=6u    l=0.13u  ng=2
+XSN2N  strobe_nm fire_zero  vss        vss  sg13_lv_nmos  w=12u   l=0.13u  ng=4
+XSN1P  strobe_n  clk        vdd        vdd  sg13_lv_pmos  w=0.5u  l=0.13u
+XSN2P  strobe_n  fire_zero  vdd        vdd  sg13_lv_pmos  w=0.5u  l=0.13u
+
+*----- output stages -----------------------------------------------------------
+* Each output is set at clk's rising edge and then holds itself. Its clk NMOS
+* passes a source node that is low only when the output must fall, so it also
+* helps the strobed PMOS pull the output up. Asleep both sources sit at vdd and
+* the sleep PMOS holds the output high, so the running clk moves nothing.
+* out_p
+XOP1N  out_p     clk        source_p  vss  sg13_lv_nmos  w=7u    l=0.13u  ng=4
+XOP2N  source_p  fire_zero  vss       vss  sg13_lv_nmos  w=16u   l=0.13u  ng=8
+XOP2P  source_p  fire_zero  vdd       vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=4
+XOP1P  out_p     strobe_p   vdd       vdd  sg13_lv_pmos  w=12u   l=0.13u  ng=8
+* holders: weak, so that the next launch overrides them without delay
+XOPKP  out_p     out_p_b    vdd       vdd  sg13_lv_pmos  w=1u    l=0.13u
+XOPK1  out_p     out_p_b    hold_p1   vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XOPK2  hold_p1   strobe_p   hold_p2   vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XOPK3  hold_p2   enable     vss       vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XOPS   out_p     enable     vdd       vdd  sg13_lv_pmos  w=1u    l=0.13u
+XOPIN  out_p_b   out_p      vss       vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XOPIP  out_p_b   out_p      vdd       vdd  sg13_lv_pmos  w=1u    l=0.13u
+
+* out_n
+XON1N  out_n     clk        source_n  vss  sg13_lv_nmos  w=7u    l=0.13u  ng=4
+XON2N  source_n  fire_one   vss       vss  sg13_lv_nmos  w=16u   l=0.13u  ng=8
+XON2P  source_n  fire_one   vdd       vdd  sg13_lv_pmos  w=8u    l=0.13u  ng=4
+XON1P  out_n     strobe_n   vdd       vdd  sg13_lv_pmos  w=12u   l=0.13u  ng=8
+XONKP  out_n     out_n_b    vdd       vdd  sg13_lv_pmos  w=1u    l=0.13u
+XONK1  out_n     out_n_b    hold_n1   vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XONK2  hold_n1   strobe_n   hold_n2   vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XONK3  hold_n2   enable     vss       vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XONS   out_n     enable     vdd       vdd  sg13_lv_pmos  w=1u    l=0.13u
+XONIN  out_n_b   out_n      vss       vss  sg13_lv_nmos  w=0.5u  l=0.13u
+XONIP  out_n_b   out_n      vdd       vdd  sg13_lv_pmos  w=1u    l=0.13u
+
+*----- wire loads --------------------------------------------------------------
+* clk and enable span the block, ~30 um of Metal2
+cw_clk       clk           vss  {30*cwire*wire_cscale}
+cw_enable    enable        vss  {30*cwire*wire_cscale}
+* enable_b to the NORs and the xor, ~15 um of Metal1
+cw_enable_b  enable_b      vss  {15*cwire*wire_cscale}
+cw_tx_en     tx_en         vss  {8*cwire*wire_cscale}
+cw_d         d             vss  {5*cwire*wire_cscale}
+* master clock and latch, ~6 to 8 um of Metal1
+cw_mclk_b    master_clk_b  vss  {8*cwire*wire_cscale}
+cw_mclk      master_clk    vss  {6*cwire*wire_cscale}
+cw_held_b    held_b        vss  {8*cwire*wire_cscale}
+* launch data to both output stages, ~15 um of Metal1
+cw_one       fire_one      vss  {15*cwire*wire_cscale}
+cw_zero      fire_zero     vss  {15*cwire*wire_cscale}
+* strobes along the PMOS gate combs, ~10 um of Metal1
+cw_strobe_p  strobe_p      vss  {10*cwire*wire_cscale}
+cw_strobe_n  strobe_n      vss  {10*cwire*wire_cscale}
+cw_source_p  source_p      vss  {6*cwire*wire_cscale}
+cw_source_n  source_n      vss  {6*cwire*wire_cscale}
+* outputs to the pitchfork spines, ~12 um of Metal2
+cw_out_p     out_p         vss  {12*cwire*wire_cscale}
+cw_out_n     out_n         vss  {12*cwire*wire_cscale}
+cw_out_p_b   out_p_b       vss  {5*cwire*wire_cscale}
+cw_out_n_b   out_n_b       vss  {5*cwire*wire_cscale}
 .ends gl_drv

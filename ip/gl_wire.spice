@@ -1,20 +1,15 @@
-* gl_wire: the 4 mm differential pair as a distributed RC ladder.
-* Ports: ap an (near end, from the pitchforks), bp bn (far end, at the receiver), vss.
-* Drawn as a Metal4 pair, w = s = 0.8 um, with a quiet (grounded) neighbour 0.8 um away on each
-* side and a twist every 100 um, so both wires see the same capacitance.
-* Budget: R_w ~ 440 ohm a wire, differential-mode C_w ~ 0.9 pF at nominal (wire_rsq 0.088 ohm/sq,
-* wire_cscale 1.0); 40 pi-sections of 100 um.
-*
-* Capacitance per um of one wire, from the kit's Metal4 extraction coefficients (its Magic
-* extraction rules), until the drawn segment is extracted:
-*   sidewall   49.526 aF*um/um / (s + 0.004 um) at s = 0.8 um  -> 61.6 aF/um  (to the partner: C_pair)
-*   sidewall   same, to the quiet neighbour                     -> 61.6 aF/um  (to ground)
-*   area       8.948 aF/um2 x 0.8 um                            ->  7.2 aF/um  (to substrate)
-*   fringe     29.083 aF/um an edge, half of it left by the
-*              neighbours 0.8 um away, two edges                -> 29.1 aF/um  (to substrate)
-*   C_g = 97.9 aF/um to ground, C_pair = 61.6 aF/um; C_w(dm) = C_g + 2 C_pair = 221 aF/um
-*   -> 0.885 pF a wire over 4 mm. Both scale with the corner's wire_cscale.
-* Resistance: wire_rsq x (100 um / 0.8 um) = 125 squares a section a wire.
+*------------------------------------------------------------------------------
+* gl_wire.spice   4 mm twisted Metal4 pair as an RC ladder
+*------------------------------------------------------------------------------
+* Capacitance from the drawn 100 um segment (layout/wire_seg.py: w = s = 0.8 um,
+* a grounded neighbour 0.8 um off each side, one twist over Metal5), extracted
+* by `make structures`, typical:
+*   C_g     76.46 aF/um   one wire to ground (neighbour and substrate)
+*   C_pair  64.25 aF/um   wire to wire, the twist's crossing included
+*   C_dm   204.96 aF/um   C_g + 2 C_pair, 0.820 pF a wire over 4 mm
+* Resistance from the sheet resistance: 125 squares a 100 um section.
+
+*----- 40 sections of 100 um --------------------------------------------------
 .subckt gl_wire ap an bp bn vss
 xs0 ap an p1 n1 vss gl_wire_seg
 xs1 p1 n1 p2 n2 vss gl_wire_seg
@@ -58,18 +53,21 @@ xs38 p38 n38 p39 n39 vss gl_wire_seg
 xs39 p39 n39 bp bn vss gl_wire_seg
 .ends gl_wire
 
-* One 100 um pi-section of the pair: half of each capacitance at either end.
+*----- one pi-section ---------------------------------------------------------
 .subckt gl_wire_seg ap an bp bn vss
 .param lseg = 100
-* series resistance of 125 squares of Metal4
-rp ap bp {wire_rsq*lseg/0.8}
-rn an bn {wire_rsq*lseg/0.8}
-* to ground: area, shielded fringe and the quiet neighbour's sidewall, 97.9 aF/um
-cgpa ap vss {0.5*97.9e-18*lseg*wire_cscale}
-cgpb bp vss {0.5*97.9e-18*lseg*wire_cscale}
-cgna an vss {0.5*97.9e-18*lseg*wire_cscale}
-cgnb bn vss {0.5*97.9e-18*lseg*wire_cscale}
-* between the two wires of the pair: sidewall at 0.8 um, 61.6 aF/um
-cpa ap an {0.5*61.6e-18*lseg*wire_cscale}
-cpb bp bn {0.5*61.6e-18*lseg*wire_cscale}
+
+* series Metal4
+rp    ap  bp   {wire_rsq*lseg/0.8}
+rn    an  bn   {wire_rsq*lseg/0.8}
+
+* to ground, half at each end
+cgpa  ap  vss  {0.5*76.46e-18*lseg*wire_cscale}
+cgpb  bp  vss  {0.5*76.46e-18*lseg*wire_cscale}
+cgna  an  vss  {0.5*76.46e-18*lseg*wire_cscale}
+cgnb  bn  vss  {0.5*76.46e-18*lseg*wire_cscale}
+
+* wire to wire
+cpa   ap  an   {0.5*64.25e-18*lseg*wire_cscale}
+cpb   bp  bn   {0.5*64.25e-18*lseg*wire_cscale}
 .ends gl_wire_seg

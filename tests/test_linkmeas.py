@@ -3,9 +3,10 @@
 The ideal link: a 1 GHz clock with 50 ps edges (clk_tx rises through vdd/2 at n ns), PRBS7 on d changing
 on the falling edges, en at 5 ns, ready rising inside a cycle that sends a 1, rx_out = the sent bit
 delayed by a known latency (0 before it carries data), ip - in = +-V reached 380 ps after the launch and
-flat until the next one, clk_sa rising half a period after each launch. All waveforms are piecewise
-linear and every corner is a row of the record, so the script's linear interpolation is exact; the other
-rows come at random, non-uniform steps.
+flat until the next one, clk_sa rising half a period after each launch, and the driver's out_p = the
+sent bit a known driver delay after the launch, out_n its complement (both high while asleep, before
+cycle 40). All waveforms are piecewise linear and every corner is a row of the record, so the script's
+linear interpolation is exact; the other rows come at random, non-uniform steps.
 """
 import bisect
 import importlib.util
@@ -27,10 +28,12 @@ VDD, T, EN, CM = 1.2, 1e-9, 5e-9, 1.15
 FIRST, SLOTS, CHECK = 105, 127, 0.8e-9    # slot k is launched at (FIRST + k) ns
 CYCLES = FIRST + SLOTS + 2                 # the record ends at 234 ns
 L, V = 700e-12, 0.05                       # latency, differential amplitude
+DRV, AWAKE = 150e-12, 40                   # driver delay, first driven cycle
 ARGS = ["--vdd", "1.2", "--period-ps", "1000", "--en-ns", "5", "--first-ns", "105",
         "--slots", "127", "--check-ps", "800"]
-NAMES = ["time", "v(clk_tx)", "v(clk_sa)", "v(ip)", "v(in)", "v(rx_out)", "v(ready)", "v(d)", "v(en)"]
-ORDER = ["errors", "latency_ps", "wakeup_ns", "eye_mv", "swing_mv", "ready_ns", "slots"]
+NAMES = ["time", "v(clk_tx)", "v(clk_sa)", "v(ip)", "v(in)", "v(rx_out)", "v(ready)", "v(d)", "v(en)",
+         "v(out_p)", "v(out_n)"]
+ORDER = ["errors", "latency_ps", "t_drv_ps", "wakeup_ns", "eye_mv", "swing_mv", "ready_ns", "slots"]
 
 
 def prbs7(n, reverse=False):
@@ -73,8 +76,10 @@ def sample(pts, time):
 
 
 def link(bits=BITS, lat=None, rx="data", rx_from=M + 1, ready=(M + 0.3) * T, amp=None, swap=False,
-         sa_shift=0.0, sa_skip=(), sa_from=7, cycles=CYCLES):
-    """Columns of an ideal link record (NAMES order). lat, amp: per-cycle overrides of L and V."""
+         sa_shift=0.0, sa_skip=(), sa_from=7, cycles=CYCLES, out_p="bit", out_n="complement",
+         drv_p=None, drv_n=None):
+    """Columns of an ideal link record (NAMES order). lat, amp, drv_p, drv_n: per-cycle overrides of
+    L, V and DRV. out_p, out_n: "bit", "complement" or a fixed level."""
     lat, amp = lat or {}, amp or {}
     r = [b if n >= rx_from else 0 for n, b in enumerate(bits)]
     if rx == "invert":
@@ -93,6 +98,13 @@ def link(bits=BITS, lat=None, rx="data", rx_from=M + 1, ready=(M + 0.3) * T, amp
         "ready": steps(0.0, [(ready, VDD)] if ready else [], 50e-12),
         "en": steps(0.0, [(EN, VDD)], 50e-12),
     }
+    for name, mode, delay in (("out_p", out_p, drv_p or {}), ("out_n", out_n, drv_n or {})):
+        if mode in ("bit", "complement"):
+            o = [1 if n < AWAKE else b if mode == "bit" else 1 - b for n, b in enumerate(bits)]
+            wave[name] = steps(VDD, [(n * T + delay.get(n, DRV), VDD * o[n]) for n in range(1, cycles)],
+                               30e-12)
+        else:
+            wave[name] = [(0.0, mode)]
     end, rng = cycles * T, random.Random(7)
     grid, x = {p[0] for pts in wave.values() for p in pts}, 0.0
     while x < end:
@@ -147,6 +159,7 @@ class LinkMeas(unittest.TestCase):
         self.assertEqual(list(f), ORDER)
         self.assertEqual(f["errors"], 0)
         self.assertAlmostEqual(f["latency_ps"], 700, delta=2)
+        self.assertAlmostEqual(f["t_drv_ps"], 150, delta=2)
         self.assertAlmostEqual(f["swing_mv"], 50, delta=0.5)
         self.assertAlmostEqual(f["eye_mv"], 100, delta=1)
         self.assertAlmostEqual(f["wakeup_ns"], M + 1.8 - 5, delta=0.01)
@@ -154,11 +167,12 @@ class LinkMeas(unittest.TestCase):
         self.assertEqual(f["slots"], 127)
 
     def test_bare_names_extra_column_and_vdd_from_environment(self):
-        names = ["time", "v(out_p)", "en", "d", "ready", "rx_out", "in", "ip", "clk_sa", "clk_tx"]
+        names = ["time", "v(wp)", "out_n", "en", "d", "ready", "rx_out", "in", "ip", "clk_sa", "clk_tx",
+                 "out_p"]
         cols = [CLEAN[0], CLEAN[1]] + [CLEAN[NAMES.index(f"v({n})")] for n in names[2:]]
         args = ARGS[2:] + ["--expect", "prbs7"]
         f = self.figures(text(cols, names), args, dict(os.environ, SIGNOFF_VDD="1.2"))
-        self.assertEqual((f["errors"], round(f["latency_ps"])), (0, 700))
+        self.assertEqual((f["errors"], round(f["latency_ps"]), round(f["t_drv_ps"])), (0, 700, 150))
         self.fails(CLEAN, args, {k: v for k, v in os.environ.items() if k != "SIGNOFF_VDD"})
 
     def test_swapped_edge(self):
@@ -205,6 +219,45 @@ class LinkMeas(unittest.TestCase):
         self.assertAlmostEqual(f["eye_mv"], 0, delta=0.5)
         self.assertAlmostEqual(f["swing_mv"], 50 * (SLOTS - TRANSITIONS) / SLOTS, delta=0.5)
 
+    # --- driver delay ---
+    def test_driver_delay_factor_two(self):
+        for delay in (DRV / 2, 2 * DRV):
+            f = self.figures(link(drv_p={n: delay for n in range(CYCLES)},
+                                  drv_n={n: delay for n in range(CYCLES)}))
+            self.assertAlmostEqual(f["t_drv_ps"], delay * 1e12, delta=2)
+            self.assertEqual(f["errors"], 0)
+
+    def test_driver_swapped_edge_counts_one_period(self):
+        for outputs in ({"out_p": "complement"}, {"out_n": "bit"},
+                        {"out_p": "complement", "out_n": "bit"}):
+            f = self.figures(link(**outputs))
+            self.assertAlmostEqual(f["t_drv_ps"], 1000, delta=0.01, msg=outputs)
+            self.assertAlmostEqual(f["latency_ps"], 700, delta=2)
+
+    def test_driver_stuck_output_counts_one_period(self):
+        for outputs in ({"out_p": VDD}, {"out_n": VDD}, {"out_p": 0.0}, {"out_n": VDD / 2}):
+            f = self.figures(link(**outputs))
+            self.assertAlmostEqual(f["t_drv_ps"], 1000, delta=0.01, msg=outputs)
+
+    def test_driver_window_is_one_period(self):
+        f = self.figures(link(drv_n={n: 950e-12 for n in range(CYCLES)}))
+        self.assertAlmostEqual(f["t_drv_ps"], 950, delta=2)
+        f = self.figures(link(drv_n={n: 1100e-12 for n in range(CYCLES)}))
+        self.assertAlmostEqual(f["t_drv_ps"], 1000, delta=0.01)
+
+    def test_worst_driver_delay_in_both_orders(self):
+        a = next(n for n in range(FIRST + 5, CYCLES) if BITS[n] != BITS[n - 1])
+        b = next(n for n in range(FIRST + 100, CYCLES) if BITS[n] != BITS[n - 1])
+        uniform = lambda delay: {n: delay for n in range(CYCLES)}
+        for p, n, worst in ((uniform(180e-12), uniform(230e-12), 230),
+                            (uniform(230e-12), uniform(180e-12), 230),
+                            ({a: 260e-12}, {b: 240e-12}, 260),
+                            ({b: 240e-12}, {a: 260e-12}, 260),
+                            ({a: 240e-12, b: 260e-12}, {}, 260),
+                            ({}, {a: 260e-12, b: 240e-12}, 260)):
+            f = self.figures(link(drv_p=p, drv_n=n))
+            self.assertAlmostEqual(f["t_drv_ps"], worst, delta=2)
+
     # --- faults that must be counted ---
     def test_stuck_output(self):
         for level, errors in ((0.0, ONES), (VDD, SLOTS - ONES), (VDD / 2, SLOTS), (0.35 * VDD, SLOTS)):
@@ -242,7 +295,7 @@ class LinkMeas(unittest.TestCase):
 
     def test_no_ready_and_no_sampling_clock(self):
         f = self.figures(link(ready=None, rx=0.0, sa_from=CYCLES))
-        self.assertEqual(list(f), ["errors", "latency_ps", "wakeup_ns", "ready_ns", "slots"])
+        self.assertEqual(list(f), ["errors", "latency_ps", "t_drv_ps", "wakeup_ns", "ready_ns", "slots"])
         self.assertEqual(f["errors"], SLOTS)
         self.assertAlmostEqual(f["latency_ps"], 2000, delta=2)
 
@@ -287,6 +340,15 @@ class LinkMeas(unittest.TestCase):
         i = NAMES.index("v(rx_out)")
         self.fails(text(CLEAN[:i] + CLEAN[i + 1:], NAMES[:i] + NAMES[i + 1:]))
         self.fails(text(CLEAN + [CLEAN[0]], NAMES + ["time"]))
+
+    def test_missing_driver_outputs(self):
+        for name in ("v(out_n)", "v(out_p)"):
+            i = NAMES.index(name)
+            self.fails(text(CLEAN[:i] + CLEAN[i + 1:], NAMES[:i] + NAMES[i + 1:]))
+        lines = text(CLEAN).splitlines()
+        words = lines[500].split()
+        words[NAMES.index("v(out_n)")] = "nan"
+        self.fails("\n".join(lines[:500] + ["  ".join(words)] + lines[501:]))
 
     def test_garbled_rows(self):
         lines = text(CLEAN).splitlines()

@@ -1,14 +1,10 @@
-* linkbody.spice: the body of the link benches (bench/link.sp, link32.sp, link15.sp), which set
-* its parameters: tper (the bit period), pat (0 PRBS7 at 1 Gb/s, 1 PRBS7 at 1.5 Gb/s, 2 run32),
-* skew_ps, vos_mv, tstop (the run's end).
-* Asleep from power-up; en rises at 5 ns; the logic wakes, trims and releases the link; 127 fixed
-* bit slots start at en + 100 ns. Each end gets the bench clock through its own kit buffer (a real
-* source impedance and real edges), the receiver's delayed by skew_ps. The pattern is launched on
-* the clock's falling edge through a kit buffer. vdd feeds the IP's analog blocks (driver, receiver,
-* bias, clocking) and is the supply whose power is measured, over the 127 slots; vdd_d feeds the
-* logic and its output buffers, vb the bench's own buffers.
-* Prints power_mw; writes link.dat, from which bench/linkmeas.py prints errors, latency_ps,
-* wakeup_ns, eye_mv and swing_mv.
+*------------------------------------------------------------------------------
+* linkbody.spice   Body of the link benches
+*------------------------------------------------------------------------------
+* The decks set tper, pat (0 PRBS7 at 1 Gb/s, 1 PRBS7 at 1.5 Gb/s, 2 run32), skew_ps, dvt_mv and
+* tstop. Asleep from power-up, en at 5 ns, 127 fixed bit slots from en + 100 ns. vdd feeds the IP's
+* analog blocks and is the supply whose power is measured; vdd_d feeds the logic and its output
+* buffers, vb the bench's own buffers.
 .include $ROOT/ip/gl_link.spice
 .include $ROOT/ip/gl_cal_io.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -36,7 +32,10 @@ xbr rst_n rstn_s vb 0 sg13g2_buf_1
 xbe en en_s vb 0 sg13g2_buf_1
 * cal_en = 1 (search), trim_in = 0: tie cells, as on the die
 xcal1 cal_en vdd_d 0 sg13g2_tiehi
-xl clk_tx clk_rx d rst_n en cal_en 0 0 0 0 0 0 rx_out ready sat vdd vdd_d 0 gl_link vos={vos_mv*1e-3}
+xl clk_tx clk_rx d rst_n en cal_en 0 0 0 0 0 0 rx_out ready sat vdd vdd_d 0 gl_link
+* a receiver offset for the rows that need one: dvt_mv shifts the threshold of gl_rx's ip input
+* device, set from the control block
+vdvt dvt 0 {dvt_mv*1e-3}
 * rx_out's load: the logic's input bridge and a kit buffer, as a real receiver output would see
 xbo rxo_b rx_out vdd_d 0 sg13g2_buf_1
 
@@ -45,8 +44,13 @@ xbo rxo_b rx_out vdd_d 0 sg13g2_buf_1
 vtper tperv 0 {tper}
 .control
 set num_threads=1
+let dvtv = @vdvt[dc]
+if dvtv ne 0
+  alter @n.xl.xrx.xm1.nsg13_lv_nmos[delvto] = $&dvtv
+end
 * only the measured nodes are kept: the run is long
-save v(clk_tx) v(xl.clk_sa) v(xl.ip) v(xl.in) v(rx_out) v(ready) v(d) v(en) i(vdd) v(vdd) v(tperv)
+save v(clk_tx) v(xl.clk_sa) v(xl.ip) v(xl.in) v(rx_out) v(ready) v(d) v(en) v(xl.out_p) v(xl.out_n)
++ i(vdd) v(vdd) v(tperv)
 run
 let clk_tx = v(clk_tx)
 let clk_sa = v(xl.clk_sa)
@@ -56,9 +60,11 @@ let rx_out = v(rx_out)
 let ready = v(ready)
 let d = v(d)
 let en = v(en)
+let out_p = v(xl.out_p)
+let out_n = v(xl.out_n)
 set wr_singlescale
 set wr_vecnames
-wrdata link.dat clk_tx clk_sa ip in rx_out ready d en
+wrdata link.dat clk_tx clk_sa ip in rx_out ready d en out_p out_n
 * power over the 127 fixed slots
 let tslots = 105e-9 + 127 * v(tperv)[0]
 meas tran iavg avg i(vdd) from=105n to=$&tslots

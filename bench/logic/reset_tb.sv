@@ -2,7 +2,7 @@
 // Reset is asserted with every input unknown (X) and the clock running, held, and released with the
 // inputs random (fixed seed); then again in the middle of a calibration, and during sleep. Every
 // output bit is sampled on both clock edges and between them, under reset and for 60 cycles after.
-// Prints one line, "reset_unknowns = N": the number of output bits (of 12) ever seen X or Z.
+// Prints one line, "reset_unknowns = N": the number of output bits (of 13) ever seen X or Z.
 // A known output bit with a wrong reset value prints a "reset_fail:" line (the script then fails).
 
 `timescale 1ps / 1ps
@@ -10,24 +10,24 @@
 module reset_tb;
 
   localparam int HALF = 500;           // 1 GHz clock
-  localparam int NOUT = 12;
+  localparam int NOUT = 13;
 
   logic       clk = 1'b0;
   logic       rst_n, en, cal_en, cmp;
   logic [5:0] trim_in;
-  logic       clk_en, tx_en, pre, eq, ready, sat;
+  logic       clk_en, tx_en, pre, eq, ready, sat, trim_h;
   logic [5:0] trim;
 
   gl_cal dut (
     .clk(clk), .rst_n(rst_n), .en(en), .cal_en(cal_en), .trim_in(trim_in), .cmp(cmp),
-    .clk_en(clk_en), .tx_en(tx_en), .pre(pre), .eq(eq), .trim(trim), .ready(ready), .sat(sat)
+    .clk_en(clk_en), .tx_en(tx_en), .pre(pre), .eq(eq), .trim(trim), .trim_h(trim_h), .ready(ready), .sat(sat)
   );
 
   always #HALF clk = ~clk;
 
   // all outputs as one vector, and the SLEEP values expected under reset
-  wire [NOUT-1:0] outs     = {sat, ready, trim, eq, pre, tx_en, clk_en};
-  wire [NOUT-1:0] at_reset = {1'b0, 1'b0, 6'b0, 1'b0, 1'b1, 1'b0, 1'b0};
+  wire [NOUT-1:0] outs     = {trim_h, sat, ready, trim, eq, pre, tx_en, clk_en};
+  wire [NOUT-1:0] at_reset = {1'b0, 1'b0, 1'b0, 6'b0, 1'b0, 1'b1, 1'b0, 1'b0};
 
   logic [NOUT-1:0] unknown = '0;       // bits ever seen X or Z
   int              wrong   = 0;

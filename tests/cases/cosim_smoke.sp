@@ -35,7 +35,7 @@ Vcmp cmp 0 PWL(0 0 8.3n 0 8.35n {vdd} 16.3n {vdd} 16.35n 0 20.3n 0 20.35n {vdd}
 + 24.3n {vdd} 24.35n 0 28.3n 0 28.35n {vdd} 32.3n {vdd} 32.35n 0 36.3n 0 36.35n {vdd})
 
 XCAL clk rst_n en cal_en vss vss vss vss vss vss cmp
-+ clk_en tx_en pre eq trim0 trim1 trim2 trim3 trim4 trim5 ready sat vdd_d vss gl_cal_io
++ clk_en tx_en pre eq trim0 trim1 trim2 trim3 trim4 trim5 trim_h ready sat vdd_d vss gl_cal_io
 
 .control
 set num_threads=1

@@ -56,11 +56,11 @@ R. Drost, Sun Microsystems; ISSCC paper 22.8).
 All figures: schematic (transistors, the kit's models), from the sign-off run of commit 182c4ae
 (`signoff run signoff/gomlink.toml`, 2026-12-21), the link rows re-measured from that run's records
 by bench/linkmeas.py as now committed (the first script counted a bit whose output had crossed 50%
-but not yet 80% of the swing at the 800 ps check instant as an error; see docs/design-notes.md).
+but not yet 80% of the swing at the 800 ps check instant as an error; see doc/design-notes.md).
 
 Figures come from `signoff sim` or `signoff run` on the schematic (transistors, with the kit's
 models; no layout is drawn yet). The run that made each figure is named beside it; the datasheet
-(docs/datasheet.md) has the rest. What is not met stands in signoff/pending with its best figure.
+(doc/datasheet.md) has the rest. What is not met stands in signoff/pending with its best figure.
 
 ## Commands
 
@@ -82,6 +82,6 @@ that failed is listed in signoff/pending, which CI prints; no release is cut whi
 
 `ip/` blocks (SPICE), `rtl/` logic, `bench/` benches (ngspice decks, the measurement script),
 `signoff/` the configuration, the locked limits and the pending list, `tests/` the project's own
-tests (`tests/cases/` inputs written here, `tests/faults/` planted faults), `docs/` datasheet, design
+tests (`tests/cases/` inputs written here, `tests/faults/` planted faults), `doc/` datasheet, design
 notes and the design review's table. `model/`, `layout/` and `flow/` are not built yet (see
 signoff/pending).

@@ -46,7 +46,7 @@ is named above it, with the run that made it. Figures not met stand in signoff/p
 All figures: schematic (transistors, the kit's models), from the sign-off run of commit 182c4ae
 (`signoff run signoff/gomlink.toml`, 2026-12-21), the link rows re-measured from that run's records
 by bench/linkmeas.py as now committed (the first script counted a bit whose output had crossed 50%
-but not yet 80% of the swing at the 800 ps check instant as an error; see docs/design-notes.md).
+but not yet 80% of the swing at the 800 ps check instant as an error; see doc/design-notes.md).
 
 Corners: tt 1.2 V 27 C nominal wire; ss_hot 1.08 V 85 C and ss_cold 1.08 V 0 C with the high-R
 high-C wire (wire_rsq 0.103, wire_cscale 1.10); ff_hot 1.32 V 85 C with the low-R low-C wire.

@@ -1,0 +1,207 @@
+# gomlink: design notes
+
+Each design failure met while building the link: what was seen, its cause and its fix. Figures name
+the run that made them: `signoff sim signoff/gomlink.toml BENCH --corner C` on the schematic unless
+said otherwise, with the project's files as they stood at that step.
+
+## Failures and fixes
+
+### Kit cells have their output first
+Seen: the first driver bench's clock and data stood still at mid-rail. Cause: the kit's standard
+cells list the output first (`sg13g2_buf_1 X A VDD VSS`); the bench wired the buffer backwards.
+Fix: benches instantiate kit cells output first.
+
+### The driver missed its 90 ps budget
+Seen: t_drv (clk pin to out 50%) 158 ps rising and 139 ps falling at tt and 251 ps at ss_cold on the
+first cut; 213 ps at ss_cold after resizing (driver bench, `signoff sim ... drv`). Cause: four gate
+levels between clk and the outputs (clock gate, clock inverter, C2MOS slave, NAND output); at ss_cold
+a fanout-of-4 inverter takes 87 ps, so four levels cannot reach 90 ps. Attempts at ss_cold: a fully
+complementary clocked output gate, 170 ps (the PMOS stack in the pull-up); the pull-up reduced to a
+strobe PMOS and a holder, 100 ps; wider data devices, 94 ps; the output's NMOS source node used to
+precharge the pull-up side, 82 ps before wire loads and 91.6 ps with them; fire_zero built one stage
+shorter after the master, 85.1 ps. Fix: the bit and its complement are precomputed from the master
+latch and gated by the retimed enable before the clock edge; each output is set directly by an NMOS
+on clk, and pulled up by a PMOS driven by nand(clk, fire). A falling output takes one gate level and a
+rising one two. Tried and dropped: one clk NMOS shared by both strobes (101 to 146 ps). Costs: the clk
+pin carries about 45 fF (31 um of gate and its wire, against 10.6 um before), and the output is held
+by weak ratioed holders in the clk-low half (droop under 8 mV). Asleep every clk-driven node stays at
+its rail; a toggling d draws nothing (0.303 uA for the driver alone at ff_hot, clk running).
+
+### Driver data devices at the rails cost sleep current
+Seen: with the master latch's data devices next to the rails, a toggling d drew 0.27 uA asleep at
+ff_hot. Fix: the clock devices sit at the rails, so the opaque master isolates d.
+
+### The tx_en retiming latch never flipped
+Seen: on sleep entry enable stayed high. Cause: the 0.3 um retiming latch drove about 30 fF directly
+and its keeper undid each partial write. Fix: the latch node drives one small inverter; enable and
+enable_b are buffered after it.
+
+### The XSPICE shift register ran at half rate
+Seen: the link bench's measurement script refused the stimulus as no PRBS7 (it checks the sent
+bits against the recurrence); the sent bits came in pairs. Cause: a 7-stage shift register of
+XSPICE d_dff instances clocked through an adc_bridge and an inverter advanced on every other
+falling edge; the cause inside XSPICE was not found. Fix: the patterns are PWL sources written by
+bench/common/gen_patterns.py (committed with its output), one edge a bit on the falling clock edge.
+
+### ngspice's `source` replaces the circuit
+Seen: a bisection kept in a file and run with `source` from the trim deck's control block ran its
+transients on an empty circuit. Cause: `source` loads the file as a new circuit. Fix: the
+bisection loop is written out in each deck (bench/trim.sp, bench/cal10.sp).
+
+### Latency past 800 ps with the first receiver
+Seen: link at tt, 54 errors and latency 834 ps; every bit after a transition read late at the
+800 ps check point. Cause: gl_clk's NOR and two-inverter driver plus a StrongArm, an SR latch and
+an output inverter took 334 ps after the sampling edge. Fix: gl_clk is one NOR with 9 um PMOS
+driving clk_sa; rx_out comes from a NAND of the SR latch's qb and the StrongArm's yp, so a 1 needs
+one gate after the StrongArm; a 16 um input pair and 6.4 um tail. Link at tt: 0 errors, 665 ps;
+at ss_cold: 0 errors, 744 ps (runs named in the datasheet).
+
+### Calibration decisions alternated
+Seen: in the trim bench (tt, 2 mismatch samples) with the first fast receiver, one sample ended at
+code 0 and the other at full scale with 63 mV left; during the search the decisions on shorted
+inputs alternated 1, 0, 1, 0 (decisions read in the wake transient), while the input difference at
+the decision instant was 0.03 mV. Cause: the SR latch and output gates on the StrongArm's outputs
+yp and yn load them by an amount that depends on the last decision (a stacked gate's input
+capacitance depends on its partner input), a hysteresis of 3 to 6 mV, larger than the offset
+being trimmed. Fix: dummy gates, so that yp and yn each drive the same gates, at the same stack
+position, with partner inputs in the same state, whatever was decided last (ip/gl_rx.spice).
+Tried on the way and dropped: a 2 um internal-node reset and 2 um cross-coupled PMOS with mirror
+gates on q and qb; decisions were clean, but the link's latency at ss_cold rose from 744 to 889 ps
+(64 errors), because the mirrors loaded q and qb, whose edges carry a 0 to rx_out. Trim bench at
+tt, 2 samples, with the first mirror version: residual 0.16 and 1.41 mV after trim.
+
+### The calibration ends at the wrong code
+Seen: in the whole sign-off run (trim bench, 16 mismatch samples at tt), the search takes the right
+sign but keeps magnitude bits that overshoot: codes 31, 47, 63 for raw offsets of 0.3 to 16 mV, and
+28 to 62 mV left after trim. The bisections at a fixed code, each a single decision from reset, show
+the trim working; the search, a run of decisions every cycle, does not flip where the bisection says
+it should. Cause, in part: the internal nodes' 0.3 um reset PMOS leaves xp and xn short of VDD when
+the next decision starts, and a switched-in trim unit's capacitor adds to what they must recover, so
+the loaded side starts ahead instead of behind. With a 1 um or 2 um reset (trim bench at tt, seeds 1
+and 2, run by hand) the lower bits behave but the MSB stays set: codes 16 and 48, 27 to 29 mV left.
+An earlier version of the receiver, with 2 um cross-coupled PMOS, a 2 um internal reset and mirror
+gates, trimmed the same two seeds to 0.16 and 1.41 mV, but its latency at ss_cold was 889 ps. A third
+lead, not run in the sign-off run and not in the netlist: the switches' gate overlap couples each
+fall of xp and xn into the enable lines, which a minimum NAND lets bounce by an amount that depends
+on the sign bit; gate capacitors on the enable lines would hold them. Closed by the four entries
+that follow it: the causes were the slow enable lines, the short reset phase, and the first switch-on
+of a trim unit.
+
+### The trim enable lines settled after the decision
+Seen: in a calibration transient at tt (mismatch sample 12, decisions and the trim lines saved), the
+MSB's enable line enp4 still stood at 1.17 V when the first magnitude decision was taken, 450 ps after
+the logic set trim4; that decision was made untrimmed, so the search kept the MSB (code 48, 38 mV left).
+Cause: a minimum NAND drove each line into its 16 switch gates plus the decoupling gate capacitors
+that had been added against enable-line bounce (9.6 um of gate on enp4). Fix: the capacitors are
+gone, and each line is driven by an inverter from a NOR of the complemented bit and sign, so that one
+device holds the line in either state; enp4 settles within 100 ps at tt.
+
+### The reset phase was cut short at ss 0 C
+Seen: at ss_cold, 400 ps into the nominal reset phase xp and xn still stood at 0.1 V; they reached
+vdd only just before the next decision. Cause: gl_clk's clk pull-down was 0.64 um, so clk_sa took
+about 300 ps to fall, and the reset PMOS of xp and xn barely conducted until then. Fix: a 3 um
+pull-down; the reset devices of xp and xn are 2.5 um and those of yp and yn 4.8 um.
+
+### The receiver was too slow once it reset fully
+Seen: with the reset complete, clk_rx falling to rx_out took 294 ps for a 1 and 375 ps for a 0 at
+ss_cold (receiver end alone, +-45 mV, code 0), against a 250 ps budget. Cause: the NAND SR latch and
+the NAND output gate put two and three slow gates after the StrongArm; at ss_cold a PMOS-input gate
+responds only once yp or yn is below vdd - |Vtp|, about half the supply. Fix: an output latch in
+which yp drives rx_out's pull-up PMOS directly and yn reaches the pull-down through one skewed
+inverter, a weak keeper holding the state through the reset phase; a 10 um tail; gl_clk's NOR with
+18 um PMOS. Sweeps at ss_cold (code 0, +-45 mV) gave 225 ps for a 1 and 245 ps for a 0; wider input
+pairs, wider cross-coupled NMOS and a smaller output reset were slower. Link at ss_cold: latency
+717 ps (787 ps with the first receiver).
+
+### The first wake's MSB decision was wrong at ss 0 C
+Seen: in cal10 at ss_cold the two wakes ended at different codes (16 then 3 for -10 mV, 48 then 35
+for +10 mV): the first wake kept its MSB. Cause: a trim unit switched on for the first time after
+power-up shares its capacitor's charge with xp during the reset phase in which it turns on, and at
+ss_cold the decision half a cycle later saw xp not yet restored. Fix: the logic takes the decision
+made one and a half cycles after a trim change (magnitude steps of five cycles), after the unit has
+gone through a whole decision and reset. Wake-up grows by five cycles, to 41 to 45 ns.
+
+### A truncating search leaves more than one step
+Seen: cal10 at tt and ss with the trim working: 1.09 to 1.44 LSB at ss_cold and tt (limit 1 LSB).
+At tt with -10 mV the balance point lay at code 4 within 0.1 mV; the decision there went either way,
+the search cleared the bit and ended at code 3, a whole step (2.5 mV locally, 1.1 average steps) plus
+half the hysteresis away. Cause: successive approximation with integer steps ends at floor(b), so it
+leaves up to one step plus the comparator's hysteresis. Fix (after a review of the revision): a
+half-weight unit, switched on on the side opposite the sign for the whole magnitude search, makes the
+search end at round(b); it is a switch alone, its far diffusion open, which measures 0.48 to 0.57 LSB
+(trimrange bench, all four corners). A capacitor of the kit's minimum size would have weighed 0.68.
+
+### The flip point depended on the last decision
+Seen: the flip points with the last decision a 1 and a 0 differed by up to 1 mV at ss_hot (the later
+one lower) and by 0.9 mV at tt (the later one higher), measured by bisection in clocked operation at
+codes 0 and +-5. Cause: two effects of opposite sign. The kickback of one decision stays on the
+shorted inputs into the next, because the 2 um input short equalises the wires' 1 pF slowly; and a set
+PMOS of the output latch has more gate capacitance while its drain sits at vdd, so the node that won
+last time is heavier. Fix: an 8 um input short in gl_bias, and a 0.3 um PMOS on each of yp and yn with
+both ends on the other output, which adds the mirror image of the set PMOS's dependence. Tried and
+dropped: 1.6 um cross-coupled PMOS (0.5 mV at ss_hot but 2.5 mV at ff_hot) and half-width dummies
+(1 um), which over-compensated to 1.75 mV.
+
+### The first decoder of the offset source was an ideal source in the IP
+Seen: ip/gl_link.spice held the bench's offset source between gl_bias and gl_rx. Fix: the link
+benches shift the threshold of gl_rx's ip input device instead (`alter` of its delvto from the deck's
+control block, dvt_mv), and the trim benches keep their source in bench/common/clocked_offset.spice.
+
+### The pitchfork's tines touched the wire spine
+Seen: the first extraction of the drawn pitchfork reported a and b shorted. Cause: the wire spine sat
+one end gap too close, so the driver tines reached it. Fix: the spine moved out by the facing length
+and two end gaps.
+
+### Minimum-area errors at single vias
+Seen: the first DRC of the wire segment and of gl_bias failed M1.d and M2.d at single vias. Cause: a
+contact's or via's own metal stays under 0.09 um2. Fix: metal patches of 0.6 um at those vias. The
+kit's via_stack PCell takes its column and row counts as integers; given as strings it fails.
+
+### The extracted wire capacitance is lower than the hand estimate
+Seen: the drawn segment extracts to 76.5 aF/um to ground and 64.3 aF/um between the pair, 0.820 pF
+differential-mode over 4 mm, against 0.885 pF from the coefficients. Cause: the hand estimate kept
+half the substrate fringe beside the grounded neighbours; the extraction shields nearly all of it.
+Fix: gl_wire uses the extracted values, and the pitchfork's tines were shortened from 29 to 25.5 um
+(C_c 36.3 fF) to keep the swing at 50 mV at 1.2 V.
+
+### XSPICE slowed every analog run
+Seen: a 45 ns calibration transient took 37.8 s and 4132 time points. Cause: XSPICE lowers the
+truncation tolerance trtol to 1 wherever an A device is present. Fix: `xtrtol=7` in the sign-off
+configuration keeps ngspice's default for the analog parts: 20.6 s and 2273 points, the same decisions;
+a 234 ns link run takes about 2 minutes instead of 8 to 15.
+
+### The measurement counted on-time bits as errors
+Seen: the sign-off run of commit 182c4ae printed 32 errors at ss_hot and ss_cold with a latency of
+792 and 787 ps, under the 800 ps limit. Cause: bench/linkmeas.py took a bit as valid only when
+rx_out was within 20% of its rail at the 800 ps check instant, while latency is taken at the 50%
+point; an output that crossed 50% at 787 ps was still on its edge at 800 ps. Fix: a bit is right
+when rx_out is on its side of vdd/2 at the check instant and within 20% of its rail a quarter period
+later, so an output stuck mid-rail is still wrong; a test holds an edge centred at 790 ps. Re-measured
+from the same run's records: 0 errors at every corner.
+
+### The link bench is slow
+Seen: one 234 ns link run takes 8 to 20 minutes at one thread (about 20 ms a time step for ~370
+kit MOS devices, 24,000 steps). Cause: the PSP model's evaluation dominates; KLU and a looser
+vntol gave nothing, trapezoidal integration 17%. Fix, partial: only the measured nodes are saved,
+reltol stays at 1e-3, and CI runs the corners in parallel.
+
+## Wall time of each bench, one thread
+
+Measured in the sign-off run of commit 182c4ae (8 cores, the runs of a bench started together and
+sharing them with the other benches' runs), from each run's deck to its log:
+
+| bench | runs | wall time a run |
+|---|---|---|
+| link (234 ns, PRBS7 at 1 Gb/s) | 4 | 797 to 906 s |
+| link32 | 4 | 745 to 848 s |
+| link15 (192 ns) | 4 | 680 to 945 s |
+| linkvos (link with a receiver offset, ss_cold) | 2 | 484 and 593 s |
+| trim (one mismatch sample) | 64 | 141 to 377 s |
+| cal10 | 8 | 427 to 508 s |
+| sleep | 1 | 148 s |
+| logic (Icarus reset test) | 1 | under 1 s |
+
+Alone on one thread (runs by hand while designing, `signoff sim` at tt): link about 8 minutes, trim
+about 3 minutes, cal10 about 6 minutes. The whole sign-off run took about 85 minutes: the spec check 4252 s, the
+two planted faults 843 s (cal10 at every corner in a patched copy each). That is far over the 30
+minutes aimed at, though inside CI's 120: the link benches and the 64 trim runs dominate.
