@@ -19,8 +19,10 @@ xbuf_clock  clk_sa  ck  vb  0  sg13g2_buf_8
 *----- inputs ------------------------------------------------------------------
 * the differential flips each cycle just after clk_sa falls, and settles in the reset phase;
 * 100 ohm and each wire's far-end capacitance hold the inputs against the kickback
-vip_source  ip_source  0  pulse({vcm - 0.5*vdiff} {vcm + 0.5*vdiff} {tper + 50p} 30p 30p {tper - 30p} {2*tper})
-vin_source  in_source  0  pulse({vcm + 0.5*vdiff} {vcm - 0.5*vdiff} {tper + 50p} 30p 30p {tper - 30p} {2*tper})
+vip_source  ip_source  0  pulse({vcm - 0.5*vdiff} {vcm + 0.5*vdiff} {tper + 50p} 30p 30p
++                               {tper - 30p} {2*tper})
+vin_source  in_source  0  pulse({vcm + 0.5*vdiff} {vcm - 0.5*vdiff} {tper + 50p} 30p 30p
++                               {tper - 30p} {2*tper})
 rsource_p   ip_source  ip  100
 rsource_n   in_source  in  100
 cwire_p     ip  0  {0.885p*wire_cscale}

@@ -1,101 +1,182 @@
-============================
+==============================
 gomlink: design review table
-============================
+==============================
 
-The findings of the plan's design review (R1 to R11) and of its second reading (C1, C2), each with
-the test or run that shows it closed, or why it is not closed yet. "Run" means a ``signoff sim`` or
-``signoff run`` of the named bench on the schematic; the figures are in the README's results table
-and the datasheet, with the run that made them.
+The findings of the plan's design review (R1 to R11), of its second reading (C1, C2), of the review of
+the first circuit (D1 to D6) and of the review of the revised receiver and calibration (F1 to F4, from a
+reviewer given only the specification and the revision). Each row gives the failing case, its
+severity, what the design does about it and the test or run that covers it. Figures are in the
+README's results table, with the run that made them. The revision was reviewed after a first cut of its
+output latch, clock driver and decode had been simulated, and before the rounding unit was built.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 22 30 28 16
+   :widths: 4 24 6 30 24 12
 
    * - #
-     - finding
-     - what the design does
+     - failing case
+     - severity
+     - fix
      - shown by
      - status
    * - R1
      - A kit flip-flop's clock-to-output eats the 0.5 ns settling window
-     - gl_drv fires the bit through a C2MOS slave stage from a master latch; gl_clk samples on clk's
-       falling edge through one NOR
-     - link bench at ss_hot: eye 90.5 mV (row eye_slow, limit 8 mV); t_drv from a driver bench by
-       hand (135 ps at tt, over its 90 ps budget); t_drv is not printed by the link bench yet
-     - open in part: t_drv misses its budget and is not printed by the link bench
+     - high
+     - gl_drv precomputes the bit from a master latch and sets each output one or two gate levels
+       after clk rises; gl_clk samples on clk's falling edge through one NOR
+     - drv bench: t_drv_ps (project row t_drv, 90 ps, every corner); link bench: eye_mv at ss_hot
+       (eye_slow) and t_drv_ps
+     - closed
    * - R2
      - 0.4/0.4 um pair: C_w 1.5 pF, swing 30 mV, model off by 17%
-     - Metal4 pair at w = s = 0.8 um with grounded neighbours, C per um from the kit's Metal4
-       coefficients (ip/gl_wire.spice)
-     - link bench: swing 50.9 mV at tt, 45.6 at ss_cold; the wire_seg extraction and the model rows
-       are not built
-     - open: wire_seg and model are in signoff/pending
+     - high
+     - Metal4 pair at w = s = 0.8 um with grounded neighbours; C per um from the drawn 100 um
+       segment, extracted (make structures); C_c from the drawn pitchfork, its tines re-sized for
+       50 mV
+     - make structures; link bench swing_mv; the model rows are not built
+     - open in part: model in signoff/pending
    * - R3
      - A latch-based clock gate on vdd toggles asleep: 14 uA
-     - only static gates see the running clock: gl_clk is one NOR; gl_drv retimes tx_en in a latch
-       clocked only while a change is pending and gates its clock with a NOR
-     - sleep bench at ff_hot with d toggling: current_ua (row sleep_current)
-     - closed by the sleep run
+     - high
+     - only static gates see the running clock on an input; asleep every clock-driven node of
+       gl_drv and gl_clk stays at its rail
+     - sleep bench at ff_hot with d toggling (sleep_current)
+     - closed
    * - R4
      - One gl_clk for both ends 4 mm apart
-     - each end has its own clock input (clk_tx, clk_rx), each fed by its own kit buffer; tx_en
-       crosses over a 4 mm control wire (a second gl_wire)
-     - link bench topology (bench/common/linkbody.spice: skew_ps); the skew sweep for the datasheet
-       is not run yet
+     - high
+     - each end has its own clock input, fed by its own kit buffer; tx_en crosses over a 4 mm
+       control wire
+     - link bench topology (skew_ps); the skew sweep is not run
      - open in part: no skew sweep yet
    * - R5
      - gl_clk's delay counted nowhere; cmp read too early; bridges default to 1 ns
-     - gl_cal captures cmp on clk's falling edge, 1.5 cycles after the trim changes; the bench
-       launches d on the falling edge; every bridge delay is set in ps (ip/gl_cal_io.spice); latency
-       from gl_drv's clk pin
-     - link bench at ss_cold: latency 787 ps, wake-up 36.3 ns, 0 errors; flow slack not built
-     - open in part: the flow is in signoff/pending
+     - high
+     - cmp is captured on clk's falling edge; the bench launches d on the falling edge; every
+       bridge delay is set in ps; latency is measured from gl_drv's clk pin
+     - link bench at ss_cold: latency, wake-up; flow slack not built
+     - open in part: flow in signoff/pending
    * - R6
      - Asleep, clk_sa high leaves the StrongArm metastable; rx_out mid-rail
-     - asleep clk_sa is low (NOR with clk_en_b) and the SR latch is reset by clk_en low (see C2)
+     - medium
+     - asleep clk_sa is low and clk_en low holds rx_out at 0 through the output latch
      - sleep bench prints rx_out_mv at ff_hot
-     - closed by the sleep run
+     - closed
    * - R7
-     - Second wake starts from the old trim
-     - the search starts from trim 0 on every wake (rtl/gl_cal.sv, PRE1)
-     - cal10 wakes twice and prints both codes: equal at every corner in the sign-off run; the
-       logic's own bench is not built
+     - A second wake starts from the old trim
+     - medium
+     - the search starts from trim 0 on every wake
+     - cal10 wakes twice and takes the worse of the two codes (cal10_error)
      - closed by cal10; logic bench in signoff/pending
    * - R8
      - Logic too deep for 1 GHz in the slow library
+     - medium
      - one-hot states, at most two gate levels, comparisons registered a cycle ahead
      - flow rows (not built)
      - open: flow in signoff/pending
    * - R9
-     - Errors counted over too few bits; stuck output matches half
+     - Errors counted over too few bits; a stuck output matches half
+     - high
      - 127 fixed slots from en + 100 ns; a missing or late bit is an error; no ready gives errors =
-       127 and wakeup = run length; the sent bits must be PRBS7
-     - tests/test_linkmeas.py (25 cases: stuck 0/1/mid-rail, late and no ready, late bit, swapped
-       edge and sign, factor of 2, worst in both orders, missing and garbled input)
+       127
+     - tests/test_linkmeas.py
      - closed by the tests
    * - R10
      - 64 trim runs of slow ramps take hours
-     - offsets by bisection of a bench source in short transients inside one control block; a run
-       keeps its mismatch sample
-     - trim bench: 141 to 377 s a sample in the sign-off run (design notes, wall times)
-     - open in part: over the 60 s a run budget, and the whole run over 30 minutes
+     - medium
+     - flip points by bisection in short clocked transients inside one control block; a run keeps
+       its mismatch sample
+     - trim bench wall time (doc/design-notes.md)
+     - closed
    * - R11
      - Swing single-ended and settled
-     - swing = mean of abs(v(ip) - v(in)) at clk_sa's rising edges (bench/linkmeas.py)
+     - low
+     - swing = mean of abs(v(ip) - v(in)) at clk_sa's rising edges
      - link bench swing_mv; the model bench is not built
      - closed for the link bench
    * - C1
      - Latency signed off only with the trim loads off
-     - the project's own rows latency_trimmed and errors_trimmed run the link at ss_cold with a
-       bench offset of -36 and +36 mV in series with the receiver's ip, which the calibration
-       answers with most of its range
-     - bench linkvos in the sign-off run: 842 ps and 32 errors at -36 mV, against 787 ps and 0
-       errors with no offset
-     - the case holds: unmet, in signoff/pending
+     - high
+     - project rows latency_trimmed and errors_trimmed: the link at ss_cold with a 36 mV offset of
+       each sign in series with gl_rx's ip (bench/linkvos.sp), which the calibration answers with
+       most of its range
+     - linkvos bench
+     - see the results table
    * - C2
      - pre resets the SR latch during the calibration that reads it
-     - gl_rx has a clk_en port in place of pre: the SR latch is reset while clk_en is low (asleep);
-       pre drives gl_bias only
-     - trim and cal10 benches: the logic reads the receiver's decisions with pre and eq on and takes
-       the right sign at every corner (cal10_sign met); the sleep run shows rx_out at 0 V asleep
-     - closed; the search's magnitude is a separate miss (offset_trimmed, cal10_error)
+     - high
+     - clk_en, not pre, resets the output latch; pre drives gl_bias only
+     - trim and cal10 benches; sleep bench
+     - closed
+   * - D1
+     - The trim barely acts in clocked operation: xp/xn reset only to 1.0 V
+     - high
+     - clk_sa's pull-down 3 um and the reset PMOS 2.5 um (xp, xn) and 4.8 um (yp, yn), so every
+       node is back at its rail at ss_cold; inverter-driven enable lines; the logic uses the
+       decision made 1.5 cycles after a trim change
+     - trim bench in clocked operation, both last decisions (offset_trimmed, 16 samples, every
+       corner); trimrange bench (trim_range, trim_hysteresis)
+     - closed
+   * - D2
+     - No latency margin: 787 ps at ss_cold, 842 and 1010 ps trimmed
+     - high
+     - an output latch one stage from yp and two from yn, a 10 um tail, gl_clk's NOR with 18 um
+       PMOS; estimated wire loads on every internal net
+     - link and linkvos benches at ss_cold; rx bench (rx_core.toml) on the drawn receiver
+     - see the results table
+   * - D3
+     - Schematics without wire loads
+     - medium
+     - gl_drv and gl_clk carry labelled capacitors at 0.18 fF/um from estimated lengths, scaled by
+       wire_cscale; gl_rx and gl_bias are drawn and carry their extracted wiring instead
+     - the netlists; rx_core.toml pex
+     - closed
+   * - D4
+     - An ideal offset source inside ip/gl_link.spice
+     - medium
+     - the IP netlist holds blocks only; the offset source is the bench's
+       (bench/common/link_vos.spice, bench/common/clocked_offset.spice)
+     - ip/gl_link.spice
+     - closed
+   * - D5
+     - The driver misses its budget unreported
+     - high
+     - a driver with the data precomputed before the edge and one or two gate levels after clk; the
+       link bench prints t_drv_ps
+     - drv bench (t_drv, every corner); link bench t_drv_ps; link15 (stretch)
+     - closed; rate15 unmet at ss_cold (stretch, in signoff/pending)
+   * - D6
+     - CI took 85 minutes
+     - medium
+     - clocked bisections of four decisions a transient; xtrtol=7 for the analog parts; every row
+       still runs
+     - CI log; doc/design-notes.md, wall times
+     - see doc/design-notes.md
+   * - F1
+     - The rounding half unit weighs 0.68 of a unit, not 0.5, with a 0.26 um capacitor
+     - high
+     - the half unit is a switch alone; the unit capacitor 0.15 x 0.21 um
+     - trimrange bench: trim_half_unit (0.4 to 0.6, every corner)
+     - closed
+   * - F2
+     - The set PMOS loads yp and yn by the last decision
+     - medium
+     - a 0.3 um PMOS on each of yp and yn with both ends on the other output adds the mirror image
+       of that load; an 8 um input short clears the kickback between decisions
+     - trimrange bench: trim_hysteresis and trim_hysteresis_mv at codes 0, +-5, +-31 and with the
+       half unit
+     - closed
+   * - F3
+     - sat no longer means out of range with the half unit on
+     - low
+     - sat now means the offset lies beyond full scale less the half step, as the logic's header
+       says
+     - logic bench (not built)
+     - open: logic bench in signoff/pending
+   * - F4
+     - trim_h left on if en falls mid-search
+     - low
+     - trim_h is a flip-flop set entering M4A and cleared leaving M0E or when en_s falls, and reset
+       by rst_n
+     - reset test (logic_reset); logic bench with en dropped in every state (not built)
+     - open in part: logic bench in signoff/pending

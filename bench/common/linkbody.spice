@@ -1,11 +1,10 @@
 *------------------------------------------------------------------------------
 * linkbody.spice   Body of the link benches
 *------------------------------------------------------------------------------
-* The decks set tper, pat (0 PRBS7 at 1 Gb/s, 1 PRBS7 at 1.5 Gb/s, 2 run32), skew_ps, dvt_mv and
-* tstop. Asleep from power-up, en at 5 ns, 127 fixed bit slots from en + 100 ns. vdd feeds the IP's
+* The decks set tper, pat (0 PRBS7 at 1 Gb/s, 1 PRBS7 at 1.5 Gb/s, 2 run32), skew_ps and tstop, and
+* include the link: ip/gl_link.spice, or the bench's copy with a receiver offset. Asleep from power-up, en at 5 ns, 127 fixed bit slots from en + 100 ns. vdd feeds the IP's
 * analog blocks and is the supply whose power is measured; vdd_d feeds the logic and its output
 * buffers, vb the bench's own buffers.
-.include $ROOT/ip/gl_link.spice
 .include $ROOT/ip/gl_cal_io.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/bench/common/stimulus.spice
@@ -33,9 +32,6 @@ xbe en en_s vb 0 sg13g2_buf_1
 * cal_en = 1 (search), trim_in = 0: tie cells, as on the die
 xcal1 cal_en vdd_d 0 sg13g2_tiehi
 xl clk_tx clk_rx d rst_n en cal_en 0 0 0 0 0 0 rx_out ready sat vdd vdd_d 0 gl_link
-* a receiver offset for the rows that need one: dvt_mv shifts the threshold of gl_rx's ip input
-* device, set from the control block
-vdvt dvt 0 {dvt_mv*1e-3}
 * rx_out's load: the logic's input bridge and a kit buffer, as a real receiver output would see
 xbo rxo_b rx_out vdd_d 0 sg13g2_buf_1
 
@@ -44,10 +40,6 @@ xbo rxo_b rx_out vdd_d 0 sg13g2_buf_1
 vtper tperv 0 {tper}
 .control
 set num_threads=1
-let dvtv = @vdvt[dc]
-if dvtv ne 0
-  alter @n.xl.xrx.xm1.nsg13_lv_nmos[delvto] = $&dvtv
-end
 * only the measured nodes are kept: the run is long
 save v(clk_tx) v(xl.clk_sa) v(xl.ip) v(xl.in) v(rx_out) v(ready) v(d) v(en) v(xl.out_p) v(xl.out_n)
 + i(vdd) v(vdd) v(tperv)

@@ -1,0 +1,845 @@
+#------------------------------------------------------------------------------
+# gl_rx.py   Drawn receiver: StrongArm, latch, trim decode and loads
+#------------------------------------------------------------------------------
+import os
+import re
+import pya
+
+OUTPUT = "build/layout/gl_rx.gds"
+
+#----- device sizes, as in ip/gl_rx.spice --------------------------------------
+# kind, w (um), l (um), ng
+SIZES = {
+    "XM0":  ("nmos", 10,   0.13, 6),
+    "XM1":  ("nmos", 12,   0.13, 6),
+    "XM2":  ("nmos", 12,   0.13, 6),
+    "XM3":  ("nmos", 3.2,  0.13, 2),
+    "XM4":  ("nmos", 3.2,  0.13, 2),
+    "XM5":  ("pmos", 0.8,  0.13, 1),
+    "XM6":  ("pmos", 0.8,  0.13, 1),
+    "XM7":  ("pmos", 4.8,  0.13, 2),
+    "XM8":  ("pmos", 4.8,  0.13, 2),
+    "XM9":  ("pmos", 2.5,  0.13, 2),
+    "XM10": ("pmos", 2.5,  0.13, 2),
+    "XO1":  ("nmos", 0.3,  0.13, 1),
+    "XO2":  ("pmos", 1.6,  0.13, 1),
+    "XO3":  ("nmos", 0.3,  0.13, 1),
+    "XO4":  ("pmos", 1.6,  0.13, 1),
+    "XO5":  ("pmos", 2,    0.13, 1),
+    "XO6":  ("nmos", 1.6,  0.13, 2),
+    "XO7":  ("pmos", 2,    0.13, 1),
+    "XO8":  ("nmos", 1.6,  0.13, 2),
+    "XO9":  ("nmos", 0.15, 0.5,  1),
+    "XO10": ("pmos", 0.15, 0.5,  1),
+    "XO11": ("nmos", 0.15, 0.5,  1),
+    "XO12": ("pmos", 0.15, 0.5,  1),
+    "XO13": ("nmos", 0.3,  0.13, 1),
+    "XO14": ("pmos", 0.3,  0.13, 1),
+    "XO15": ("nmos", 0.3,  0.13, 1),
+    "XO16": ("pmos", 0.3,  0.13, 1),
+    "XO17": ("pmos", 0.3,  0.13, 1),
+    "XO18": ("pmos", 0.3,  0.13, 1),
+    "inverter_n": ("nmos", 0.3,  0.13, 1),      # XD1..XD4, XDki1/2, XDhi1/2
+    "inverter_p": ("pmos", 0.3,  0.13, 1),
+    "nor_n":      ("nmos", 0.3,  0.13, 1),      # XDk[pn]1..4
+    "nor_p":      ("pmos", 0.6,  0.13, 1),
+    "driver_n":   ("nmos", 0.3,  0.13, 1),      # XDk[pn]5/6
+    "driver_p":   ("pmos", 0.6,  0.13, 1),
+    "switch":     ("pmos", 0.15, 0.13, 1),      # trim unit
+    "capacitor":  ("nmos", 0.15, 0.21, 1),
+}
+
+# matched pairs, drawn in halves
+HALVES = ("XM1", "XM2", "XM3", "XM4")
+
+#----- pitches and clearances (um) ---------------------------------------------
+TRACK       = 0.48      # Metal2 track pitch: via pads of two nets one track apart clear Metal1
+CLEAR       = 0.33      # device edge to the nearest track
+GAP         = 0.24      # Activ to Activ in a row
+AXIS_GAP    = 0.15      # half the gap at the axis
+CROSS_GAP   = 0.25      # the same for the cross-coupled pairs and the PMOS row
+CONFLICT    = 0.40      # Metal1 stubs closer than this in x must not overlap in y
+PAD         = 0.30      # poly contact pad
+STRIP       = 0.16
+VIA_LONG    = 0.29      # via pad along its wire
+VIA_SHORT   = 0.21      # Metal1 via pad across
+WIRE        = 0.20      # Metal2 and Metal3 width
+UNIT_RISE   = 1.15      # trim capacitor above its switch
+COLUMN      = 1.05      # decode and latch column
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("gl_rx")
+
+POLY    = layout.layer(5, 0)
+CONT    = layout.layer(6, 0)
+METAL1  = layout.layer(8, 0)
+VIA1    = layout.layer(19, 0)
+METAL2  = layout.layer(10, 0)
+VIA2    = layout.layer(29, 0)
+METAL3  = layout.layer(30, 0)
+PSD     = layout.layer(14, 0)
+NWELL   = layout.layer(31, 0)
+PIN     = {METAL2: layout.layer(10, 2), METAL3: layout.layer(30, 2)}
+TEXT    = {METAL2: layout.layer(10, 25), METAL3: layout.layer(30, 25)}
+
+
+def snap(v):
+    return round(v / 0.005) * 0.005
+
+
+def rect(layer, x1, y1, x2, y2):
+    top.shapes(layer).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
+                                      snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def centred(layer, x, y, width, height):
+    rect(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+#----- kit devices -------------------------------------------------------------
+# one PCell variant, own frame
+class Shape:
+
+    def __init__(self, cell, tie=False):
+        self.cell = cell
+        self.strips = sorted({self.box(b) for b in self.boxes(8)})
+        if tie:
+            self.strips = [(min(s[0] for s in self.strips), min(s[1] for s in self.strips),
+                            max(s[2] for s in self.strips), max(s[3] for s in self.strips))]
+        self.fingers = sorted({self.box(b) for b in self.boxes(5)})
+        activ = [self.box(b) for b in self.boxes(1)]
+        self.width = max(b[2] for b in activ)
+        self.height = max(b[3] for b in activ)
+        self.nwell = [self.box(b) for b in self.boxes(31)]
+        self.psd = [self.box(b) for b in self.boxes(14)]
+
+    def boxes(self, number):
+        index = layout.find_layer(number, 0)
+        found = []
+        if index is None:
+            return found
+        shapes = self.cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            if not shapes.shape().is_text():
+                found.append(shapes.shape().dbbox().transformed(shapes.dtrans()))
+            shapes.next()
+        return found
+
+    @staticmethod
+    def box(b):
+        return (round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3))
+
+
+VARIANTS = {}
+
+
+def variant(kind, size):
+    key = (kind,) + tuple(size)
+    if key not in VARIANTS:
+        if kind in ("ptap1", "ntap1"):
+            params = {"w": "1u", "l": "0.6u"}
+        else:
+            w, l, ng = size
+            params = {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)}
+        VARIANTS[key] = Shape(layout.create_cell(kind, "SG13_dev", params),
+                              kind in ("ptap1", "ntap1"))
+    return VARIANTS[key]
+
+
+class Pin:
+    def __init__(self, x, y, net, direction):
+        self.x, self.y, self.net, self.direction = snap(x), y, net, direction
+
+
+class Device:
+    """One PCell in a tier, strips and gate pad in its own frame. Direction 'u'
+    or 'd' leads a terminal into the channel above or below."""
+
+    def __init__(self, tier, name, kind, size, x, strips, gate=None, mirror=False, dy=0.0):
+        self.tier, self.name, self.kind, self.size = tier, name, kind, size
+        self.shape = variant(kind, size)
+        self.x, self.mirror, self.dy = x, mirror, dy
+        self.strips, self.gate = strips, gate
+        tier.devices.append(self)
+
+    def layout_x(self, x):
+        return self.x + (self.shape.width - x if self.mirror else x)
+
+    def layout_y(self, y):
+        return self.tier.y + self.dy + y
+
+    def strip_x(self, index):
+        strip = self.shape.strips[index]
+        return snap(self.layout_x((strip[0] + strip[2]) / 2))
+
+    @property
+    def left(self):
+        return self.x
+
+    @property
+    def right(self):
+        return self.x + self.shape.width
+
+    def pad(self):
+        """Gate contact centre; an upper-case side is a pad no channel reaches."""
+        net, side, where = self.gate
+        strips = self.shape.strips
+        if where == "L":
+            pad_x = (strips[0][0] + strips[0][2]) / 2 - 0.51
+        elif where == "R":
+            pad_x = (strips[-1][0] + strips[-1][2]) / 2 + 0.51
+        else:
+            pad_x = (strips[where][0] + strips[where][2]) / 2
+        if side in "uU":
+            end = max(f[3] for f in self.shape.fingers)
+            pad_y = max(end + PAD / 2, max(s[3] for s in strips) + 0.18 + 0.13)
+        else:
+            end = min(f[1] for f in self.shape.fingers)
+            pad_y = min(end - PAD / 2, min(s[1] for s in strips) - 0.18 - 0.13)
+        return pad_x, pad_y
+
+    def reach(self):
+        low, high = min(s[1] for s in self.shape.strips), max(s[3] for s in self.shape.strips)
+        low, high = min(low, 0), max(high, self.shape.height)
+        if self.gate:
+            _, pad_y = self.pad()
+            low, high = min(low, pad_y - PAD / 2), max(high, pad_y + PAD / 2)
+        return self.dy + low, self.dy + high
+
+    def pins(self):
+        found = []
+        for index, (net, direction) in enumerate(self.strips):
+            if direction in ("u", "d"):
+                strip = self.shape.strips[index]
+                y = strip[3] if direction == "u" else strip[1]
+                found.append(Pin(self.strip_x(index), self.layout_y(y), net, direction))
+        if self.gate and self.gate[1] in ("u", "d"):
+            pad_x, pad_y = self.pad()
+            net, direction = self.gate[:2]
+            found.append(Pin(self.layout_x(pad_x), self.layout_y(pad_y), net, direction))
+        return found
+
+    def draw(self):
+        rotation = pya.DTrans.M90 if self.mirror else pya.DTrans.R0
+        shift = self.x + self.shape.width if self.mirror else self.x
+        top.insert(pya.DCellInstArray(self.shape.cell.cell_index(),
+                                      pya.DTrans(rotation, pya.DVector(shift, self.layout_y(0)))))
+        if not self.gate:
+            return
+        # poly bar out to the contact
+        pad_x, pad_y = self.pad()
+        fingers = self.shape.fingers
+        x1 = min(min(f[0] for f in fingers), pad_x - PAD / 2)
+        x2 = max(max(f[2] for f in fingers), pad_x + PAD / 2)
+        if self.gate[1] in "uU":
+            y1, y2 = max(f[3] for f in fingers), pad_y + PAD / 2
+        else:
+            y1, y2 = pad_y - PAD / 2, min(f[1] for f in fingers)
+        rect(POLY, self.layout_x(x1), self.layout_y(y1), self.layout_x(x2), self.layout_y(y2))
+        centred(CONT, self.layout_x(pad_x), self.layout_y(pad_y), 0.16, 0.16)
+        centred(METAL1, self.layout_x(pad_x), self.layout_y(pad_y), STRIP, 0.26)
+
+
+# mirror image, nets swapped
+def twin(device, name):
+    strips = [(swap(net), direction) for net, direction in device.strips]
+    gate = (swap(device.gate[0]),) + tuple(device.gate[1:]) if device.gate else None
+    return Device(device.tier, name, device.kind, device.size, -device.x - device.shape.width,
+                  strips, gate, not device.mirror, device.dy)
+
+
+PAIRS = {"xp": "xn", "yp": "yn", "ip": "in", "sb": "s", "ypb": "ynb", "rx_out": "rb"}
+PAIRS.update({b: a for a, b in PAIRS.items()})
+
+
+def swap(net):
+    if "#" in net:
+        # one side's piece of a net
+        base, tag = net.split("#")
+        return swap(base) + "#" + tag[:-1] + {"L": "R", "R": "L"}[tag[-1]]
+    if net in PAIRS:
+        return PAIRS[net]
+    match = re.fullmatch(r"(a|o|en|c)([pn])(\w+)", net)
+    if match:
+        return match.group(1) + ("n" if match.group(2) == "p" else "p") + match.group(3)
+    return net
+
+
+#----- tiers and channels ------------------------------------------------------
+# kept off neighbouring tracks
+APART = {frozenset(pair) for pair in (("rx_out", "rb"), ("yp", "ypb"), ("yn", "ynb"),
+                                      ("yp", "xp"), ("yp", "xn"), ("yn", "xp"), ("yn", "xn"),
+                                      ("yp", "clk_sa"), ("yn", "clk_sa"), ("yp", "enb"),
+                                      ("yn", "enb"), ("yp", "clk_en"), ("yn", "clk_en"),
+                                      ("yp", "rx_out"), ("yn", "rx_out"), ("yp", "rb"),
+                                      ("yn", "rb"))}
+APART |= {frozenset((f"en{side}{bit}", f"x{side}#{row}{'L' if side == 'p' else 'R'}"))
+          for side in "pn" for bit in "01234h" for row in "AB"}
+
+
+class Tier:
+    def __init__(self, name):
+        self.name, self.devices, self.y = name, [], 0.0
+
+    def reach(self):
+        spans = [d.reach() for d in self.devices]
+        return min(s[0] for s in spans), max(s[1] for s in spans)
+
+
+class Channel:
+    def __init__(self, below, above, minimum=0.9):
+        self.below, self.above, self.minimum = below, above, minimum
+        self.rank = {}
+        self.name = f"{below.name if below else 'edge'}/{above.name if above else 'edge'}"
+        self.links = {}
+        self.tracks, self.direct, self.track_of = [], [], {}
+
+    def pins(self):
+        found = []
+        if self.below:
+            found += [p for d in self.below.devices for p in d.pins() if p.direction == "u"]
+        if self.above:
+            found += [p for d in self.above.devices for p in d.pins() if p.direction == "d"]
+        return found
+
+    def route(self):
+        nets = {}
+        for pin in self.pins():
+            nets.setdefault(pin.net, []).append(pin)
+        for net, xs in self.links.items():
+            nets.setdefault(net, [])
+
+        # placement check
+        pins = self.pins()
+        for a in pins:
+            for b in pins:
+                if a is not b and a.direction == b.direction and a.net != b.net \
+                        and abs(a.x - b.x) < CONFLICT:
+                    raise ValueError(f"{self.name}: {a.net} and {b.net} crowd at x={a.x}")
+
+        # straight wires
+        for net, members in list(nets.items()):
+            if net not in self.links and len(members) == 2 and members[0].x == members[1].x \
+                    and members[0].direction != members[1].direction:
+                self.direct.append(members)
+                del nets[net]
+
+        spans = {}
+        for net, members in nets.items():
+            xs = [p.x for p in members] + self.links.get(net, [])
+            left, right = min(xs) - VIA_LONG / 2, max(xs) + VIA_LONG / 2
+            if right - left < 0.75:
+                middle = (left + right) / 2
+                left, right = middle - 0.375, middle + 0.375
+            spans[net] = (left, right)
+
+        # vertical constraints
+        below = {}
+        for up in [p for p in pins if p.direction == "u"]:
+            for down in [p for p in pins if p.direction == "d"]:
+                if up.net != down.net and abs(up.x - down.x) < CONFLICT:
+                    if up.net not in nets or down.net not in nets:
+                        raise ValueError(f"{self.name}: straight {up.net}/{down.net} at x={up.x}")
+                    below.setdefault(down.net, set()).add(up.net)
+
+        # left-edge packing
+        def beside(net, previous):
+            return any(frozenset((net, other)) in APART and spans[net][0] < spans[other][1]
+                       and spans[other][0] < spans[net][1] for other in previous)
+
+        def fits(net, track):
+            return all(spans[net][0] >= spans[other][1] + 0.23 or
+                       spans[other][0] >= spans[net][1] + 0.23 for other in track)
+
+        waiting, previous = set(nets), []
+        while waiting:
+            # lower ranks first
+            lowest = min(self.rank.get(n, 1) for n in waiting)
+            ready = sorted((n for n in waiting if self.rank.get(n, 1) == lowest
+                            and not (below.get(n, set()) & waiting)), key=lambda n: spans[n][0])
+            if not ready:
+                raise ValueError(f"{self.name}: cyclic constraint among {sorted(waiting)}")
+            track = []
+            if lowest > 1 and any(beside(n, previous) for n in ready):
+                # last rank behind a spacer
+                ready = []
+            for net in ready:
+                if not beside(net, previous) and fits(net, track):
+                    track.append(net)
+            # an empty track is a spacer
+            for net in track:
+                self.track_of[net] = len(self.tracks)
+            self.tracks.append([(net, spans[net]) for net in track])
+            waiting -= set(track)
+            previous = track
+
+    def height(self):
+        if not self.tracks:
+            return self.minimum
+        return max(self.minimum, 2 * CLEAR + (len(self.tracks) - 1) * TRACK)
+
+    def track_y(self, net):
+        return self.y_low + CLEAR + self.track_of[net] * TRACK
+
+    def draw(self):
+        straight = {members[0].net for members in self.direct}
+        for net in straight:
+            low, high = sorted((p for p in self.pins() if p.net == net), key=lambda p: p.y)
+            rect(METAL1, low.x - STRIP / 2, low.y, low.x + STRIP / 2, high.y)
+        for index, track in enumerate(self.tracks):
+            y = self.y_low + CLEAR + index * TRACK
+            for net, (left, right) in track:
+                rect(METAL2, left, y - WIRE / 2, right, y + WIRE / 2)
+        vias = {}
+        for pin in sorted(self.pins(), key=lambda p: p.x):
+            if pin.net not in self.track_of:
+                continue
+            y = self.track_y(pin.net)
+            rect(METAL1, pin.x - STRIP / 2, pin.y, pin.x + STRIP / 2, y)
+            centred(METAL1, pin.x, y, VIA_SHORT, VIA_LONG)
+            last = vias.get(pin.net)
+            if last is not None and pin.x - last < 0.41:
+                # shared via
+                rect(METAL1, last, y - VIA_LONG / 2, pin.x, y + VIA_LONG / 2)
+                continue
+            centred(VIA1, pin.x, y, 0.19, 0.19)
+            vias[pin.net] = pin.x
+
+
+#----- links between channels on Metal3 ----------------------------------------
+LINKS = []
+
+
+def link(net, x, channels, edge=None):
+    """Metal3 riser over the net's tracks in channels, each a channel or a
+    (channel, piece name) pair; edge 'top' or 'bottom' runs it out for a port."""
+    stops = [c if isinstance(c, tuple) else (c, net) for c in channels]
+    for channel, segment in stops:
+        channel.links.setdefault(segment, []).append(snap(x))
+    LINKS.append((net, snap(x), stops, edge))
+
+
+def draw_links(bottom, top_edge):
+    placed = []
+    for net, x, stops, edge in LINKS:
+        ys = [c.track_y(segment) for c, segment in stops]
+        for y in ys:
+            centred(VIA2, x, y, 0.19, 0.19)
+        y1, y2 = min(ys) - VIA_LONG / 2, max(ys) + VIA_LONG / 2
+        if edge == "bottom":
+            y1 = bottom
+        elif edge == "top":
+            y2 = top_edge
+        for other, ox, oy1, oy2 in placed:
+            if other != net and abs(ox - x) < WIRE + 0.21 and oy1 < y2 and y1 < oy2:
+                raise ValueError(f"risers {net} and {other} collide at x={x}")
+        placed.append((net, x, y1, y2))
+        rect(METAL3, x - WIRE / 2, y1, x + WIRE / 2, y2)
+
+
+# port label
+def port(net, x, y, layer=METAL3):
+    centred(PIN[layer], x, y, WIRE, WIRE)
+    top.shapes(TEXT[layer]).insert(pya.DText(net, snap(x), snap(y)))
+
+
+#----- floor plan --------------------------------------------------------------
+# Mirrored about x = 0, the ip half on the left; the trim rows beside the input
+# pair, decode below and latch above the StrongArm.
+TIERS = [Tier(name) for name in ("decode_n", "decode_p", "tail", "input_1", "input_2",
+                                 "cross_1", "cross_2", "pmos", "latch_n", "latch_p")]
+TIER = {t.name: t for t in TIERS}
+CHANNELS = [Channel(None, TIERS[0])] + [Channel(a, b) for a, b in zip(TIERS, TIERS[1:])] \
+    + [Channel(TIERS[-1], None)]
+
+
+def above(name):
+    return CHANNELS[TIERS.index(TIER[name]) + 1]
+
+
+def below(name):
+    return CHANNELS[TIERS.index(TIER[name])]
+
+
+def size(name, halves=False):
+    kind, w, l, ng = SIZES[name]
+    return kind, ((w / 2, l, ng // 2) if halves else (w, l, ng))
+
+
+def width(name, halves=False):
+    return variant(*size(name, halves)).width
+
+
+def finger(name, halves=False):
+    return variant(*size(name, halves)).height
+
+
+# left device and its twin
+def matched(tier, name, other, strips, gate, x=None, gap=AXIS_GAP):
+    kind, dimensions = size(name, name in HALVES)
+    if x is None:
+        x = -gap - variant(kind, dimensions).width
+    device = Device(TIER[tier], name, kind, dimensions, x, strips, gate)
+    twin(device, other)
+    return device
+
+
+#----- StrongArm ---------------------------------------------------------------
+Device(TIER["tail"], "XM0", *size("XM0"), -width("XM0") / 2,
+       [("vss", "d"), ("tail", "u")] * 3 + [("vss", "d")], ("clk_sa", "d", 3))
+
+# input pair, common centroid
+matched("input_1", "XM1", "XM2", [("tail", "d"), ("xp#BL", "u")] * 2, ("ip", "d", 1))
+matched("input_2", "XM2", "XM1", [("tail", "d"), ("xn", "u")] * 2, ("in", "d", 1))
+
+# cross-coupled NMOS, drains under gates
+matched("cross_1", "XM3", "XM4", [("xp", "d"), ("yp", "u")], ("yn", "u", 0), gap=CROSS_GAP)
+matched("cross_2", "XM4", "XM3", [("xn", "d"), ("yn", "u")], ("yp", "d", 1), gap=CROSS_GAP)
+
+# PMOS reset and loads
+x = -CROSS_GAP - width("XM5")
+matched("pmos", "XM5", "XM6", [("yp", "d"), ("vdd", "u")], ("yn", "d", 1), x)
+x -= GAP + width("XM7")
+matched("pmos", "XM7", "XM8", [("vdd", "u"), ("yp", "d"), ("vdd", "u")], ("clk_sa", "d", 2), x)
+x -= GAP + width("XM9")
+matched("pmos", "XM9", "XM10", [("vdd", "u"), ("xp", "d"), ("vdd", "u")], ("clk_sa", "d", 2), x)
+
+
+#----- trim loads --------------------------------------------------------------
+# A bit's units stand together rather than spread, so that its gate line stays
+# short: spread, the gate lines along xp and xn doubled their wiring.
+TRIM_START  = 4.2
+ORDER       = [1, 2, 2, 3, 3, 3, 3, 4, 4, 4, 4, 4, 4, 4, 4]
+UNIT_PITCH  = width("capacitor") + GAP
+# capacitor pad under switch drain
+UNIT_SHIFT  = (sum(variant(*size("switch")).strips[1][0::2])
+               - sum(variant(*size("capacitor")).strips[1][0::2])) / 2
+
+
+def trim_unit(tier, x, bit, index, switch_dy, facing, supply, row):
+    """In side unit at x; bit None draws a dummy pair, 'h' the half unit."""
+    away = "u" if facing == "d" else "d"
+    rise = UNIT_RISE if facing == "d" else -UNIT_RISE
+    if bit is None:
+        switch = Device(tier, "dummy", *size("switch"), x, [(supply, facing)] * 2,
+                        (supply, facing, 0), dy=switch_dy)
+    else:
+        name = "h" if bit == "h" else f"{bit}_{index}"
+        # half unit turned round: its pad and bit 0's face each other
+        switch = Device(tier, f"XSn{name}", *size("switch"), x,
+                        [(f"xn#{row}R", facing), (f"cn{name}", None)], (f"enn{bit}", facing, 1),
+                        mirror=bit == "h", dy=switch_dy)
+    if bit is None or bit == "h":
+        capacitor = Device(tier, "dummy", *size("capacitor"), x + UNIT_SHIFT,
+                           [("vss#R", away)] * 2, ("vss#R", away, 0), dy=switch_dy + rise)
+    else:
+        capacitor = Device(tier, f"XCn{name}", *size("capacitor"), x + UNIT_SHIFT,
+                           [("vss#R", away)] * 2, (f"cn{name}", "D" if facing == "d" else "U", 1),
+                           dy=switch_dy + rise)
+    return switch, capacitor
+
+
+def trim_row(tier_name, switch_dy, facing, first, row):
+    tier = TIER[tier_name]
+    bits = [None, first] + ORDER + [None]
+    counters = {}
+    x = TRIM_START
+    for position, bit in enumerate(bits):
+        index = counters.get(bit, 0)
+        counters[bit] = index + 1
+        supply = "vdd#innerR" if position == 0 else "vdd#outerR"
+        switch, capacitor = trim_unit(tier, x, bit, index, switch_dy, facing, supply, row)
+        twin(switch, switch.name.replace("XSn", "XSp"))
+        twin(capacitor, capacitor.name.replace("XCn", "XCp"))
+        if bit is not None:
+            gate_x = switch.layout_x(sum(switch.shape.fingers[0][0::2]) / 2)
+            GATE_X.setdefault(bit, []).append(gate_x)
+            PAD_X[bit] = switch.layout_x(switch.pad()[0])
+        if capacitor.gate[1] in "UD":
+            STRAPS.append((switch, capacitor))
+        elif bit == "h":
+            OPEN.append(switch)
+        x += UNIT_PITCH
+    return x
+
+
+STRAPS = []
+OPEN = []
+GATE_X = {}
+PAD_X = {}
+
+
+def draw_straps():
+    for switch, capacitor in STRAPS:
+        _, pad_y = capacitor.pad()
+        strip = switch.shape.strips[1]
+        end = strip[3] if capacitor.dy > switch.dy else strip[1]
+        for x in (switch.strip_x(1), -switch.strip_x(1)):
+            rect(METAL1, x - STRIP / 2, switch.layout_y(end), x + STRIP / 2,
+                 capacitor.layout_y(pad_y))
+    # both ends of a MOS capacitor, over its gate
+    for device in JOINED:
+        for mirror in (1, -1):
+            strips = [mirror * device.strip_x(i) for i in range(len(device.shape.strips))]
+            top_y = device.layout_y(device.shape.height)
+            rect(METAL1, min(strips) - STRIP / 2, top_y, max(strips) + STRIP / 2, top_y + STRIP)
+    # the half unit's open drain alone is under Metal1's minimum area
+    for switch in OPEN:
+        strip = switch.shape.strips[1]
+        if switch.gate[1] == "d":
+            y1, y2 = strip[1], strip[3] + 0.35
+        else:
+            y1, y2 = strip[1] - 0.35, strip[3]
+        for x in (switch.strip_x(1), -switch.strip_x(1)):
+            rect(METAL1, x - STRIP / 2, switch.layout_y(y1), x + STRIP / 2, switch.layout_y(y2))
+
+
+# rows at tier foot and top
+RISE_B = finger("XM1", halves=True) - finger("switch")
+end_a = trim_row("input_2", 0.0, "d", 0, "A")
+trim_row("input_1", RISE_B, "u", "h", "B")
+
+# gate line risers, bit 0 and half apart
+RISER = {bit: sorted(xs)[len(xs) // 2] for bit, xs in GATE_X.items() if bit in (2, 3, 4)}
+RISER[1] = PAD_X[1] + 0.35
+RISER[0] = PAD_X[0] + 0.35
+RISER["h"] = PAD_X["h"] - 0.6
+
+# row end taps
+for tier_name, tie_dy, well_dy, facing in (
+        ("input_2", UNIT_RISE, 0.0, "d"),
+        ("input_1", RISE_B - UNIT_RISE - 0.3, RISE_B - 0.3, "u")):
+    away = "u" if facing == "d" else "d"
+    for x, segment in ((TRIM_START - 1.57, "vdd#innerR"), (end_a + 0.3, "vdd#outerR")):
+        twin(Device(TIER[tier_name], "ntap", "ntap1", (), x, [(segment, facing)], dy=well_dy),
+             "ntap")
+    tie = Device(TIER[tier_name], "ptap", "ptap1", (), end_a + 0.3, [("vss#R", away)],
+                 dy=tie_dy)
+    twin(tie, "ptap")
+
+# StrongArm taps
+for tier_name, x, kind, net, facing in (("tail", 2.3, "ptap1", "vss", "d"),
+                                        ("cross_1", 2.0, "ptap1", "vss#R", "d"),
+                                        ("pmos", 4.7, "ntap1", "vdd", "u")):
+    # the PMOS well grows a buried layer; a centred tie joins it without a notch
+    dy = finger("XM7") / 2 - 0.3 if kind == "ntap1" else 0.0
+    twin(Device(TIER[tier_name], "tap", kind, (), x, [(net, facing)], dy=dy), "tap")
+
+link("tail", 0.0, [below("input_1"), below("input_2")])
+link("ip", -0.6, [below("input_1"), below("input_2")])
+link("in", 0.6, [below("input_1"), below("input_2")])
+# xp pieces on one riser
+for side, net in ((-1, "xp"), (1, "xn")):
+    tag = "L" if side < 0 else "R"
+    link(net, side * 2.2, [(below("input_2"), f"{net}#B{tag}"), (below("input_2"), f"{net}#A{tag}"),
+                           below("cross_1"), below("cross_2"), below("pmos")])
+link("clk_sa", -3.3, [below("tail"), below("pmos")])
+link("clk_sa", 3.3, [below("tail"), below("pmos")])
+
+
+#----- output latch ------------------------------------------------------------
+# Each half holds the gates driven by one side, so that yp and ypb stay short.
+def gate_column(x, n_name, p_name, n_strips, p_strips, n_gate, p_gate, n_tier, p_tier,
+                n_size=None, p_size=None, p_x=None, mirror=False):
+    n = Device(TIER[n_tier], n_name, *(n_size or size(n_name)), x, n_strips, n_gate, mirror)
+    p = Device(TIER[p_tier], p_name, *(p_size or size(p_name)), x if p_x is None else p_x,
+               p_strips, p_gate, mirror)
+    return n, p
+
+
+def inverter(x, n_name, p_name, source, drain, n_tier, p_tier, n_size=None, p_size=None,
+             mirror=False):
+    return gate_column(x, n_name, p_name, [("vss", "d"), (drain, "u")],
+                       [("vdd", "u"), (drain, "d")], (source, "u", 0), (source, "d", 0),
+                       n_tier, p_tier, n_size, p_size, mirror=mirror)
+
+
+JOINED = []
+
+# enable gates at the axis
+x = -width("XO15") / 2
+Device(TIER["latch_n"], "XO15", *size("XO15"), x, [("vss", "d"), ("rx_out", "u")],
+       ("enb", "u", 0))
+Device(TIER["latch_p"], "XO16", *size("XO16"), x, [("vdd", "u"), ("rb", "d")],
+       ("clk_en", "d", 0), mirror=True)
+x -= GAP + width("XO11")
+for device in inverter(x, "XO11", "XO12", "rb", "rx_out", "latch_n", "latch_p"):
+    twin(device, {"XO11": "XO9", "XO12": "XO10"}[device.name])
+# XO8 under XO17 and XO5, its pad clear of both; XO17's two ends join over it
+x -= GAP + width("XO8")
+n = Device(TIER["latch_n"], "XO8", *size("XO8"), x,
+           [("vss", "d"), ("rb", "u"), ("vss", "d")], ("ypb", "u", 0))
+twin(n, "XO6")
+p = Device(TIER["latch_p"], "XO17", *size("XO17"), x + width("XO8") - width("XO17"),
+           [("rb", "d"), ("rb", None)], ("yp", "d", 1))
+JOINED.append(p)
+twin(p, "XO18")
+p = Device(TIER["latch_p"], "XO5", *size("XO5"), p.x - GAP - width("XO5"),
+           [("vdd", "u"), ("rx_out", "d")], ("yp", "d", 0))
+twin(p, "XO7")
+x = p.x - GAP - width("XO1")
+for device in inverter(x, "XO1", "XO2", "yp", "ypb", "latch_n", "latch_p"):
+    twin(device, {"XO1": "XO3", "XO2": "XO4"}[device.name])
+# a column off XO1, so that enb loads yp no more than yn
+x -= GAP + width("XO13") + COLUMN
+inverter(x, "XO13", "XO14", "clk_en", "enb", "latch_n", "latch_p")
+LATCH_END = -x
+for tier_name, kind, net, facing in (("latch_n", "ptap1", "vss", "d"),
+                                     ("latch_p", "ntap1", "vdd", "u")):
+    for left in (-LATCH_END - 1.6, LATCH_END - GAP - width("XO13") + 0.6):
+        Device(TIER[tier_name], "tap", kind, (), left, [(net, facing)])
+
+link("yp", -1.1, [above("cross_1"), below("pmos"), above("latch_n")])
+link("yn", 1.1, [above("cross_1"), below("pmos"), above("latch_n")])
+link("rx_out", 0.6, [above("latch_n")], "top")
+link("clk_en", -LATCH_END - 0.45, [above("latch_n")], "top")
+
+
+#----- trim decode -------------------------------------------------------------
+# shared inverters at the axis, one gate a column
+def decode_x(column):
+    return AXIS_GAP + column * COLUMN
+
+
+def nor(x, n_names, p_names, inputs, output, middle):
+    """NMOS in parallel, PMOS in series through middle."""
+    devices = []
+    for k, (n_name, p_name, source) in enumerate(zip(n_names, p_names, inputs)):
+        p_strips = [("vdd", "u"), (middle, "u")] if k == 0 else [(middle, "u"), (output, "d")]
+        devices += gate_column(x + k * COLUMN, n_name, p_name, [("vss", "d"), (output, "u")],
+                               p_strips, (source, "u", 0), (source, "d", 0),
+                               "decode_n", "decode_p", size("nor_n"), size("nor_p"))
+    return devices
+
+
+INPUTS = {}
+for column, (name, source, drain, side) in enumerate((("XD3", "sb", "s", 1),
+                                                      ("XD1", "trim5", "sb", -1),
+                                                      ("XD0i", "trim0", "tb0", 1),
+                                                      ("XD1i", "trim1", "tb1", -1),
+                                                      ("XD2i", "trim2", "tb2", 1),
+                                                      ("XD3i", "trim3", "tb3", -1),
+                                                      ("XD4i", "trim4", "tb4", 1),
+                                                      ("XDhi", "trim_h", "thb", -1))):
+    x = decode_x(column // 2)
+    if side < 0:
+        x = -x - width("inverter_n")
+    n, p = inverter(x, name + "_n", name + "_p", source, drain, "decode_n", "decode_p",
+                    size("inverter_n"), size("inverter_p"), mirror=side < 0)
+    if source.startswith("trim"):
+        INPUTS[source] = n.strip_x(0) - side * 0.3
+
+# decode taps
+for column in (4, 24):
+    for tier_name, kind, net, facing in (("decode_n", "ptap1", "vss", "d"),
+                                         ("decode_p", "ntap1", "vdd", "u")):
+        twin(Device(TIER[tier_name], "tap", kind, (), decode_x(column) + 0.3,
+                    [(net, facing)]), "tap")
+
+# per bit: NOR, then the gate line driver
+for k, bit in enumerate((0, 1, 2, 3, 4, "h")):
+    column = 6 + 3 * k
+    complement, sign = ("thb", "sb") if bit == "h" else (f"tb{bit}", "s")
+    devices = nor(decode_x(column), (f"XD{bit}n1", f"XD{bit}n2"), (f"XD{bit}n3", f"XD{bit}n4"),
+                  (complement, sign), f"an{bit}", f"on{bit}")
+    devices += inverter(decode_x(column + 2), f"XD{bit}n5", f"XD{bit}n6", f"an{bit}",
+                        f"enn{bit}", "decode_n", "decode_p", size("driver_n"), size("driver_p"))
+    for device in devices:
+        twin(device, device.name.replace(f"XD{bit}n", f"XD{bit}p"))
+
+for net, x in INPUTS.items():
+    link(net, x, [above("decode_n")], "bottom")
+for bit, x in RISER.items():
+    for side, net in ((1, f"enn{bit}"), (-1, f"enp{bit}")):
+        link(net, side * x, [above("decode_n"), above("input_1")])
+
+
+#----- supplies ----------------------------------------------------------------
+EDGE = max(d.right for t in TIERS for d in t.devices) + 1.2
+for side, tag in ((-1, "L"), (1, "R")):
+    link("vss", side * (EDGE - 0.3), [below("decode_n"), below("tail"),
+                                      (below("input_1"), "vss#" + tag),
+                                      (above("input_2"), "vss#" + tag), above("pmos")])
+    link("vdd", side * (EDGE - 0.9), [below("tail"), (above("input_1"), "vdd#outer" + tag),
+                                      above("pmos"), above("latch_p")])
+    link("vdd", side * 3.9, [(above("input_1"), "vdd#inner" + tag), above("pmos")])
+
+
+#----- channels and heights ----------------------------------------------------
+# yp and yn cross the axis on neighbouring tracks a track away from xp, xn and
+# clk_sa: a switching neighbour beside one of them alone skews every decision.
+above("cross_1").rank = {"yn": 0, "yp": 0.5}
+above("cross_2").rank = {"yn": 0, "yp": 0.5, "clk_sa": 2}
+above("latch_n").rank = {"yp": 2, "yn": 2}
+above("input_1").rank = {"xp#BL": 0, "xn#BR": 0, "xp#AL": 2, "xn#AR": 2}
+for channel in CHANNELS:
+    channel.route()
+
+y = 0.0
+for channel, tier in zip(CHANNELS, TIERS + [None]):
+    channel.y_low = y
+    y += channel.height()
+    if tier:
+        low, high = tier.reach()
+        tier.y = y - low
+        y = tier.y + high
+HEIGHT = y
+
+
+#----- wells and implant -------------------------------------------------------
+def clusters(devices, reach=1.5):
+    groups = []
+    for device in sorted(devices, key=lambda d: d.left):
+        if groups and device.left - groups[-1][-1].right < reach:
+            groups[-1].append(device)
+        else:
+            groups.append([device])
+    return groups
+
+
+def cover(layer, devices, boxes):
+    xs, ys = [], []
+    for device in devices:
+        for b in boxes(device.shape):
+            xs += [device.layout_x(b[0]), device.layout_x(b[2])]
+            ys += [device.layout_y(b[1]), device.layout_y(b[3])]
+    if xs:
+        rect(layer, min(xs), min(ys), max(xs), max(ys))
+
+
+for tier in TIERS:
+    wells = [d for d in tier.devices if d.kind in ("pmos", "ntap1")]
+    for group in clusters(wells):
+        cover(NWELL, group, lambda s: s.nwell)
+    # implant clear of ties
+    for group in clusters([d for d in wells if d.kind == "pmos"]):
+        cover(PSD, group, lambda s: s.psd)
+
+
+#----- drawing -----------------------------------------------------------------
+for tier in TIERS:
+    for device in tier.devices:
+        device.draw()
+for channel in CHANNELS:
+    channel.draw()
+draw_links(0.0, HEIGHT)
+draw_straps()
+
+port("clk_sa", -3.3, below("tail").track_y("clk_sa"))
+port("ip", -0.6, below("input_1").track_y("ip"))
+port("in", 0.6, below("input_1").track_y("in"))
+port("rx_out", 0.6, HEIGHT - 0.2)
+port("clk_en", -LATCH_END - 0.45, HEIGHT - 0.2)
+for net, x in INPUTS.items():
+    port(net, x, 0.2)
+for side in (-1, 1):
+    port("vss", side * (EDGE - 0.3), below("decode_n").track_y("vss"))
+    port("vdd", side * (EDGE - 0.9), above("latch_p").track_y("vdd"))
+
+#----- output ------------------------------------------------------------------
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+options = pya.SaveLayoutOptions()
+options.write_context_info = False
+layout.write(OUTPUT, options)

@@ -142,10 +142,29 @@ both ends on the other output, which adds the mirror image of the set PMOS's dep
 dropped: 1.6 um cross-coupled PMOS (0.5 mV at ss_hot but 2.5 mV at ff_hot) and half-width dummies
 (1 um), which over-compensated to 1.75 mV.
 
-### The first decoder of the offset source was an ideal source in the IP
-Seen: ip/gl_link.spice held the bench's offset source between gl_bias and gl_rx. Fix: the link
-benches shift the threshold of gl_rx's ip input device instead (`alter` of its delvto from the deck's
-control block, dvt_mv), and the trim benches keep their source in bench/common/clocked_offset.spice.
+### The drawn receiver is slower than its schematic
+Seen: the drawn gl_rx (DRC and LVS clean) extracts to rx_delay 272 ps at ss_cold against 196 ps for
+its schematic with the estimated wire loads (rx bench, signoff/rx_core.toml); with its layout key in
+signoff/gomlink.toml the link gives 805 ps and 23 errors at ss_cold, 807 ps and 13 errors at ss_hot.
+Cause: the wiring is three times the estimate on the critical nets: yp and yn 8.2 fF (2.7 estimated),
+xp and xn 18 fF (3.6), rx_out 6.1 fF (0.9). Deleting nets' wiring from the extracted deck at ss_cold
+gives about 8 ps a fF on yp and yn; the 2.2 fF between yp and yn alone costs 35 ps, because the two
+nodes swing apart, and it sits inside the cross-coupled quad rather than in the routing channels.
+Attempts, each DRC and LVS clean: the output latch moved beside the core, 313 ps (the shared channel
+grew from 5 to 9 tracks and crowded yp and yn); yp and yn on the lowest latch track, 280 ps; yp and yn
+kept off neighbouring tracks, 272 ps and still 2.0 fF between them; the cross-coupled NMOS, the output
+reset and the output devices one and a half times wider, 258 ps, with an nBuLay width error to mend.
+Not fixed yet: the drawn cell stands in signoff/rx_core.toml with rx_delay pending, and the link rows
+run on the schematic. What is left to try: the quad drawn so that no yp strap runs beside a yn strap,
+and the trim rows folded next to the axis to shorten xp and xn.
+
+### An ideal offset source sat inside the IP
+Seen: ip/gl_link.spice held the bench's offset source between gl_bias and gl_rx. First fix, dropped:
+the link benches shifted the threshold of gl_rx's ip input device with `alter` of its delvto; on the
+drawn receiver that device is six extracted fingers with names of the extraction's choosing, and the
+alter found no device. Fix: the IP netlist holds blocks only; bench/linkvos.sp includes the bench's
+copy of the link (bench/common/link_vos.spice), block for block with the source in series with gl_rx's
+ip, and the trim benches keep theirs in bench/common/clocked_offset.spice.
 
 ### The pitchfork's tines touched the wire spine
 Seen: the first extraction of the drawn pitchfork reported a and b shorted. Cause: the wire spine sat
