@@ -8,7 +8,7 @@ MOS loads (5 bits plus sign), decides half a period after the launch. On enable 
 sequencer wakes the clocks, precharges and shorts the receiver inputs, trims the receiver's offset by
 successive approximation and releases the link. The technique is that of "High-Speed and Low-Energy
 Capacitively-Driven On-Chip Wires" (R. Ho, T. Ono, F. Liu, R. Hopkins, A. Chow, J. Schauer and
-R. Drost, Sun Microsystems; ISSCC paper 22.8).
+R. Drost, ISSCC).
 
 ```
  tx end (local clock clk_tx)                                        rx end (local clock clk_rx)
@@ -17,71 +17,85 @@ R. Drost, Sun Microsystems; ISSCC paper 22.8).
            d  tx_en (over a 4 mm control wire)                       keepers) clk_sa  trim[5:0]
                                                          clk_rx -> gl_clk ----------'
  gl_cal (SystemVerilog, in ngspice through d_cosim): en, rst_n, cal_en, trim_in
-        -> clk_en, tx_en, pre, eq, trim[5:0], ready, sat;   cmp = rx_out
+        -> clk_en, tx_en, pre, eq, trim[5:0], trim_h, ready, sat;   cmp = rx_out
 ```
 
 | block | file | what it is |
 |---|---|---|
-| gl_drv | ip/gl_drv.spice | master latch, C2MOS firing stage, NAND outputs; tx_en retimed, clock gated |
-| gl_fork | ip/gl_fork.spice | the pitchfork C_c (Metal4 sidewall), 40 fF |
-| gl_wire | ip/gl_wire.spice | the 4 mm Metal4 pair, 40 pi-sections, R and C from the corner |
-| gl_bias | ip/gl_bias.spice | precharge, input short, leaky keepers |
-| gl_rx | ip/gl_rx.spice | StrongArm, switched-MOS trim (5 bits plus sign), SR latch |
+| gl_drv | ip/gl_drv.spice | master latch, launch data precomputed before the edge, outputs set on clk's rising edge; tx_en retimed, clock gated |
+| gl_fork | ip/gl_fork.spice | the pitchfork C_c (Metal4 sidewall), 36.3 fF from its drawn test structure |
+| gl_wire | ip/gl_wire.spice | the 4 mm Metal4 pair, 40 pi-sections, C per um from its drawn 100 um segment |
+| gl_bias | ip/gl_bias.spice, layout/gl_bias.py | precharge, input short, leaky keepers; drawn |
+| gl_rx | ip/gl_rx.spice, layout/gl_rx.py | StrongArm, output latch, switched-MOS trim (5 bits plus sign, and a half unit that makes the search round); drawn |
 | gl_clk | ip/gl_clk.spice | the receiver's sampling clock: one NOR gate |
 | gl_cal | rtl/gl_cal.sv | the start-up calibration sequencer |
 | gl_link | ip/gl_link.spice | the whole link (includes the blocks; not a sign-off cell) |
 
 ## Results
 
+The link's rows were run on transistors with the kit's models: gl_bias as extracted from its layout,
+the other blocks from their schematics with estimated wire loads, the logic in the loop. All figures
+come from the CI run of commit 5b9db97 (`.ci/run` in a fresh clone: `signoff run
+signoff/gomlink.toml`); the datasheet (doc/datasheet.md) has the rest.
+
 | row | limit | tt | ss_hot | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, 127 bits at 1 Gb/s | 0 | 0 | 0 | 0 | 0 | met |
-| latency, driver clk to rx_out (ps) | <= 800 | 686 | 792 | 787 | 641 | met |
-| analog power at 1 Gb/s (mW) | <= 0.7 at tt | 0.361 | 0.267 | 0.264 | 0.469 | met |
-| wake-up, en to first correct bit (ns) | <= 100 | 35.3 | 36.3 | 36.3 | 35.3 | met |
-| inner eye at the sampling instant (mV) | >= 8 at ss_hot | 101.6 | 90.5 | 90.4 | 111.8 | met |
-| received swing (mV) | reported | 50.9 | 45.8 | 45.6 | 56.0 | reported |
-| offset after trim, worst of 16 samples (mV) | <= 4 | 62.2 | 51.6 | 42.2 | 20.9 | unmet, pending |
-| offset before trim, sigma of 16 samples (mV) | reported | 9.34 | 8.69 | 7.75 | 11.95 | reported |
-| cal10: error after recovering +-10 mV (LSB) | <= 1 | 26.6 | 25.4 | 25.0 | 1.59 | unmet, pending |
+| latency, driver clk to rx_out (ps) | <= 800 | 640 | 727 | 726 | 595 | met |
+| analog power at 1 Gb/s (mW) | <= 0.7 at tt | 0.475 | | | | met |
+| wake-up, en to first correct bit (ns) | <= 100 | 40.4 | 41.4 | 40.4 | 40.3 | met |
+| inner eye at the sampling instant (mV) | >= 8 at ss_hot | | 89.7 | | | met |
+| received swing (mV) | reported | 49.5 | 45.0 | 45.0 | 54.2 | reported |
+| offset after trim, worst of 16 samples (mV) | <= 4 | 1.94 | 3.44 | 1.81 | 2.06 | met |
+| cal10: error after recovering +-10 mV (LSB) | <= 1 | 0.87 | 1.18 | 0.81 | 0.58 | unmet at ss_hot, pending |
 | cal10: sign right | 1 | 1 | 1 | 1 | 1 | met |
-| sleep current at ff_hot (uA) | <= 1 | | | | 0.706 | met |
+| sleep current at ff_hot (uA) | <= 1 | | | | 0.743 | met |
+| driver launch t_drv (ps) | <= 90 (project) | 49.1 | 81.6 | 85.1 | 30.7 | met |
+| trim range in clocked operation (mV) | >= 40 (project) | 72.8 | 52.0 | 46.5 | 106.5 | met |
+| trim hysteresis (LSB / mV) | <= 1 / <= 2 (project) | 0.31 / 0.75 | 0.29 / 0.5 | 0.66 / 1.0 | 0.28 / 1.0 | met |
+| half unit (LSB) | 0.4 to 0.6 (project) | 0.52 | 0.51 | 0.49 | 0.56 | met |
+| latency / errors with a -36 and +36 mV offset, ss_cold | <= 800 ps, 0 (project) | | | 727 to 729 ps, 0 | | met |
 | stretch: 32 identical bits, errors | 0 | 0 | 0 | 0 | 0 | met (stretch) |
-| PRBS7 errors with a -36 / +36 mV receiver offset, ss_cold | 0 | | | 32 / 32 | | unmet, pending |
-| stretch: PRBS7 at 1.5 Gb/s, errors | 0 | 0 | 64 | 64 | 0 | unmet at ss (stretch) |
-| latency with a -36 / +36 mV receiver offset, ss_cold (ps) | <= 800 | | | 842 / 1010 | | unmet, pending |
+| stretch: PRBS7 at 1.5 Gb/s, errors | 0 | 0 | 0 | 3 | 0 | unmet at ss_cold (stretch) |
 | logic reset test: unknown outputs | 0 | 0 | | | | met |
-| model, logic bench, flow, layout | | | | | | not built, pending |
+| model, logic bench, flow | | | | | | not built, pending |
 
-All figures: schematic (transistors, the kit's models), from the sign-off run of commit 182c4ae
-(`signoff run signoff/gomlink.toml`, 2026-12-21), the link rows re-measured from that run's records
-by bench/linkmeas.py as now committed (the first script counted a bit whose output had crossed 50%
-but not yet 80% of the swing at the 800 ps check instant as an error; see doc/design-notes.md).
+The drawn cells are signed off in signoff/rx_core.toml (kind analog), figures from
+`signoff run signoff/rx_core.toml` on commit 5b9db97:
 
-Figures come from `signoff sim` or `signoff run` on the schematic (transistors, with the kit's
-models; no layout is drawn yet). The run that made each figure is named beside it; the datasheet
-(doc/datasheet.md) has the rest. What is not met stands in signoff/pending with its best figure.
+| cell | DRC | LVS | area (um2) | row on its own bench, extracted | status |
+|---|---|---|---|---|---|
+| gl_bias | clean | match | 84.3 | precharge settling 5.2 to 12.2 ns (limit 30) | met |
+| gl_rx | clean | match | 2475.7 | clk_sa to rx_out 116 to 272 ps (limit 190) | unmet at ss, pending |
+
+The drawn receiver is about 70 ps slower at the slow corners than its schematic: with it, the link
+gives 805 ps and 23 errors at ss_cold. Until its layout is mended the link rows above run on the
+schematic receiver, and the rows on the extracted receiver stand in signoff/pending.
 
 ## Commands
 
     make link     # the whole link at typical (tt, 1.2 V, 27 C), logic in the loop: prints errors,
-                  # latency_ps, power_mw, wakeup_ns, eye_mv, swing_mv
+                  # latency_ps, t_drv_ps, power_mw, wakeup_ns, eye_mv, swing_mv
     make test     # the project's own tests, then `signoff run` on each configuration in signoff/
 
-`make sim BENCH=trim CORNER=ss_cold` runs one bench at one corner. `.ci/run` installs what the run
-needs and calls `make test`.
+`make sim BENCH=trim CORNER=ss_cold` runs one bench at one corner; `make layout` draws the cells and
+test structures, `make structures` extracts the test structures' capacitance, `make plots` draws the
+layout pictures in doc/plots/, and `make crossings` runs each block's shortest bench at the corners'
+crossings (outside CI). `.ci/run` installs what the run needs and calls `make test`.
 
 ## Tools this project needs
 
 ngspice 45 with XSPICE and d_cosim, Verilator (through ngspice's `vlnggen`), Icarus Verilog, Python 3,
-the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run`'s
+KLayout with its Python module, Magic and netgen (used by signoff for extraction and LVS), the IHP
+SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run`'s
 last line is its verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is listed in signoff/pending, which CI prints; no release is cut while a row stands there.
 
 ## Layout of the repository
 
-`ip/` blocks (SPICE), `rtl/` logic, `bench/` benches (ngspice decks, the measurement script),
-`signoff/` the configuration, the locked limits and the pending list, `tests/` the project's own
-tests (`tests/cases/` inputs written here, `tests/faults/` planted faults), `doc/` datasheet, design
-notes and the design review's table. `model/`, `layout/` and `flow/` are not built yet (see
-signoff/pending).
+`ip/` blocks (SPICE), `rtl/` logic, `layout/` klayout.db scripts of the drawn cells and test
+structures (GDS only under build/), `bench/` benches (ngspice decks, the measurement script),
+`signoff/` the configurations, the locked limits and the pending list, `crossings/` the crossings
+run, `tests/` the project's own tests (`tests/cases/` inputs written here, `tests/faults/` planted
+faults), `doc/` datasheet, design notes, the design review's table and the layout pictures. `model/`
+and `flow/` are not built yet (see signoff/pending).

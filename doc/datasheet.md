@@ -1,73 +1,119 @@
-# gomlink: datasheet
+# gomlink datasheet
 
-A capacitively driven, low-swing differential link for cross-die buses in IHP SG13G2: 1 Gb/s over a
-4 mm Metal4 pair, about 50 mV of swing from a single 1.2 V supply, a StrongArm receiver trimmed by
-switched MOS loads, and a start-up sequencer that wakes, precharges and trims the receiver. Supply
-1.08 to 1.32 V, 0 to 85 C, sg13_lv devices only.
+gomlink is a capacitively driven, low-swing differential link for cross-die buses in IHP SG13G2. It
+carries 1 Gb/s over a 4 mm Metal4 pair with about 50 mV of swing from one 1.08 to 1.32 V supply,
+from 0 to 85 C, with sg13_lv devices only. A full-swing driver feeds each wire through a pitchfork
+capacitor of metal sidewall capacitance; a StrongArm receiver, trimmed by switched MOS loads (5 bits
+plus sign), decides half a period after the launch; a sequencer wakes, precharges and trims the
+receiver before the first bit.
 
-Every figure here is from the schematic (no layout is drawn yet); the netlist source of each table
-is named above it, with the run that made it. Figures not met stand in signoff/pending.
+## 1. Pins
 
-## Pins
+The link's pins are listed below; the two ends sit 4 mm apart and each takes its own local clock.
 
-| pin | dir | block | meaning |
+| pin | direction | block | function |
 |---|---|---|---|
-| clk_tx | in | gl_drv | transmitter end's local clock; the bit fires on its rising edge |
+| clk_tx | in | gl_drv | transmitter end's clock; a bit is launched on its rising edge |
 | d | in | gl_drv | data, changing on clk_tx's falling edge |
-| clk_rx | in | gl_clk, gl_cal | receiver end's local clock; the receiver decides on its falling edge |
-| rst_n, en, cal_en, trim_in[5:0] | in | gl_cal | reset, wake, search or apply trim_in |
-| rx_out | out | gl_rx | received data, valid 800 ps after clk_tx's rising edge at the latest |
-| ready, sat | out | gl_cal | link usable; trim search ended at full scale |
-| vdd | supply | analog blocks | 1.08 to 1.32 V; the supply whose power is specified |
+| clk_rx | in | gl_clk, gl_cal | receiver end's clock; the receiver decides on its falling edge |
+| rst_n | in | gl_cal | asynchronous reset, active low: asleep, trim 0 |
+| en | in | gl_cal | wake request; falling returns the link to sleep at once |
+| cal_en | in | gl_cal | 1: search the trim on every wake; 0: apply trim_in |
+| trim_in[5:0] | in | gl_cal | trim applied when cal_en = 0 (trim_in[5] is the sign) |
+| rx_out | out | gl_rx | received data, held for a cycle; 0 while asleep |
+| ready | out | gl_cal | link usable |
+| sat | out | gl_cal | the offset lies beyond full scale less half a trim step |
+| vdd | supply | analog blocks | the supply whose power is specified |
 | vdd_d | supply | gl_cal and its buffers | logic supply |
+| vss | ground | all | |
 
-## Results over corners (source: schematic)
+## 2. Operation
 
-| row | limit | tt | ss_hot | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|---|
-| PRBS7 errors, 127 bits at 1 Gb/s | 0 | 0 | 0 | 0 | 0 | met |
-| latency, driver clk to rx_out (ps) | <= 800 | 686 | 792 | 787 | 641 | met |
-| analog power at 1 Gb/s (mW) | <= 0.7 at tt | 0.361 | 0.267 | 0.264 | 0.469 | met |
-| wake-up, en to first correct bit (ns) | <= 100 | 35.3 | 36.3 | 36.3 | 35.3 | met |
-| inner eye at the sampling instant (mV) | >= 8 at ss_hot | 101.6 | 90.5 | 90.4 | 111.8 | met |
-| received swing (mV) | reported | 50.9 | 45.8 | 45.6 | 56.0 | reported |
-| offset after trim, worst of 16 samples (mV) | <= 4 | 62.2 | 51.6 | 42.2 | 20.9 | unmet, pending |
-| offset before trim, sigma of 16 samples (mV) | reported | 9.34 | 8.69 | 7.75 | 11.95 | reported |
-| cal10: error after recovering +-10 mV (LSB) | <= 1 | 26.6 | 25.4 | 25.0 | 1.59 | unmet, pending |
-| cal10: sign right | 1 | 1 | 1 | 1 | 1 | met |
-| sleep current at ff_hot (uA) | <= 1 | | | | 0.706 | met |
-| stretch: 32 identical bits, errors | 0 | 0 | 0 | 0 | 0 | met (stretch) |
-| PRBS7 errors with a -36 / +36 mV receiver offset, ss_cold | 0 | | | 32 / 32 | | unmet, pending |
-| stretch: PRBS7 at 1.5 Gb/s, errors | 0 | 0 | 64 | 64 | 0 | unmet at ss (stretch) |
-| latency with a -36 / +36 mV receiver offset, ss_cold (ps) | <= 800 | | | 842 / 1010 | | unmet, pending |
-| logic reset test: unknown outputs | 0 | 0 | | | | met |
-| model, logic bench, flow, layout | | | | | | not built, pending |
+Asleep, the receiver's clock is gated off, both receiver inputs are precharged to vdd and both
+driver outputs stand high; nothing toggles on vdd while the clocks run. On en the sequencer turns the
+receiver clock on, shorts and precharges the inputs, takes the sign of the receiver's offset from
+three untrimmed decisions, and then sets five magnitude bits, MSB first, each kept unless the
+decision it causes flips. Each magnitude decision is taken one and a half cycles after the trim
+change. A half-step unit on the side opposite the sign is switched on during the magnitude search,
+so that the search ends at the code nearest the offset. The sequencer then releases the inputs,
+enables the driver and raises ready, about 40 cycles after en.
 
-All figures: schematic (transistors, the kit's models), from the sign-off run of commit 182c4ae
-(`signoff run signoff/gomlink.toml`, 2026-12-21), the link rows re-measured from that run's records
-by bench/linkmeas.py as now committed (the first script counted a bit whose output had crossed 50%
-but not yet 80% of the swing at the 800 ps check instant as an error; see doc/design-notes.md).
+Running, the driver sets each output one or two gate levels after clk_tx rises (t_drv), and each
+wire's far end moves by V_s = VDD C_c/(C_c + C_w) with the pre-emphasis of the capacitive drive. The
+leaky keepers in gl_bias hold the common mode near vdd with a millisecond time constant. The receiver
+samples on clk_rx's falling edge, half a period after the launch, and rx_out follows within the
+next half period.
 
-Corners: tt 1.2 V 27 C nominal wire; ss_hot 1.08 V 85 C and ss_cold 1.08 V 0 C with the high-R
-high-C wire (wire_rsq 0.103, wire_cscale 1.10); ff_hot 1.32 V 85 C with the low-R low-C wire.
+There is no feedback amplifier and no self-biased block in gomlink, so no stability or start-up rows
+apply. ngspice has no periodic noise analysis and its devices are silent in transient: no noise
+figure is given.
 
-## Design values (source: schematic, first cut)
+## 3. Results over corners
 
-| quantity | value | where from |
+The table gives every row at each corner from the CI run of commit 5b9db97 (`signoff run
+signoff/gomlink.toml` in a fresh clone). Source: transistors with the kit's models, gl_bias extracted
+from its layout, the other blocks from their schematics with estimated wire loads, the calibration
+logic in the loop through d_cosim. Corners: tt 1.2 V 27 C with the nominal wire; ss_hot 1.08 V 85 C and
+ss_cold 1.08 V 0 C with the high-R, high-C wire (wire_rsq 0.103, wire_cscale 1.10); ff_hot 1.32 V 85 C
+with the low-R, low-C wire (0.073, 0.90).
+
+| row | limit | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| PRBS7 errors, 127 bits at 1 Gb/s | 0 | 0 | 0 | 0 | 0 |
+| latency, clk_tx rising to rx_out 50% (ps) | <= 800 | 640 | 727 | 726 | 595 |
+| driver launch t_drv (ps) | <= 90 | 49.1 | 81.6 | 85.1 | 30.7 |
+| analog power at 1 Gb/s (mW) | <= 0.7 at tt | 0.475 | | | |
+| wake-up, en to first correct bit (ns) | <= 100 | 40.4 | 41.4 | 40.4 | 40.3 |
+| inner eye at the sampling instant (mV) | >= 8 at ss_hot | | 89.7 | | |
+| received swing at the sampling instant (mV) | reported | 49.5 | 45.0 | 45.0 | 54.2 |
+| offset after trim, worst of 16 samples (mV) | <= 4 | 1.94 | 3.44 | 1.81 | 2.06 |
+| cal10: error recovering -10 / +10 mV (LSB) | <= 1 | 0.36 / 0.87 | 1.18 / 0.37 | 0.81 / 0.30 | 0.58 / 0.52 |
+| cal10: sign right | 1 | 1 | 1 | 1 | 1 |
+| trim range in clocked operation, smaller side (mV) | >= 40 | 72.8 | 52.0 | 46.5 | 106.5 |
+| trim step in clocked operation (mV) | reported | 2.42 | 1.71 | 1.52 | 3.59 |
+| half unit (steps) | 0.4 to 0.6 | 0.52 | 0.51 | 0.49 | 0.56 |
+| hysteresis, worst of codes 0, +-5, +-31 (steps / mV) | <= 1 / <= 2 | 0.31 / 0.75 | 0.29 / 0.5 | 0.66 / 1.0 | 0.28 / 1.0 |
+| latency / errors with a -36 and +36 mV offset | <= 800 ps / 0 | | | 727 to 729 / 0 | |
+| sleep current, clocks running (uA) | <= 1 at ff_hot | | | | 0.743 |
+| stretch: 32 identical bits, errors | 0 | 0 | 0 | 0 | 0 |
+| stretch: PRBS7 at 1.5 Gb/s, errors | 0 | 0 | 0 | 3 | 0 |
+| logic reset test: unknown outputs | 0 | 0 | | | |
+
+cal10_error at ss_hot and the 1.5 Gb/s stretch row at ss_cold are not met; signoff/pending gives the
+reasons. The model's rows, the logic's bench and its flow are not built yet.
+
+## 4. Drawn cells
+
+The receiver core is drawn by klayout.db scripts (layout/) and signed off in signoff/rx_core.toml on
+its extracted netlist. The figures are from `signoff run signoff/rx_core.toml` on the tree of commit
+5b9db97; the row of each cell runs on a bench that holds that cell alone.
+
+| cell | DRC | LVS | area (um2) | wiring (fF) | row | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| gl_bias | clean | match | 84.3 | 7.7 | precharge settling (ns), <= 30 | 7.6 | 12.2 | 11.5 | 5.2 |
+| gl_rx | clean | match | 2475.7 | 288.6 | clk_sa to rx_out (ps), <= 190 | 168 | 272 | 272 | 116 |
+
+The drawn receiver misses its row at the slow corners: its yp and yn carry 8.2 fF of wiring against
+2.7 fF estimated, 2.2 fF of it between the two, and with it the link gives 805 ps and 23 errors at
+ss_cold. The link rows in section 3 therefore use gl_rx's schematic. Pictures of the drawn cells and
+test structures are in doc/plots/.
+
+## 5. Design values
+
+The values below set the link's swing and time constants; the run or file that gives each is named.
+
+| quantity | value | source |
 |---|---|---|
-| wire, per line | R_w 440 ohm, C_w(dm) 0.885 pF at nominal | ip/gl_wire.spice, kit Metal4 coefficients |
-| pitchfork C_c | 40.3 fF | ip/gl_fork.spice |
-| swing V_s = VDD C_c/(C_c + C_w) | 51 mV at 1.2 V (50.9 measured at tt) | link run |
-| driver t_drv, clk pin to out_p | 135 ps rising, 122 ps falling at tt | driver bench (design notes) |
-| trim LSB | 1.41 (ss_cold) to 2.58 mV (ff_hot) | cal10 run, lsb_mv |
-| sleep current | 0.706 uA at ff_hot, rx_out at 0 V | sleep run |
+| wire capacitance to ground, between the pair | 76.5, 64.3 aF/um | drawn 100 um segment, extracted (`make structures`) |
+| wire differential-mode capacitance, 4 mm | 0.820 pF | the same |
+| wire resistance | 440 ohm a wire at wire_rsq 0.088 | ip/gl_wire.spice |
+| pitchfork C_c | 36.3 fF (tines 25.5 um) | drawn pitchfork, extracted (`make structures`) |
+| swing V_s = VDD C_c/(C_c + C_w) | 49.9 mV at 1.2 V | `make structures`, with 15 fF of receiver load |
+| trim unit | 0.15/0.13 um PMOS switch, 0.15 x 0.21 um NMOS capacitor | ip/gl_rx.spice |
+| input pair | 12 um / 0.13 um, six fingers | ip/gl_rx.spice |
+| offset before trim, sigma of 16 samples | 9.0 to 13.1 mV over the corners | CI run of commit 5b9db97, trim bench |
 
-There is no feedback amplifier and no self-biased block in gomlink, so no stability or start-up
-rows apply. ngspice has no periodic noise analysis and its devices are silent in transient: no noise
-figure is given yet.
+## 6. Crossings
 
-## Not yet characterised
-
-The real-number model and its agreement with the transistors, the logic's own bench and the stock
-flow, the drawn receiver core and its extraction, the wire and pitchfork test structures, a skew
-sweep, and the datasheet's plots. See signoff/pending.
+Each block's shortest bench was run once at the crossings of the specification's ranges (`make
+crossings`, outside CI); the design notes hold the table with the run.

@@ -142,6 +142,19 @@ both ends on the other output, which adds the mirror image of the set PMOS's dep
 dropped: 1.6 um cross-coupled PMOS (0.5 mV at ss_hot but 2.5 mV at ff_hot) and half-width dummies
 (1 um), which over-compensated to 1.75 mV.
 
+### A decision after a near-threshold one
+Seen: in the sign-off run of commit 5b9db97, cal10 at ss_hot with -10 mV ended its first wake at code 6
+(flip points -10.09 and -9.91 mV, 0.05 LSB from the offset) and its second at code 5 (1.18 LSB). In a
+transient of the same run with the decisions saved, the step at code 6 with the half unit on decided
+0, 1, 0, 0, 0 in its five cycles in the first wake and 0, 0, 1, 0, 0 in the second; the decision taken
+in B decides the bit. Cause, in part: the flip points are bisected with a strongly forced decision
+before each test, while during the search the previous decision was itself near the threshold; the
+half unit should have put the threshold 0.85 mV from the offset and did not. Attempts on cal10_error:
+the first circuit, 26.6 LSB (the trim did not act in clocked operation); the clocked trim with a
+truncating search, 1.09 to 1.44 LSB; the rounding search, 0.15 to 0.80 LSB with a 0.16 um unit
+capacitor and 0.30 to 1.18 LSB with the 0.21 um one that centres the half unit. Not fixed yet: the row
+and the logic fault aimed at it stand in signoff/pending.
+
 ### The drawn receiver is slower than its schematic
 Seen: the drawn gl_rx (DRC and LVS clean) extracts to rx_delay 272 ps at ss_cold against 196 ps for
 its schematic with the estimated wire loads (rx bench, signoff/rx_core.toml); with its layout key in
@@ -201,26 +214,47 @@ from the same run's records: 0 errors at every corner.
 ### The link bench is slow
 Seen: one 234 ns link run takes 8 to 20 minutes at one thread (about 20 ms a time step for ~370
 kit MOS devices, 24,000 steps). Cause: the PSP model's evaluation dominates; KLU and a looser
-vntol gave nothing, trapezoidal integration 17%. Fix, partial: only the measured nodes are saved,
-reltol stays at 1e-3, and CI runs the corners in parallel.
+vntol gave nothing, trapezoidal integration 17%. Fix: only the measured nodes are saved, reltol stays
+at 1e-3, CI runs the corners in parallel, and xtrtol (the entry on XSPICE above) brought a run to
+about 2 minutes.
+
+## Crossings
+
+Each block's shortest bench was run once at the crossings of the specification's ranges, outside CI:
+`make crossings` on the tree of commit 5b9db97 (crossings/crossings.toml, 158 s, SIGNOFF PASS). The
+driver's 90 ps budget binds at the slow crossings and is reported elsewhere. No block stopped working
+and no row was missed.
+
+| crossing | t_drv (ps) | bias settling (ns) | trim range (mV) | hysteresis (LSB) | trim step (mV) |
+|---|---|---|---|---|---|
+| ss 1.08 V 0 C | 85.1 | 11.5 | 46.5 | 0.66 | 1.52 |
+| ff 1.08 V 85 C | 46.6 | 6.4 | 79.4 | 0.19 | 2.67 |
+| ff 1.32 V 0 C | 31.1 | 4.8 | 97.6 | 0.61 | 3.28 |
+| sf 1.08 V 85 C | 61.5 | 8.1 | 68.5 | 0.22 | 2.25 |
+| fs 1.08 V 85 C | 61.7 | 10.0 | 63.0 | 0.24 | 2.08 |
+| ff 1.32 V 85 C, slow wire | 31.8 | 6.3 | 104.5 | 0.29 | 3.51 |
+| ss 1.08 V 85 C, fast wire | 79.1 | 10.0 | 53.4 | 0.29 | 1.74 |
 
 ## Wall time of each bench, one thread
 
-Measured in the sign-off run of commit 182c4ae (8 cores, the runs of a bench started together and
-sharing them with the other benches' runs), from each run's deck to its log:
+Measured in the CI run of commit 5b9db97 (`.ci/run` in a fresh clone with an empty HOME, 8 cores, the
+runs of all benches sharing them), from each run's deck to its log. One ngspice thread a run.
 
-| bench | runs | wall time a run |
-|---|---|---|
-| link (234 ns, PRBS7 at 1 Gb/s) | 4 | 797 to 906 s |
-| link32 | 4 | 745 to 848 s |
-| link15 (192 ns) | 4 | 680 to 945 s |
-| linkvos (link with a receiver offset, ss_cold) | 2 | 484 and 593 s |
-| trim (one mismatch sample) | 64 | 141 to 377 s |
-| cal10 | 8 | 427 to 508 s |
-| sleep | 1 | 148 s |
-| logic (Icarus reset test) | 1 | under 1 s |
+| bench | runs | wall time a run | sum |
+|---|---|---|---|
+| link (234 ns, PRBS7 at 1 Gb/s) | 4 | 153 to 186 s | 688 s |
+| link32 | 4 | 159 to 173 s | 668 s |
+| link15 (192 ns) | 4 | 138 to 182 s | 644 s |
+| linkvos (ss_cold, +-36 mV) | 2 | 127 and 140 s | 267 s |
+| trim (one mismatch sample) | 64 | 55 to 82 s | 4212 s |
+| trimrange | 4 | 111 to 121 s | 465 s |
+| cal10 | 8 | 95 to 121 s | 842 s |
+| drv | 4 | 12 to 14 s | 54 s |
+| sleep | 1 | 33 s | 33 s |
+| logic (Icarus reset test) | 1 | under 1 s | |
 
-Alone on one thread (runs by hand while designing, `signoff sim` at tt): link about 8 minutes, trim
-about 3 minutes, cal10 about 6 minutes. The whole sign-off run took about 85 minutes: the spec check 4252 s, the
-two planted faults 843 s (cal10 at every corner in a patched copy each). That is far over the 30
-minutes aimed at, though inside CI's 120: the link benches and the 64 trim runs dominate.
+The spec check took 1035 s and 7873 CPU-seconds, the two planted faults of signoff/gomlink.toml 203 s
+(trimrange and cal10 again in a patched copy each, about 1300 CPU-seconds), the build and the unit
+tests about 25 s: 1265 s in all to the end of gomlink's run. signoff/rx_core.toml (DRC, LVS and
+extraction of the two drawn cells, the bias and rx benches at four corners, the layout fault) adds
+about 60 s. Alone on an idle machine a trim run takes about 48 s and a link run about 2 minutes.
