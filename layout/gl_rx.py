@@ -292,6 +292,7 @@ class Channel:
     def __init__(self, below, above, minimum=0.9):
         self.below, self.above, self.minimum = below, above, minimum
         self.rank = {}
+        self.apart = set()
         self.name = f"{below.name if below else 'edge'}/{above.name if above else 'edge'}"
         self.links = {}
         self.tracks, self.direct, self.track_of = [], [], {}
@@ -346,7 +347,8 @@ class Channel:
 
         # left-edge packing
         def beside(net, previous):
-            return any(frozenset((net, other)) in APART and spans[net][0] < spans[other][1]
+            return any(frozenset((net, other)) in APART | self.apart
+                       and spans[net][0] < spans[other][1]
                        and spans[other][0] < spans[net][1] for other in previous)
 
         def fits(net, track):
@@ -494,13 +496,17 @@ Device(TIER["tail"], "XM0", *size("XM0"), -width("XM0") / 2,
 matched("input_1", "XM1", "XM2", [("tail", "d"), ("xp#BL", "u")] * 2, ("ip", "d", 1))
 matched("input_2", "XM2", "XM1", [("tail", "d"), ("xn", "u")] * 2, ("in", "d", 1))
 
-# cross-coupled NMOS, drains under gates
+# cross-coupled NMOS, drains and gates facing each other
+# The upper row's sources face up, so that the channel between the rows holds
+# only yp and yn, each strap running straight from row to row.
 matched("cross_1", "XM3", "XM4", [("xp", "d"), ("yp", "u")], ("yn", "u", 0), gap=CROSS_GAP)
-matched("cross_2", "XM4", "XM3", [("xn", "d"), ("yn", "u")], ("yp", "d", 1), gap=CROSS_GAP)
+matched("cross_2", "XM4", "XM3", [("yn", "d"), ("xn", "u")], ("yp", "d", 1), gap=CROSS_GAP)
 
 # PMOS reset and loads
+# XM5 and XM6 take their gates from above, so that yp and yn cross the axis
+# there with a vdd track between them; below, each stays on its own side.
 x = -CROSS_GAP - width("XM5")
-matched("pmos", "XM5", "XM6", [("yp", "d"), ("vdd", "u")], ("yn", "d", 1), x)
+matched("pmos", "XM5", "XM6", [("yp", "d"), ("vdd", "d")], ("yn", "u", 1), x)
 x -= GAP + width("XM7")
 matched("pmos", "XM7", "XM8", [("vdd", "u"), ("yp", "d"), ("vdd", "u")], ("clk_sa", "d", 2), x)
 x -= GAP + width("XM9")
@@ -633,10 +639,11 @@ link("in", 0.6, [below("input_1"), below("input_2")])
 # xp pieces on one riser
 for side, net in ((-1, "xp"), (1, "xn")):
     tag = "L" if side < 0 else "R"
-    link(net, side * 2.2, [(below("input_2"), f"{net}#B{tag}"), (below("input_2"), f"{net}#A{tag}"),
-                           below("cross_1"), below("cross_2"), below("pmos")])
-link("clk_sa", -3.3, [below("tail"), below("pmos")])
-link("clk_sa", 3.3, [below("tail"), below("pmos")])
+    link(net, side * 3.0, [(below("input_2"), f"{net}#B{tag}"), (below("input_2"), f"{net}#A{tag}"),
+                           below("cross_1"), below("pmos")])
+# clk_sa risers clear of the xp and xn risers
+link("clk_sa", -4.5, [below("tail"), below("pmos")])
+link("clk_sa", 4.5, [below("tail"), below("pmos")])
 
 
 #----- output latch ------------------------------------------------------------
@@ -658,12 +665,12 @@ def inverter(x, n_name, p_name, source, drain, n_tier, p_tier, n_size=None, p_si
 
 JOINED = []
 
-# enable gates at the axis
+# enable gates at the axis, each drain beside the keeper drain of its own net
 x = -width("XO15") / 2
 Device(TIER["latch_n"], "XO15", *size("XO15"), x, [("vss", "d"), ("rx_out", "u")],
-       ("enb", "u", 0))
+       ("enb", "u", 0), mirror=True)
 Device(TIER["latch_p"], "XO16", *size("XO16"), x, [("vdd", "u"), ("rb", "d")],
-       ("clk_en", "d", 0), mirror=True)
+       ("clk_en", "d", 0))
 x -= GAP + width("XO11")
 for device in inverter(x, "XO11", "XO12", "rb", "rx_out", "latch_n", "latch_p"):
     twin(device, {"XO11": "XO9", "XO12": "XO10"}[device.name])
@@ -676,11 +683,15 @@ p = Device(TIER["latch_p"], "XO17", *size("XO17"), x + width("XO8") - width("XO1
            [("rb", "d"), ("rb", None)], ("yp", "d", 1))
 JOINED.append(p)
 twin(p, "XO18")
+# source toward XO17, so that vdd separates rx_out from rb
 p = Device(TIER["latch_p"], "XO5", *size("XO5"), p.x - GAP - width("XO5"),
-           [("vdd", "u"), ("rx_out", "d")], ("yp", "d", 0))
+           [("rx_out", "d"), ("vdd", "u")], ("yp", "d", 1))
 twin(p, "XO7")
 x = p.x - GAP - width("XO1")
-for device in inverter(x, "XO1", "XO2", "yp", "ypb", "latch_n", "latch_p"):
+# gates contacted on the outside, clear of ypb
+for device in gate_column(x, "XO1", "XO2", [("vss", "d"), ("ypb", "u")],
+                          [("vdd", "u"), ("ypb", "d")], ("yp", "u", "L"), ("yp", "d", "L"),
+                          "latch_n", "latch_p"):
     twin(device, {"XO1": "XO3", "XO2": "XO4"}[device.name])
 # a column off XO1, so that enb loads yp no more than yn
 x -= GAP + width("XO13") + COLUMN
@@ -691,8 +702,9 @@ for tier_name, kind, net, facing in (("latch_n", "ptap1", "vss", "d"),
     for left in (-LATCH_END - 1.6, LATCH_END - GAP - width("XO13") + 0.6):
         Device(TIER[tier_name], "tap", kind, (), left, [(net, facing)])
 
-link("yp", -1.1, [above("cross_1"), below("pmos"), above("latch_n")])
-link("yn", 1.1, [above("cross_1"), below("pmos"), above("latch_n")])
+# yp and yn risers over the XM7 and XM8 drains
+link("yp", -1.96, [above("cross_1"), below("pmos"), above("pmos"), above("latch_n")])
+link("yn", 1.96, [above("cross_1"), below("pmos"), above("pmos"), above("latch_n")])
 link("rx_out", 0.6, [above("latch_n")], "top")
 link("clk_en", -LATCH_END - 0.45, [above("latch_n")], "top")
 
@@ -761,17 +773,24 @@ EDGE = max(d.right for t in TIERS for d in t.devices) + 1.2
 for side, tag in ((-1, "L"), (1, "R")):
     link("vss", side * (EDGE - 0.3), [below("decode_n"), below("tail"),
                                       (below("input_1"), "vss#" + tag),
-                                      (above("input_2"), "vss#" + tag), above("pmos")])
+                                      (above("input_2"), "vss#" + tag), above("cross_1"),
+                                      above("pmos")])
     link("vdd", side * (EDGE - 0.9), [below("tail"), (above("input_1"), "vdd#outer" + tag),
                                       above("pmos"), above("latch_p")])
-    link("vdd", side * 3.9, [(above("input_1"), "vdd#inner" + tag), above("pmos")])
+    link("vdd", side * 3.9, [(above("input_1"), "vdd#inner" + tag), below("pmos"),
+                              above("pmos")])
 
 
 #----- channels and heights ----------------------------------------------------
-# yp and yn cross the axis on neighbouring tracks a track away from xp, xn and
-# clk_sa: a switching neighbour beside one of them alone skews every decision.
-above("cross_1").rank = {"yn": 0, "yp": 0.5}
-above("cross_2").rank = {"yn": 0, "yp": 0.5, "clk_sa": 2}
+# yp and yn cross the axis with a supply track between them, and stay a track
+# away from xp, xn and clk_sa: a switching neighbour beside one of them alone
+# skews every decision. yp takes the lower track in both crossings, so that its
+# longer riser balances yn's longer gate strap above the PMOS row; a spacer
+# keeps the vss track there off yn.
+above("cross_1").rank = {"yp": 0, "vss": 0.3, "yn": 0.5}
+above("cross_2").rank = {"clk_sa": 0, "xp": 0.2, "xn": 0.4, "vdd": 0.6, "yp": 0.8, "yn": 0.8}
+above("pmos").rank = {"yp": 0, "vdd": 0.3, "yn": 0.5, "vss": 2}
+above("pmos").apart = {frozenset(("yn", "vss"))}
 above("latch_n").rank = {"yp": 2, "yn": 2}
 above("input_1").rank = {"xp#BL": 0, "xn#BR": 0, "xp#AL": 2, "xn#AR": 2}
 for channel in CHANNELS:
@@ -827,7 +846,17 @@ for channel in CHANNELS:
 draw_links(0.0, HEIGHT)
 draw_straps()
 
-port("clk_sa", -3.3, below("tail").track_y("clk_sa"))
+# vss shields on the axis, between the yp and yn straps and risers
+low = TIER["cross_1"].y + TIER["cross_1"].reach()[0]
+high = TIER["pmos"].y + TIER["pmos"].reach()[1]
+y = above("cross_1").track_y("vss")
+rect(METAL1, -STRIP / 2, low, STRIP / 2, high)
+centred(METAL1, 0.0, y, VIA_SHORT, VIA_LONG)
+centred(VIA1, 0.0, y, 0.19, 0.19)
+centred(VIA2, 0.0, y, 0.19, 0.19)
+rect(METAL3, -WIRE / 2, y - VIA_LONG / 2, WIRE / 2, above("latch_n").y_low)
+
+port("clk_sa", -4.5, below("tail").track_y("clk_sa"))
 port("ip", -0.6, below("input_1").track_y("ip"))
 port("in", 0.6, below("input_1").track_y("in"))
 port("rx_out", 0.6, HEIGHT - 0.2)
