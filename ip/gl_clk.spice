@@ -10,12 +10,11 @@ XMI1  enb     clk_en  vss  vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
 XMI2  enb     clk_en  vdd  vdd  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
 
 *----- clk_sa = NOR(clk, enb) --------------------------------------------------
-* One stage into the StrongArm's clock load (about 50 fF with the drawn receiver's wiring): the
-* decision edge is one PMOS turn-on after clk falls; 24 um took 8 ps off the link's latency at ss 85 C
-* over 18 um. The enb device sits at vdd, so asleep it cuts the stack and a running clock costs
-* leakage alone
-XMP1  nx      enb     vdd  vdd  sg13_lv_pmos  w=24u    l=0.13u  ng=16
-XMP2  clk_sa  clk     nx   vdd  sg13_lv_pmos  w=24u    l=0.13u  ng=16
+* One stage into the StrongArm's clock load (about 40 fF with its wire): the decision edge is one
+* PMOS turn-on after clk falls. The enb device sits at vdd, so asleep it cuts the stack and a
+* running clock costs leakage alone
+XMP1  nx      enb     vdd  vdd  sg13_lv_pmos  w=18u    l=0.13u  ng=12
+XMP2  clk_sa  clk     nx   vdd  sg13_lv_pmos  w=18u    l=0.13u  ng=12
 * clk pull-down: it starts the reset phase, which must bring every StrongArm node back to its rail
 * within the half period at ss 0 C; 0.64 um took 300 ps to do it and left the nodes short
 XMN1  clk_sa  clk     vss  vss  sg13_lv_nmos  w=3u     l=0.13u  ng=2

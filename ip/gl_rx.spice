@@ -2,6 +2,7 @@
 * gl_rx.spice   StrongArm receiver with switched-load offset trim
 *------------------------------------------------------------------------------
 .subckt gl_rx ip in clk_sa clk_en trim0 trim1 trim2 trim3 trim4 trim5 trim_h rx_out vdd vss
+.param cwire = 0.18e-15
 
 *----- StrongArm ---------------------------------------------------------------
 * inputs sit near vdd, so the pair has its whole gate drive; yp falls first when ip > in
@@ -300,4 +301,33 @@ XSn4_14 xn  enn4  cn4_14 vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
 XCn4_14 vss cn4_14 vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
 XSn4_15 xn  enn4  cn4_15 vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
 XCn4_15 vss cn4_15 vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
+
+
+*----- estimated wire loads ----------------------------------------------------
+* Metal1 at 0.16 um or Metal2 at 0.20 um with a neighbour at twice the minimum space, about
+* 0.18 fF/um (the kit's Magic extraction coefficients); lengths from the floor plan, in um. The LVS
+* reference is this netlist without them (make layout). The drawn cell extracts to far more on yp, yn,
+* xp, xn and rx_out (8.7, 19 and 5.6 fF)
+cw_xp    xp      vss  {20*cwire*wire_cscale}
+cw_xn    xn      vss  {20*cwire*wire_cscale}
+cw_yp    yp      vss  {15*cwire*wire_cscale}
+cw_yn    yn      vss  {15*cwire*wire_cscale}
+cw_tail  tail    vss  {5*cwire*wire_cscale}
+cw_clk   clk_sa  vss  {15*cwire*wire_cscale}
+cw_ypb   ypb     vss  {5*cwire*wire_cscale}
+cw_ynb   ynb     vss  {5*cwire*wire_cscale}
+cw_rb    rb      vss  {5*cwire*wire_cscale}
+cw_out   rx_out  vss  {5*cwire*wire_cscale}
+cw_enp0   enp0    vss  {3*cwire*wire_cscale}
+cw_enp1   enp1    vss  {4*cwire*wire_cscale}
+cw_enp2   enp2    vss  {6*cwire*wire_cscale}
+cw_enp3   enp3    vss  {9*cwire*wire_cscale}
+cw_enp4   enp4    vss  {15*cwire*wire_cscale}
+cw_enn0   enn0    vss  {3*cwire*wire_cscale}
+cw_enn1   enn1    vss  {4*cwire*wire_cscale}
+cw_enn2   enn2    vss  {6*cwire*wire_cscale}
+cw_enn3   enn3    vss  {9*cwire*wire_cscale}
+cw_enn4   enn4    vss  {15*cwire*wire_cscale}
+cw_enph   enph    vss  {3*cwire*wire_cscale}
+cw_ennh   ennh    vss  {3*cwire*wire_cscale}
 .ends gl_rx

@@ -18,10 +18,17 @@ PLOT_WINDOW_gl_fork  := -0.5,-0.5,8,3.2
 .PHONY: layout structures structures-drc plots
 
 #----- draw -------------------------------------------------------------------
-layout: $(DRAWN:%=$(LAYOUT_DIR)/%.gds)
+layout: $(DRAWN:%=$(LAYOUT_DIR)/%.gds) $(LAYOUT_CELLS:%=build/lvs/%.spice)
 
 $(LAYOUT_DIR)/%.gds: layout/%.py
 	$(KLAYOUT) -r $<
+
+#----- LVS references ---------------------------------------------------------
+# A drawn cell's schematic less its estimated wire loads (cw_ capacitors and
+# their cwire parameter): the extracted layout carries its own wiring.
+build/lvs/%.spice: ip/%.spice
+	mkdir -p build/lvs
+	grep -v -e '^cw_' -e '^\.param cwire' $< > $@
 
 #----- extraction-only configuration ------------------------------------------
 # Kept under build/ and out of signoff/: signoff's lvs refuses a schematic with

@@ -155,21 +155,31 @@ truncating search, 1.09 to 1.44 LSB; the rounding search, 0.15 to 0.80 LSB with 
 capacitor and 0.30 to 1.18 LSB with the 0.21 um one that centres the half unit. Not fixed yet: the row
 and the logic fault aimed at it stand in signoff/pending.
 
-### The drawn receiver is slower than its schematic
-Seen: the drawn gl_rx (DRC and LVS clean) extracts to rx_delay 272 ps at ss_cold against 196 ps for
-its schematic with the estimated wire loads (rx bench, signoff/rx_core.toml); with its layout key in
-signoff/gomlink.toml the link gives 805 ps and 23 errors at ss_cold, 807 ps and 13 errors at ss_hot.
-Cause: the wiring is three times the estimate on the critical nets: yp and yn 8.2 fF (2.7 estimated),
+### The drawn receiver was slower than its schematic
+Seen: the first drawn gl_rx (DRC and LVS clean) extracted to rx_delay 272 ps at ss_cold against 196 ps
+for its schematic with the estimated wire loads (rx bench, signoff/rx_core.toml); with its layout key
+in signoff/gomlink.toml the link gave 805 ps and 23 errors at ss_cold, 807 ps and 13 errors at ss_hot.
+Cause: the wiring was three times the estimate on the critical nets: yp and yn 8.2 fF (2.7 estimated),
 xp and xn 18 fF (3.6), rx_out 6.1 fF (0.9). Deleting nets' wiring from the extracted deck at ss_cold
-gives about 8 ps a fF on yp and yn; the 2.2 fF between yp and yn alone costs 35 ps, because the two
-nodes swing apart, and it sits inside the cross-coupled quad rather than in the routing channels.
+gave about 8 ps a fF on yp and yn; the 2.2 fF between yp and yn alone cost 35 ps, because the two
+nodes swing apart. Splitting the nets into pieces and extracting each showed where it sat: Metal1
+straps of yp and yn alternating in the channel between the cross-coupled rows (0.44 fF) and below the
+PMOS row (0.69 fF), neighbouring Metal2 tracks (0.53 fF) and the Metal3 risers (0.25 fF).
 Attempts, each DRC and LVS clean: the output latch moved beside the core, 313 ps (the shared channel
-grew from 5 to 9 tracks and crowded yp and yn); yp and yn on the lowest latch track, 280 ps; yp and yn
-kept off neighbouring tracks, 272 ps and still 2.0 fF between them; the cross-coupled NMOS, the output
-reset and the output devices one and a half times wider, 258 ps, with an nBuLay width error to mend.
-Not fixed yet: the drawn cell stands in signoff/rx_core.toml with rx_delay pending, and the link rows
-run on the schematic. What is left to try: the quad drawn so that no yp strap runs beside a yn strap,
-and the trim rows folded next to the axis to shorten xp and xn.
+grew from 5 to 9 tracks); yp and yn on the lowest latch track, 280 ps; yp and yn kept off neighbouring
+tracks, 272 ps; the cross-coupled NMOS, the output reset and the output devices one and a half times
+wider, 258 ps, with an nBuLay width error. Fix: the upper NMOS row's sources face up so that xp and xn
+leave the cross channel, a vss track, a vss Metal1 strip on the axis and a vss Metal3 strip separate
+yp from yn, XM5 and XM6 are contacted from above with a vdd track between the two nets, and the
+latch's inverter gates and the rx_out and rb drains were rearranged: yp-yn 0.70 fF, rx_delay 244 ps at
+ss_cold and 247 ps at ss_hot, still over its 190 ps row. With gl_clk's NOR at 24 um instead of 18 um,
+the link on the drawn receiver gives 790 ps at ss_cold and 792 ps at ss_hot with no errors
+(`signoff sim` of the link at those corners). Deleting all of xp and xn's wiring from the final deck
+saves only 12 ps, so the trim rows were left where they are. Not closed: in the CI run of commit
+def3606, with the drawn receiver in every gomlink bench, the offset after trim reached 15.9 mV at
+ss_hot and ss_cold (2.3 mV at tt), so the link benches went back to gl_rx's schematic and the 18 um
+NOR; the drawn cell stays in signoff/rx_core.toml, with its row and the rows on the extracted receiver
+in signoff/pending.
 
 ### An ideal offset source sat inside the IP
 Seen: ip/gl_link.spice held the bench's offset source between gl_bias and gl_rx. First fix, dropped:
