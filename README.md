@@ -35,7 +35,7 @@ R. Drost, ISSCC).
 
 The link's rows were run on transistors with the kit's models: gl_bias as extracted from its layout,
 the other blocks from their schematics with estimated wire loads, the logic in the loop. All figures
-come from the CI run of commit 5b9db97 (`.ci/run` in a fresh clone: `signoff run
+come from the CI run of commit ba9bc7c (`.ci/run` in a fresh clone: `signoff run
 signoff/gomlink.toml`); the datasheet (doc/datasheet.md) has the rest.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | status |
@@ -60,17 +60,18 @@ signoff/gomlink.toml`); the datasheet (doc/datasheet.md) has the rest.
 | logic reset test: unknown outputs | 0 | 0 | | | | met |
 | model, logic bench, flow | | | | | | not built, pending |
 
-The drawn cells are signed off in signoff/rx_core.toml (kind analog), figures from
-`signoff run signoff/rx_core.toml` on commit 5b9db97:
+The drawn cells are signed off in signoff/rx_core.toml (kind analog), on their extracted netlists,
+figures from the same CI run:
 
 | cell | DRC | LVS | area (um2) | row on its own bench, extracted | status |
 |---|---|---|---|---|---|
 | gl_bias | clean | match | 84.3 | precharge settling 5.2 to 12.2 ns (limit 30) | met |
-| gl_rx | clean | match | 2475.7 | clk_sa to rx_out 116 to 272 ps (limit 190) | unmet at ss, pending |
+| gl_rx | clean | match | 2502.6 | clk_sa to rx_out 109 to 247 ps (limit 190) | unmet at ss, pending |
 
-The drawn receiver is about 70 ps slower at the slow corners than its schematic: with it, the link
-gives 805 ps and 23 errors at ss_cold. Until its layout is mended the link rows above run on the
-schematic receiver, and the rows on the extracted receiver stand in signoff/pending.
+The drawn receiver is about 50 ps slower at the slow corners than its schematic. With it and a
+stronger clock gate the link's rows are met at the slow corners (790 and 792 ps, no errors), but the
+offset after trim reaches 15.9 mV there, so the rows above still run on the schematic receiver and
+the rows on the extracted receiver stand in signoff/pending.
 
 ## Commands
 

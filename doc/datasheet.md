@@ -50,7 +50,7 @@ figure is given.
 
 ## 3. Results over corners
 
-The table gives every row at each corner from the CI run of commit 5b9db97 (`signoff run
+The table gives every row at each corner from the CI run of commit ba9bc7c (`signoff run
 signoff/gomlink.toml` in a fresh clone). Source: transistors with the kit's models, gl_bias extracted
 from its layout, the other blocks from their schematics with estimated wire loads, the calibration
 logic in the loop through d_cosim. Corners: tt 1.2 V 27 C with the nominal wire; ss_hot 1.08 V 85 C and
@@ -85,18 +85,18 @@ reasons. The model's rows, the logic's bench and its flow are not built yet.
 ## 4. Drawn cells
 
 The receiver core is drawn by klayout.db scripts (layout/) and signed off in signoff/rx_core.toml on
-its extracted netlist. The figures are from `signoff run signoff/rx_core.toml` on the tree of commit
-5b9db97; the row of each cell runs on a bench that holds that cell alone.
+its extracted netlist. The figures are from the same CI run (`signoff run signoff/rx_core.toml`); the
+row of each cell runs on a bench that holds that cell alone.
 
 | cell | DRC | LVS | area (um2) | wiring (fF) | row | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|---|
 | gl_bias | clean | match | 84.3 | 7.7 | precharge settling (ns), <= 30 | 7.6 | 12.2 | 11.5 | 5.2 |
-| gl_rx | clean | match | 2475.7 | 288.6 | clk_sa to rx_out (ps), <= 190 | 168 | 272 | 272 | 116 |
+| gl_rx | clean | match | 2502.6 | 291.1 | clk_sa to rx_out (ps), <= 190 | 153 | 247 | 244 | 109 |
 
-The drawn receiver misses its row at the slow corners: its yp and yn carry 8.2 fF of wiring against
-2.7 fF estimated, 2.2 fF of it between the two, and with it the link gives 805 ps and 23 errors at
-ss_cold. The link rows in section 3 therefore use gl_rx's schematic. Pictures of the drawn cells and
-test structures are in doc/plots/.
+The drawn receiver misses its row at the slow corners: its yp and yn carry 8.7 fF of wiring against
+2.7 fF estimated, and xp and xn 19 fF against 3.6 fF. With it the link rows are met at the slow
+corners but the offset after trim is not, so the link rows in section 3 use gl_rx's schematic.
+Pictures of the drawn cells and test structures are in doc/plots/.
 
 ## 5. Design values
 
@@ -111,9 +111,10 @@ The values below set the link's swing and time constants; the run or file that g
 | swing V_s = VDD C_c/(C_c + C_w) | 49.9 mV at 1.2 V | `make structures`, with 15 fF of receiver load |
 | trim unit | 0.15/0.13 um PMOS switch, 0.15 x 0.21 um NMOS capacitor | ip/gl_rx.spice |
 | input pair | 12 um / 0.13 um, six fingers | ip/gl_rx.spice |
-| offset before trim, sigma of 16 samples | 9.0 to 13.1 mV over the corners | CI run of commit 5b9db97, trim bench |
+| offset before trim, sigma of 16 samples | 9.0 to 13.1 mV over the corners | CI run of commit ba9bc7c, trim bench |
 
 ## 6. Crossings
 
 Each block's shortest bench was run once at the crossings of the specification's ranges (`make
-crossings`, outside CI); the design notes hold the table with the run.
+crossings`, outside CI): no block stopped working or missed a row there. The design notes hold the
+table with the run.

@@ -247,24 +247,26 @@ and no row was missed.
 
 ## Wall time of each bench, one thread
 
-Measured in the CI run of commit 5b9db97 (`.ci/run` in a fresh clone with an empty HOME, 8 cores, the
+Measured in the CI run of commit ba9bc7c (`.ci/run` in a fresh clone with an empty HOME, 8 cores, the
 runs of all benches sharing them), from each run's deck to its log. One ngspice thread a run.
 
 | bench | runs | wall time a run | sum |
 |---|---|---|---|
-| link (234 ns, PRBS7 at 1 Gb/s) | 4 | 153 to 186 s | 688 s |
-| link32 | 4 | 159 to 173 s | 668 s |
-| link15 (192 ns) | 4 | 138 to 182 s | 644 s |
-| linkvos (ss_cold, +-36 mV) | 2 | 127 and 140 s | 267 s |
-| trim (one mismatch sample) | 64 | 55 to 82 s | 4212 s |
-| trimrange | 4 | 111 to 121 s | 465 s |
-| cal10 | 8 | 95 to 121 s | 842 s |
-| drv | 4 | 12 to 14 s | 54 s |
-| sleep | 1 | 33 s | 33 s |
+| link (234 ns, PRBS7 at 1 Gb/s) | 4 | 296 to 334 s | 1256 s |
+| link32 | 4 | 279 to 324 s | 1194 s |
+| link15 (192 ns) | 4 | 253 to 321 s | 1150 s |
+| linkvos (ss_cold, +-36 mV) | 2 | 124 and 127 s | 252 s |
+| trim (one mismatch sample) | 64 | 58 to 132 s | 5432 s |
+| trimrange | 4 | 101 to 107 s | 416 s |
+| cal10 | 8 | 86 to 111 s | 750 s |
+| drv | 4 | 10 to 12 s | 43 s |
+| sleep | 1 | 26 s | 26 s |
 | logic (Icarus reset test) | 1 | under 1 s | |
 
-The spec check took 1035 s and 7873 CPU-seconds, the two planted faults of signoff/gomlink.toml 203 s
-(trimrange and cal10 again in a patched copy each, about 1300 CPU-seconds), the build and the unit
-tests about 25 s: 1265 s in all to the end of gomlink's run. signoff/rx_core.toml (DRC, LVS and
-extraction of the two drawn cells, the bias and rx benches at four corners, the layout fault) adds
-about 60 s. Alone on an idle machine a trim run takes about 48 s and a link run about 2 minutes.
+The whole `.ci/run` took 1613 s: the build and the unit tests about 30 s, gomlink's spec check 1363 s
+(10520 CPU-seconds in its runs), its two planted faults 178 s (trimrange and cal10 again in a patched
+copy each, about 1200 CPU-seconds), and signoff/rx_core.toml 50 s (DRC, LVS and extraction of the two
+drawn cells, the bias and rx benches at four corners, the layout fault): about 3.3 CPU-hours in all.
+The CI run of commit ce3662e, with the same circuits, took 1430 s, its link runs 153 to 186 s each:
+the wall time spreads that much from run to run on this machine. Alone on an idle machine a trim run
+takes about 48 s and a link run about 2 minutes.
