@@ -87,6 +87,14 @@ on the sign bit; gate capacitors on the enable lines would hold them. Closed by 
 that follow it: the causes were the slow enable lines, the short reset phase, and the first switch-on
 of a trim unit.
 
+### rx_out rides above its rail through the reset phase
+Seen: in the link waveform at tt (the `make link` run in the clone of commit 119f98d), rx_out holding
+a 1 rises to 1.28 V, 80 mV over vdd, while clk_sa is low, and a held 0 dips to -0.07 V; the value at
+the sampling and check instants is at its rail and the bits are right. Cause: in the reset phase yp
+and yn return to vdd and couple through the set PMOS's gate-drain overlap into rx_out, which only the
+0.15/0.5 um keeper holds then. Not changed: the excursion stays far inside the logic's input margins
+and below a junction's forward voltage; a stronger keeper would slow every decision's output.
+
 ### The trim enable lines settled after the decision
 Seen: in a calibration transient at tt (mismatch sample 12, decisions and the trim lines saved), the
 MSB's enable line enp4 still stood at 1.17 V when the first magnitude decision was taken, 450 ps after
