@@ -189,6 +189,28 @@ ss_hot and ss_cold (2.3 mV at tt), so the link benches went back to gl_rx's sche
 NOR; the drawn cell stays in signoff/rx_core.toml, with its row and the rows on the extracted receiver
 in signoff/pending.
 
+### The drawn receiver's trim missed the decision at ss
+Seen: in the CI run of commit def3606, with the drawn gl_rx in every gomlink bench, every negative
+raw offset at ss_hot and ss_cold ended at code 48 (the sign and bit 4), the offset after trim up to
+15.9 mV. A calibration transient of the drawn receiver at ss_hot with +10 mV (`signoff sim` with
+gl_rx's layout key, the decode lines saved) showed trim5 rising at 12.38 ns but s crossing mid-rail
+only at 13.67 ns, so the decision of step B, at 13.67 ns, was taken without the 16 units and bit 4
+was kept. Cause: s and sb each run to six gates across both decode rows, 25.7 and 24.4 fF drawn,
+from 0.3 um inverters; the complements tbK and thb carry 17 to 19 fF. Not the reset of xp and xn,
+which were back at vdd in every cycle. Fix, on branch drawn-rx (commit 4c4bfdb, not yet through
+CI): the sign and complement inverters at 0.6/1.2 um; s then rises 0.5 ns after trim5, enp4 falls at
+13.0 ns and the search steps right; DRC and LVS clean, 2553 um2. With it on the drawn receiver
+(`signoff sim` of trimrange and cal10 at the four corners) the codes are right but three rows still
+miss: trim range 32.3 mV at ss_cold (limit 40; the step is 1.08 mV against 1.52 mV on the schematic,
+because xp and xn carry 19 fF of wiring against 3.6 fF estimated), hysteresis 1.16 LSB at ss_cold
+and 3 mV at ff_hot, cal10_error 0.54 to 1.34 LSB. The extracted couplings point at the hysteresis:
+rx_out to yn 0.44 fF against rx_out to yp 0.19 fF, rb to yp 0.42 fF against rb to yn 0.27 fF;
+after a 1, rx_out dips in the common-mode phase of the next decision and pulls yn more than yp, and
+the flip point after a 1 lies 2 to 3 mV above the one after a 0 at tt and ff_hot. clk_sa couples
+1.13 fF to xp and 0.59 fF to xn, and the drawn receiver has a -3.6 mV offset at tt with no mismatch.
+Not done yet: trim units 0.2 um wide (switch and capacitor together, which keeps the half unit's
+weight) for the range, and the latch's couplings balanced in the layout.
+
 ### An ideal offset source sat inside the IP
 Seen: ip/gl_link.spice held the bench's offset source between gl_bias and gl_rx. First fix, dropped:
 the link benches shifted the threshold of gl_rx's ip input device with `alter` of its delvto; on the
