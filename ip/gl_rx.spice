@@ -59,14 +59,17 @@ XO16  rb      clk_en  vdd  vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
 * enpK (ip side) and ennK (in side) are low = on. Each line is driven by an inverter, so that it is
 * held by one device in either state whatever the other inputs are, and settles well inside the
 * half period between a trim change and the next decision
-XD1   sb    trim5   vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
-XD2   sb    trim5   vdd   vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
-XD3   s     sb      vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
-XD4   s     sb      vdd   vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
+* sign and complement inverters: s and sb each reach six gates across both decode rows, 25 fF drawn;
+* at 0.3 um s crossed mid-rail 1.3 ns after trim5 at ss, past the next decision
+XD1   sb    trim5   vss   vss  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
+XD2   sb    trim5   vdd   vdd  sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
+XD3   s     sb      vss   vss  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
+XD4   s     sb      vdd   vdd  sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
 
+* each bit's complement inverter drives both NOR rows the same way, so it takes the sign's size
 * bit 0: ap0 = trim0 and trim5, an0 = trim0 and not trim5
-XD0i1  tb0   trim0  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
-XD0i2  tb0   trim0  vdd   vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
+XD0i1  tb0   trim0  vss   vss  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
+XD0i2  tb0   trim0  vdd   vdd  sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
 XD0p1  ap0   tb0    vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 XD0p2  ap0   sb      vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 XD0p3  op0   tb0    vdd   vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
@@ -80,8 +83,8 @@ XD0n4  an0   s       on0   vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
 XD0n5  enn0  an0    vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 XD0n6  enn0  an0    vdd   vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
 * bit 1: ap1 = trim1 and trim5, an1 = trim1 and not trim5
-XD1i1  tb1   trim1  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
-XD1i2  tb1   trim1  vdd   vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
+XD1i1  tb1   trim1  vss   vss  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
+XD1i2  tb1   trim1  vdd   vdd  sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
 XD1p1  ap1   tb1    vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 XD1p2  ap1   sb      vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 XD1p3  op1   tb1    vdd   vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
@@ -95,8 +98,8 @@ XD1n4  an1   s       on1   vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
 XD1n5  enn1  an1    vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 XD1n6  enn1  an1    vdd   vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
 * bit 2: ap2 = trim2 and trim5, an2 = trim2 and not trim5
-XD2i1  tb2   trim2  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
-XD2i2  tb2   trim2  vdd   vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
+XD2i1  tb2   trim2  vss   vss  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
+XD2i2  tb2   trim2  vdd   vdd  sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
 XD2p1  ap2   tb2    vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 XD2p2  ap2   sb      vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 XD2p3  op2   tb2    vdd   vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
@@ -110,8 +113,8 @@ XD2n4  an2   s       on2   vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
 XD2n5  enn2  an2    vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 XD2n6  enn2  an2    vdd   vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
 * bit 3: ap3 = trim3 and trim5, an3 = trim3 and not trim5
-XD3i1  tb3   trim3  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
-XD3i2  tb3   trim3  vdd   vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
+XD3i1  tb3   trim3  vss   vss  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
+XD3i2  tb3   trim3  vdd   vdd  sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
 XD3p1  ap3   tb3    vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 XD3p2  ap3   sb      vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 XD3p3  op3   tb3    vdd   vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
@@ -125,8 +128,8 @@ XD3n4  an3   s       on3   vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
 XD3n5  enn3  an3    vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 XD3n6  enn3  an3    vdd   vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
 * bit 4: ap4 = trim4 and trim5, an4 = trim4 and not trim5
-XD4i1  tb4   trim4  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
-XD4i2  tb4   trim4  vdd   vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
+XD4i1  tb4   trim4  vss   vss  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
+XD4i2  tb4   trim4  vdd   vdd  sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
 XD4p1  ap4   tb4    vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 XD4p2  ap4   sb      vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 XD4p3  op4   tb4    vdd   vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
@@ -142,8 +145,8 @@ XD4n6  enn4  an4    vdd   vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
 
 * half unit: on the side opposite the sign while trim_h is high, so that the magnitude search rounds
 * instead of truncating; hp = trim_h and not trim5, hn = trim_h and trim5
-XDhi1  thb   trim_h  vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
-XDhi2  thb   trim_h  vdd   vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
+XDhi1  thb   trim_h  vss   vss  sg13_lv_nmos  w=0.6u  l=0.13u  ng=1
+XDhi2  thb   trim_h  vdd   vdd  sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
 XDhp1  aph   thb     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 XDhp2  aph   s       vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 XDhp3  oph   thb     vdd   vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
@@ -318,6 +321,16 @@ cw_ypb   ypb     vss  {5*cwire*wire_cscale}
 cw_ynb   ynb     vss  {5*cwire*wire_cscale}
 cw_rb    rb      vss  {5*cwire*wire_cscale}
 cw_out   rx_out  vss  {5*cwire*wire_cscale}
+* the decode's sign and complement lines run across both decode rows to their NOR gates, lengths
+* as drawn
+cw_s      s       vss  {130*cwire*wire_cscale}
+cw_sb     sb      vss  {130*cwire*wire_cscale}
+cw_tb0    tb0     vss  {45*cwire*wire_cscale}
+cw_tb1    tb1     vss  {50*cwire*wire_cscale}
+cw_tb2    tb2     vss  {60*cwire*wire_cscale}
+cw_tb3    tb3     vss  {65*cwire*wire_cscale}
+cw_tb4    tb4     vss  {90*cwire*wire_cscale}
+cw_thb    thb     vss  {95*cwire*wire_cscale}
 cw_enp0   enp0    vss  {3*cwire*wire_cscale}
 cw_enp1   enp1    vss  {4*cwire*wire_cscale}
 cw_enp2   enp2    vss  {6*cwire*wire_cscale}

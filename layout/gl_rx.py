@@ -39,8 +39,8 @@ SIZES = {
     "XO16": ("pmos", 0.3,  0.13, 1),
     "XO17": ("pmos", 0.3,  0.13, 1),
     "XO18": ("pmos", 0.3,  0.13, 1),
-    "inverter_n": ("nmos", 0.3,  0.13, 1),      # XD1..XD4, XDki1/2, XDhi1/2
-    "inverter_p": ("pmos", 0.3,  0.13, 1),
+    "inverter_n": ("nmos", 0.6,  0.13, 1),      # XD1..XD4, XDki1/2, XDhi1/2
+    "inverter_p": ("pmos", 1.2,  0.13, 1),
     "nor_n":      ("nmos", 0.3,  0.13, 1),      # XDk[pn]1..4
     "nor_p":      ("pmos", 0.6,  0.13, 1),
     "driver_n":   ("nmos", 0.3,  0.13, 1),      # XDk[pn]5/6

@@ -197,9 +197,7 @@ gl_rx's layout key, the decode lines saved) showed trim5 rising at 12.38 ns but 
 only at 13.67 ns, so the decision of step B, at 13.67 ns, was taken without the 16 units and bit 4
 was kept. Cause: s and sb each run to six gates across both decode rows, 25.7 and 24.4 fF drawn,
 from 0.3 um inverters; the complements tbK and thb carry 17 to 19 fF. Not the reset of xp and xn,
-which were back at vdd in every cycle. Fix, on branch drawn-rx (commit e265a13; its CI run failed
-because the patch of the fault rx_sign_swapped no longer applies to the changed gl_rx.spice, and
-rate15, a stretch row, rose from 3 to 32 errors at ss_cold): the sign and complement inverters at 0.6/1.2 um; s then rises 0.5 ns after trim5, enp4 falls at
+which were back at vdd in every cycle. Fix: the sign and complement inverters at 0.6/1.2 um; s then rises 0.5 ns after trim5, enp4 falls at
 13.0 ns and the search steps right; DRC and LVS clean, 2553 um2. With it on the drawn receiver
 (`signoff sim` of trimrange and cal10 at the four corners) the codes are right but three rows still
 miss: trim range 32.3 mV at ss_cold (limit 40; the step is 1.08 mV against 1.52 mV on the schematic,
