@@ -35,7 +35,7 @@ R. Drost, ISSCC).
 
 The link's rows were run on transistors with the kit's models: gl_bias as extracted from its layout,
 the other blocks from their schematics with estimated wire loads, the logic in the loop. All figures
-come from the CI run of commit ba9bc7c (`.ci/run` in a fresh clone: `signoff run
+come from the CI run of commit 97a130d (`.ci/run` in a fresh clone: `signoff run
 signoff/gomlink.toml`); the datasheet (doc/datasheet.md) has the rest.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | status |
@@ -46,10 +46,10 @@ signoff/gomlink.toml`); the datasheet (doc/datasheet.md) has the rest.
 | wake-up, en to first correct bit (ns) | <= 100 | 40.4 | 41.4 | 40.4 | 40.3 | met |
 | inner eye at the sampling instant (mV) | >= 8 at ss_hot | | 89.7 | | | met |
 | received swing (mV) | reported | 49.5 | 45.0 | 45.0 | 54.2 | reported |
-| offset after trim, worst of 16 samples (mV) | <= 4 | 1.94 | 3.44 | 1.81 | 2.06 | met |
-| cal10: error after recovering +-10 mV (LSB) | <= 1 | 0.87 | 1.18 | 0.81 | 0.58 | unmet at ss_hot, pending |
+| offset after trim, worst of 16 samples (mV) | <= 4 | 1.94 | 2.31 | 2.19 | 2.06 | met |
+| cal10: error after recovering +-10 mV (LSB) | <= 1 | 0.87 | 0.37 | 0.81 | 0.82 | met |
 | cal10: sign right | 1 | 1 | 1 | 1 | 1 | met |
-| sleep current at ff_hot (uA) | <= 1 | | | | 0.743 | met |
+| sleep current at ff_hot (uA) | <= 1 | | | | 0.750 | met |
 | driver launch t_drv (ps) | <= 90 (project) | 49.1 | 81.6 | 85.1 | 30.7 | met |
 | trim range in clocked operation (mV) | >= 40 (project) | 72.8 | 52.0 | 46.5 | 106.5 | met |
 | trim hysteresis (LSB / mV) | <= 1 / <= 2 (project) | 0.31 / 0.75 | 0.29 / 0.5 | 0.66 / 1.0 | 0.28 / 1.0 | met |

@@ -50,7 +50,7 @@ figure is given.
 
 ## 3. Results over corners
 
-The table gives every row at each corner from the CI run of commit ba9bc7c (`signoff run
+The table gives every row at each corner from the CI run of commit 97a130d (`signoff run
 signoff/gomlink.toml` in a fresh clone). Source: transistors with the kit's models, gl_bias extracted
 from its layout, the other blocks from their schematics with estimated wire loads, the calibration
 logic in the loop through d_cosim. Corners: tt 1.2 V 27 C with the nominal wire; ss_hot 1.08 V 85 C and
@@ -66,21 +66,20 @@ with the low-R, low-C wire (0.073, 0.90).
 | wake-up, en to first correct bit (ns) | <= 100 | 40.4 | 41.4 | 40.4 | 40.3 |
 | inner eye at the sampling instant (mV) | >= 8 at ss_hot | | 89.7 | | |
 | received swing at the sampling instant (mV) | reported | 49.5 | 45.0 | 45.0 | 54.2 |
-| offset after trim, worst of 16 samples (mV) | <= 4 | 1.94 | 3.44 | 1.81 | 2.06 |
-| cal10: error recovering -10 / +10 mV (LSB) | <= 1 | 0.36 / 0.87 | 1.18 / 0.37 | 0.81 / 0.30 | 0.58 / 0.52 |
+| offset after trim, worst of 16 samples (mV) | <= 4 | 1.94 | 2.31 | 2.19 | 2.06 |
+| cal10: error recovering -10 / +10 mV (LSB) | <= 1 | 0.36 / 0.87 | 0.06 / 0.37 | 0.81 / 0.30 | 0.82 / 0.52 |
 | cal10: sign right | 1 | 1 | 1 | 1 | 1 |
 | trim range in clocked operation, smaller side (mV) | >= 40 | 72.8 | 52.0 | 46.5 | 106.5 |
 | trim step in clocked operation (mV) | reported | 2.42 | 1.71 | 1.52 | 3.59 |
 | half unit (steps) | 0.4 to 0.6 | 0.52 | 0.51 | 0.49 | 0.56 |
 | hysteresis, worst of codes 0, +-5, +-31 (steps / mV) | <= 1 / <= 2 | 0.31 / 0.75 | 0.29 / 0.5 | 0.66 / 1.0 | 0.28 / 1.0 |
 | latency / errors with a -36 and +36 mV offset | <= 800 ps / 0 | | | 727 to 729 / 0 | |
-| sleep current, clocks running (uA) | <= 1 at ff_hot | | | | 0.743 |
+| sleep current, clocks running (uA) | <= 1 at ff_hot | | | | 0.750 |
 | stretch: 32 identical bits, errors | 0 | 0 | 0 | 0 | 0 |
 | stretch: PRBS7 at 1.5 Gb/s, errors | 0 | 0 | 0 | 3 | 0 |
 | logic reset test: unknown outputs | 0 | 0 | | | |
 
-cal10_error at ss_hot and the 1.5 Gb/s stretch row at ss_cold are not met; signoff/pending gives the
-reasons. The model's rows, the logic's bench and its flow are not built yet.
+The 1.5 Gb/s stretch row at ss_cold is not met; signoff/pending gives the reason. The model's rows, the logic's bench and its flow are not built yet.
 
 ## 4. Drawn cells
 
@@ -111,7 +110,7 @@ The values below set the link's swing and time constants; the run or file that g
 | swing V_s = VDD C_c/(C_c + C_w) | 49.9 mV at 1.2 V | `make structures`, with 15 fF of receiver load |
 | trim unit | 0.15/0.13 um PMOS switch, 0.15 x 0.21 um NMOS capacitor | ip/gl_rx.spice |
 | input pair | 12 um / 0.13 um, six fingers | ip/gl_rx.spice |
-| offset before trim, sigma of 16 samples | 9.0 to 13.1 mV over the corners | CI run of commit ba9bc7c, trim bench |
+| offset before trim, sigma of 16 samples | 9.0 to 13.1 mV over the corners | CI run of commit 97a130d, trim bench |
 
 ## 6. Crossings
 

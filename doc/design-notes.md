@@ -160,8 +160,11 @@ before each test, while during the search the previous decision was itself near 
 half unit should have put the threshold 0.85 mV from the offset and did not. Attempts on cal10_error:
 the first circuit, 26.6 LSB (the trim did not act in clocked operation); the clocked trim with a
 truncating search, 1.09 to 1.44 LSB; the rounding search, 0.15 to 0.80 LSB with a 0.16 um unit
-capacitor and 0.30 to 1.18 LSB with the 0.21 um one that centres the half unit. Not fixed yet: the row
-and the logic fault aimed at it stand in signoff/pending.
+capacitor and 0.30 to 1.18 LSB with the 0.21 um one that centres the half unit. In the CI run of
+commit 97a130d (the decode's sign and complement inverters at 0.6/1.2 um, estimated loads on those
+lines) both wakes at ss_hot with -10 mV ended at code 6 and cal10_error is met at every corner, 0.06
+to 0.87 LSB, and the logic fault aimed at it is caught. The mechanism above was not changed on
+purpose, so how much margin the row has against it is not known.
 
 ### The drawn receiver was slower than its schematic
 Seen: the first drawn gl_rx (DRC and LVS clean) extracted to rx_delay 272 ps at ss_cold against 196 ps
@@ -196,19 +199,44 @@ raw offset at ss_hot and ss_cold ended at code 48 (the sign and bit 4), the offs
 gl_rx's layout key, the decode lines saved) showed trim5 rising at 12.38 ns but s crossing mid-rail
 only at 13.67 ns, so the decision of step B, at 13.67 ns, was taken without the 16 units and bit 4
 was kept. Cause: s and sb each run to six gates across both decode rows, 25.7 and 24.4 fF drawn,
-from 0.3 um inverters; the complements tbK and thb carry 17 to 19 fF. Not the reset of xp and xn,
-which were back at vdd in every cycle. Fix: the sign and complement inverters at 0.6/1.2 um; s then rises 0.5 ns after trim5, enp4 falls at
-13.0 ns and the search steps right; DRC and LVS clean, 2553 um2. With it on the drawn receiver
-(`signoff sim` of trimrange and cal10 at the four corners) the codes are right but three rows still
-miss: trim range 32.3 mV at ss_cold (limit 40; the step is 1.08 mV against 1.52 mV on the schematic,
-because xp and xn carry 19 fF of wiring against 3.6 fF estimated), hysteresis 1.16 LSB at ss_cold
-and 3 mV at ff_hot, cal10_error 0.54 to 1.34 LSB. The extracted couplings point at the hysteresis:
-rx_out to yn 0.44 fF against rx_out to yp 0.19 fF, rb to yp 0.42 fF against rb to yn 0.27 fF;
-after a 1, rx_out dips in the common-mode phase of the next decision and pulls yn more than yp, and
-the flip point after a 1 lies 2 to 3 mV above the one after a 0 at tt and ff_hot. clk_sa couples
-1.13 fF to xp and 0.59 fF to xn, and the drawn receiver has a -3.6 mV offset at tt with no mismatch.
-Not done yet: trim units 0.2 um wide (switch and capacitor together, which keeps the half unit's
-weight) for the range, and the latch's couplings balanced in the layout.
+from 0.3 um inverters; the complements tbK and thb carry 9 to 19 fF. Not the reset of xp and xn,
+which were back at vdd in every cycle. Fix (commit 97a130d): the sign and complement inverters at
+0.6/1.2 um, and the schematic carries these lines' drawn lengths as estimated loads; s then rises
+0.5 ns after trim5 and the search steps right; DRC and LVS clean, 2553 um2.
+
+### The drawn receiver's couplings broke its trim at ss_cold
+Seen, with the decode fix and gl_rx's layout key in a scratch copy of gomlink.toml (`signoff sim`,
+one corner at a time, on commit 97a130d's receiver with its trim units 0.2 um wide, a variant
+not committed): the link's rows are met on the extracted receiver
+(ss_cold 775 ps and no errors, ss_hot 782 ps, linkvos at +-36 mV 778 and 779 ps, no errors), but the
+trim is not: offset_trimmed reaches 7.06 mV at ss_cold (3 of 16 samples over 4 mV; 1.69 mV at
+ss_hot), cal10_error is 0.65 to 2.65 LSB, and trimrange gives a 33.25 mV range and 1.12 LSB of
+hysteresis at ss_cold, 2.5 mV of hysteresis at ff_hot and a half unit of 0.39 LSB at ss_hot. In a
+failing sample the search cleared a bit whose units left the input 5 mV short of the threshold, and
+the same deck with a 20 ps step ended at a code 4 steps away: the outcome hangs on near-threshold
+decisions, whose regeneration at ss_cold is slow (yp and yn sat near 0.5 V for 300 ps, a time
+constant of about 130 ps).
+Cause, found by editing the extracted netlist (each edit as gl_rx's `extracted` netlist in a scratch
+configuration): with every coupling capacitor moved to ground at both ends, offset_trimmed falls to
+1.56 mV at ss_cold and the per-sample hysteresis to 0.75 mV at most. Moving only the six couplings
+among xp, xn, yp and yn gives 1.31 mV and at most 0.88 mV; of these, yp to yn (0.70 fF) alone takes
+trimrange's hysteresis at ss_cold from 1.25 to 0.5 mV. Moving the couplings of rx_out and rb to yp
+and yn takes the hysteresis at ff_hot from 2.5 to 1.5 mV. The same schematic with lumped loads equal
+to the drawn wiring (xp and xn 19 fF, yp and yn 8.7 fF, rx_out and rb 5.6 fF) meets offset_trimmed
+at ss_cold (3.06 mV), so the wiring's size is not the cause; its couplings are. Where yp meets yn:
+in the channel between the two cross-coupled rows, each half carries a yp strap and a yn strap 0.35
+um apart over the channel's height (the drain of one device to the gate of the other).
+Attempts on the range, on the same extracted receiver at ss_cold: trim units 0.15 um wide, 32.3 mV;
+0.2 um, 33.25 mV. On the schematic with the drawn xp and xn wiring as lumped loads: 0.3 um, 39.5 mV
+(half unit 0.65 LSB at ss_hot); 0.4 um, 42.5 mV (half unit 0.73 LSB); 0.2 um with a 0.35 um
+capacitor, 36 mV. The range grows far slower than the units: doubling the width gains 30%, so the
+switched capacitance saturates rather than scales at ss. The 1.6 um cross-coupled PMOS changed
+nothing at ss_cold. One layout change was tried on the cross channel: XM3's gate contacted outside
+the device, which shortens the yn jog on the left but not its mirror image on the right (yp to yn
+0.70 to 0.60 fF); not adopted, since the two halves would no longer be routed as mirror images.
+Not fixed yet: the units stay 0.15 um wide and gomlink still simulates gl_rx's schematic; the cross
+channel needs its straps apart (or shortened, with the yp and yn crossings moved to another channel)
+and the rx_out and rb wiring balanced on yp and yn before the layout key goes in.
 
 ### An ideal offset source sat inside the IP
 Seen: ip/gl_link.spice held the bench's offset source between gl_bias and gl_rx. First fix, dropped:
