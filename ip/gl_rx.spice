@@ -39,11 +39,10 @@ XO5   rx_out  yp      vdd  vdd  sg13_lv_pmos  w=2u  l=0.13u  ng=1
 XO6   rx_out  ynb     vss  vss  sg13_lv_nmos  w=1.6u  l=0.13u  ng=2
 XO7   rb      yn      vdd  vdd  sg13_lv_pmos  w=2u  l=0.13u  ng=1
 XO8   rb      ypb     vss  vss  sg13_lv_nmos  w=1.6u  l=0.13u  ng=2
-* dummies: a set PMOS has more gate capacitance while its drain sits at vdd, so after a 1 the next 1
-* came harder (0.8 mV at tt); a small PMOS on each of yp and yn with both ends on the other output
-* adds the mirror image of that dependence. 0.3 um cancels it at tt and ff 85 C
-XO17  rb      yp      rb      vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
-XO18  rx_out  yn      rx_out  vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
+* no dummies on yp and yn: a set PMOS has more gate capacitance while its drain sits at vdd, so after
+* a 1 the next 1 comes harder; in the drawn latch the wiring of rx_out to yn and of rb to yp adds the
+* mirror image of that dependence, and 0.3 um dummy PMOS on top of it took the hysteresis at ff 85 C
+* from 1.25 to 3 mV
 * keeper: long and narrow, it only holds the state through the reset phase
 XO9   rb      rx_out  vss  vss  sg13_lv_nmos  w=0.15u  l=0.5u  ng=1
 XO10  rb      rx_out  vdd  vdd  sg13_lv_pmos  w=0.15u  l=0.5u  ng=1

@@ -37,8 +37,6 @@ SIZES = {
     "XO14": ("pmos", 0.3,  0.13, 1),
     "XO15": ("nmos", 0.3,  0.13, 1),
     "XO16": ("pmos", 0.3,  0.13, 1),
-    "XO17": ("pmos", 0.3,  0.13, 1),
-    "XO18": ("pmos", 0.3,  0.13, 1),
     "inverter_n": ("nmos", 0.6,  0.13, 1),      # XD1..XD4, XDki1/2, XDhi1/2
     "inverter_p": ("pmos", 1.2,  0.13, 1),
     "nor_n":      ("nmos", 0.3,  0.13, 1),      # XDk[pn]1..4
@@ -498,9 +496,13 @@ matched("input_2", "XM2", "XM1", [("tail", "d"), ("xn", "u")] * 2, ("in", "d", 1
 
 # cross-coupled NMOS, drains and gates facing each other
 # The upper row's sources face up, so that the channel between the rows holds
-# only yp and yn, each strap running straight from row to row.
-matched("cross_1", "XM3", "XM4", [("xp", "d"), ("yp", "u")], ("yn", "u", 0), gap=CROSS_GAP)
-matched("cross_2", "XM4", "XM3", [("yn", "d"), ("xn", "u")], ("yp", "d", 1), gap=CROSS_GAP)
+# only yp and yn. Straight, each half's two drain-to-gate straps ran 0.35 um
+# apart over the channel's height: 0.7 fF from yp to yn, which set most of the
+# hysteresis at ss 0 C. The lower gate is contacted outside the device and the
+# upper drain jogs out to it along the row (draw_jogs), so that the two straps
+# of a half stand 1 um apart.
+matched("cross_1", "XM3", "XM4", [("xp", "d"), ("yp", "u")], ("yn", "u", "L"), gap=CROSS_GAP)
+matched("cross_2", "XM4", "XM3", [("yn", None), ("xn", "u")], ("yp", "d", 1), gap=CROSS_GAP)
 
 # PMOS reset and loads
 # XM5 and XM6 take their gates from above, so that yp and yn cross the axis
@@ -585,12 +587,6 @@ def draw_straps():
         for x in (switch.strip_x(1), -switch.strip_x(1)):
             rect(METAL1, x - STRIP / 2, switch.layout_y(end), x + STRIP / 2,
                  capacitor.layout_y(pad_y))
-    # both ends of a MOS capacitor, over its gate
-    for device in JOINED:
-        for mirror in (1, -1):
-            strips = [mirror * device.strip_x(i) for i in range(len(device.shape.strips))]
-            top_y = device.layout_y(device.shape.height)
-            rect(METAL1, min(strips) - STRIP / 2, top_y, max(strips) + STRIP / 2, top_y + STRIP)
     # the half unit's open drain alone is under Metal1's minimum area
     for switch in OPEN:
         strip = switch.shape.strips[1]
@@ -663,8 +659,6 @@ def inverter(x, n_name, p_name, source, drain, n_tier, p_tier, n_size=None, p_si
                        n_tier, p_tier, n_size, p_size, mirror=mirror)
 
 
-JOINED = []
-
 # enable gates at the axis, each drain beside the keeper drain of its own net
 x = -width("XO15") / 2
 Device(TIER["latch_n"], "XO15", *size("XO15"), x, [("vss", "d"), ("rx_out", "u")],
@@ -674,17 +668,15 @@ Device(TIER["latch_p"], "XO16", *size("XO16"), x, [("vdd", "u"), ("rb", "d")],
 x -= GAP + width("XO11")
 for device in inverter(x, "XO11", "XO12", "rb", "rx_out", "latch_n", "latch_p"):
     twin(device, {"XO11": "XO9", "XO12": "XO10"}[device.name])
-# XO8 under XO17 and XO5, its pad clear of both; XO17's two ends join over it
+# XO8 under XO5 with its pad clear of it; XO5 keeps the place it had beside the
+# 0.3 um set-PMOS dummies that stood over XO8 (the drawn wiring does their work)
 x -= GAP + width("XO8")
 n = Device(TIER["latch_n"], "XO8", *size("XO8"), x,
            [("vss", "d"), ("rb", "u"), ("vss", "d")], ("ypb", "u", 0))
 twin(n, "XO6")
-p = Device(TIER["latch_p"], "XO17", *size("XO17"), x + width("XO8") - width("XO17"),
-           [("rb", "d"), ("rb", None)], ("yp", "d", 1))
-JOINED.append(p)
-twin(p, "XO18")
-# source toward XO17, so that vdd separates rx_out from rb
-p = Device(TIER["latch_p"], "XO5", *size("XO5"), p.x - GAP - width("XO5"),
+# source toward the axis, so that vdd separates rx_out from rb
+p = Device(TIER["latch_p"], "XO5", *size("XO5"),
+           x + width("XO8") - variant("pmos", (0.3, 0.13, 1)).width - GAP - width("XO5"),
            [("rx_out", "d"), ("vdd", "u")], ("yp", "d", 1))
 twin(p, "XO7")
 x = p.x - GAP - width("XO1")
@@ -845,6 +837,25 @@ for channel in CHANNELS:
     channel.draw()
 draw_links(0.0, HEIGHT)
 draw_straps()
+
+
+def draw_jogs():
+    """Upper cross-coupled drain along its row to the outside gate contact below."""
+    channel = above("cross_1")
+    for upper in TIER["cross_2"].devices:
+        if upper.name not in ("XM3", "XM4"):
+            continue
+        net = upper.strips[0][0]
+        lower = next(d for d in TIER["cross_1"].devices if d.gate and d.gate[0] == net)
+        strip = upper.shape.strips[0]
+        x_drain, y_row = upper.strip_x(0), upper.layout_y(strip[1])
+        x_gate = snap(lower.layout_x(lower.pad()[0]))
+        rect(METAL1, min(x_drain, x_gate) - STRIP / 2, y_row - STRIP, max(x_drain, x_gate) + STRIP / 2,
+             y_row)
+        rect(METAL1, x_gate - STRIP / 2, channel.track_y(net), x_gate + STRIP / 2, y_row)
+
+
+draw_jogs()
 
 # vss shields on the axis, between the yp and yn straps and risers
 low = TIER["cross_1"].y + TIER["cross_1"].reach()[0]
