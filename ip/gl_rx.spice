@@ -40,9 +40,9 @@ XO6   rx_out  ynb     vss  vss  sg13_lv_nmos  w=1.6u  l=0.13u  ng=2
 XO7   rb      yn      vdd  vdd  sg13_lv_pmos  w=2u  l=0.13u  ng=1
 XO8   rb      ypb     vss  vss  sg13_lv_nmos  w=1.6u  l=0.13u  ng=2
 * no dummies on yp and yn: a set PMOS has more gate capacitance while its drain sits at vdd, so after
-* a 1 the next 1 comes harder; in the drawn latch the wiring of rx_out to yn and of rb to yp adds the
-* mirror image of that dependence, and 0.3 um dummy PMOS on top of it took the hysteresis at ff 85 C
-* from 1.25 to 3 mV
+* a 1 the next 1 comes harder. Drawn, 0.3 um dummy PMOS with both ends on the other output added
+* their wiring to the coupling they were meant to add and took the hysteresis at ff 85 C from 1.25
+* to 3 mV
 * keeper: long and narrow, it only holds the state through the reset phase
 XO9   rb      rx_out  vss  vss  sg13_lv_nmos  w=0.15u  l=0.5u  ng=1
 XO10  rb      rx_out  vdd  vdd  sg13_lv_pmos  w=0.15u  l=0.5u  ng=1
@@ -162,7 +162,10 @@ XDhn6  ennh  anh     vdd   vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
 *----- trim loads, ip side: raises the threshold when on -------------------
 * a unit is a PMOS switch and an NMOS gate capacitor, one instance a unit so that each draws its own
 * mismatch; PMOS because xp and xn start each decision at vdd, where an NMOS switch would be off. The
-* capacitor's 0.21 um length sets the half unit, a switch alone, near half a unit
+* capacitor's 0.21 um length sets the half unit, a switch alone, near half a unit. Wider
+* units widen the range in clocked operation far less than they grow (0.15 um gives 32 mV at ss 0 C on
+* the drawn cell, 0.3 um 39.75 mV), and on the drawn cell 0.3 um units ended calibrations up to
+* 7.2 mV off
 * weight 1
 XSp0_0  xp  enp0  cp0_0  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
 XCp0_0  vss cp0_0  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1

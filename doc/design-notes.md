@@ -234,9 +234,17 @@ switched capacitance saturates rather than scales at ss. The 1.6 um cross-couple
 nothing at ss_cold. One layout change was tried on the cross channel: XM3's gate contacted outside
 the device, which shortens the yn jog on the left but not its mirror image on the right (yp to yn
 0.70 to 0.60 fF); not adopted, since the two halves would no longer be routed as mirror images.
-Not fixed yet: the units stay 0.15 um wide and gomlink still simulates gl_rx's schematic; the cross
-channel needs its straps apart (or shortened, with the yp and yn crossings moved to another channel)
-and the rx_out and rb wiring balanced on yp and yn before the layout key goes in.
+Fix (commit 6c4f46c), each step DRC and LVS clean and extracted: XM3's gate is contacted outside the
+device and the upper drain of each half jogs out to it along its row, so that the two straps of a
+half stand 1 um apart, mirror images (yp to yn 0.70 to 0.45 fF; trimrange on the extracted receiver
+with 0.15 um units: hysteresis 1.0 mV at ss_cold, 2.0 mV at tt, 3.0 mV at ff_hot). The set-PMOS
+dummies XO17 and XO18 were then dropped: drawn, each added its gate's wiring to the coupling it was
+meant to add (rx_out to yn 0.44 fF with XO18, 0.15 fF without; rb to yp 0.42 and 0.13 fF), so that
+they over-compensated. Without them the hysteresis is 0.75 mV at ss_cold, 2.0 mV at tt and 1.25 mV at
+ff_hot. offset_trimmed at ss_cold on
+this receiver, 16 samples: 0.31 to 2.56 mV, the per-sample hysteresis 0.25 to 1.0 mV. With it gomlink
+simulates the extracted receiver in every bench. The trim range is unchanged by these steps (32 mV at
+ss_cold) and stays short of its 40 mV row.
 
 ### An ideal offset source sat inside the IP
 Seen: ip/gl_link.spice held the bench's offset source between gl_bias and gl_rx. First fix, dropped:
