@@ -115,8 +115,9 @@ output latch, clock driver and decode had been simulated, and before the roundin
        node is back at its rail at ss_cold; inverter-driven enable lines; the logic uses the
        decision made 1.5 cycles after a trim change
      - trim bench in clocked operation, both last decisions (offset_trimmed, 16 samples, every
-       corner); trimrange bench (trim_range, trim_hysteresis)
-     - closed
+       corner); trimrange bench (trim_range, trim_hysteresis), on the extracted receiver
+     - offset_trimmed met; open in part: on the extracted receiver trim_range, trim_hysteresis and
+       cal10_error miss (signoff/pending)
    * - D2
      - No latency margin: 787 ps at ss_cold, 842 and 1010 ps trimmed
      - high
@@ -144,7 +145,7 @@ output latch, clock driver and decode had been simulated, and before the roundin
      - a driver with the data precomputed before the edge and one or two gate levels after clk; the
        link bench prints t_drv_ps
      - drv bench (t_drv, every corner); link bench t_drv_ps; link15 (stretch)
-     - closed; rate15 unmet at ss_cold (stretch, in signoff/pending)
+     - closed; rate15 unmet at ss_hot and ss_cold (stretch, in signoff/pending)
    * - D6
      - CI took 85 minutes
      - medium

@@ -33,30 +33,30 @@ R. Drost, ISSCC).
 
 ## Results
 
-The link's rows were run on transistors with the kit's models: gl_bias as extracted from its layout,
-the other blocks from their schematics with estimated wire loads, the logic in the loop. All figures
-come from the CI run of commit 97a130d (`.ci/run` in a fresh clone: `signoff run
+The link's rows were run on transistors with the kit's models: gl_rx and gl_bias as extracted from
+their layouts, the other blocks from their schematics with estimated wire loads, the logic in the
+loop. All figures come from the CI run of commit 67add60 (`.ci/run` in a fresh clone: `signoff run
 signoff/gomlink.toml`); the datasheet (doc/datasheet.md) has the rest.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, 127 bits at 1 Gb/s | 0 | 0 | 0 | 0 | 0 | met |
-| latency, driver clk to rx_out (ps) | <= 800 | 640 | 727 | 726 | 595 | met |
-| analog power at 1 Gb/s (mW) | <= 0.7 at tt | 0.475 | | | | met |
-| wake-up, en to first correct bit (ns) | <= 100 | 40.4 | 41.4 | 40.4 | 40.3 | met |
-| inner eye at the sampling instant (mV) | >= 8 at ss_hot | | 89.7 | | | met |
-| received swing (mV) | reported | 49.5 | 45.0 | 45.0 | 54.2 | reported |
-| offset after trim, worst of 16 samples (mV) | <= 4 | 1.94 | 2.31 | 2.19 | 2.06 | met |
-| cal10: error after recovering +-10 mV (LSB) | <= 1 | 0.87 | 0.37 | 0.81 | 0.82 | met |
+| latency, driver clk to rx_out (ps) | <= 800 | 666 | 765 | 765 | 612 | met |
+| analog power at 1 Gb/s (mW) | <= 0.7 at tt | 0.534 | | | | met |
+| wake-up, en to first correct bit (ns) | <= 100 | 40.4 | 41.4 | 41.4 | 40.3 | met |
+| inner eye at the sampling instant (mV) | >= 8 at ss_hot | | 89.4 | | | met |
+| received swing (mV) | reported | 49.3 | 44.8 | 44.8 | 54.1 | reported |
+| offset after trim, worst of 16 samples (mV) | <= 4 | 2.69 | 1.44 | 2.31 | 2.69 | met |
+| cal10: error after recovering +-10 mV (LSB) | <= 1 | 1.34 | 2.09 | 1.10 | 0.77 | unmet, pending |
 | cal10: sign right | 1 | 1 | 1 | 1 | 1 | met |
-| sleep current at ff_hot (uA) | <= 1 | | | | 0.750 | met |
+| sleep current at ff_hot (uA) | <= 1 | | | | 0.722 | met |
 | driver launch t_drv (ps) | <= 90 (project) | 49.1 | 81.6 | 85.1 | 30.7 | met |
-| trim range in clocked operation (mV) | >= 40 (project) | 72.8 | 52.0 | 46.5 | 106.5 | met |
-| trim hysteresis (LSB / mV) | <= 1 / <= 2 (project) | 0.31 / 0.75 | 0.29 / 0.5 | 0.66 / 1.0 | 0.28 / 1.0 | met |
-| half unit (LSB) | 0.4 to 0.6 (project) | 0.52 | 0.51 | 0.49 | 0.56 | met |
-| latency / errors with a -36 and +36 mV offset, ss_cold | <= 800 ps, 0 (project) | | | 727 to 729 ps, 0 | | met |
+| trim range in clocked operation (mV) | >= 40 (project) | 58.4 | 36.6 | 32.0 | 87.3 | unmet at ss, pending |
+| trim hysteresis (LSB / mV) | <= 1 / <= 2 (project) | 1.01 / 2.0 | 0.84 / 1.0 | 0.70 / 0.75 | 0.43 / 1.25 | unmet at tt (LSB), pending |
+| half unit (LSB) | 0.4 to 0.6 (project) | 0.44 | 0.52 | 0.46 | 0.48 | met |
+| latency / errors with a -36 and +36 mV offset, ss_cold | <= 800 ps, 0 (project) | | | 764 to 774 ps, 0 | | met |
 | stretch: 32 identical bits, errors | 0 | 0 | 0 | 0 | 0 | met (stretch) |
-| stretch: PRBS7 at 1.5 Gb/s, errors | 0 | 0 | 0 | 3 | 0 | unmet at ss_cold (stretch) |
+| stretch: PRBS7 at 1.5 Gb/s, errors | 0 | 0 | 27 | 5 | 0 | unmet at ss (stretch) |
 | logic reset test: unknown outputs | 0 | 0 | | | | met |
 | model, logic bench, flow | | | | | | not built, pending |
 
@@ -66,12 +66,12 @@ figures from the same CI run:
 | cell | DRC | LVS | area (um2) | row on its own bench, extracted | status |
 |---|---|---|---|---|---|
 | gl_bias | clean | match | 84.3 | precharge settling 5.2 to 12.2 ns (limit 30) | met |
-| gl_rx | clean | match | 2502.6 | clk_sa to rx_out 109 to 247 ps (limit 190) | unmet at ss, pending |
+| gl_rx | clean | match | 2552.9 | clk_sa to rx_out 103 to 233 ps (limit 190) | unmet at ss, pending |
 
-The drawn receiver is about 50 ps slower at the slow corners than its schematic. With it and a
-stronger clock gate the link's rows are met at the slow corners (790 and 792 ps, no errors), but the
-offset after trim reaches 15.9 mV there, so the rows above still run on the schematic receiver and
-the rows on the extracted receiver stand in signoff/pending.
+On the extracted receiver the link's locked rows and the offset after trim are met; the trim's
+range at ss, its hysteresis at tt and the cal10 recovery are not, and stand in signoff/pending with
+their attempts. The schematic receiver of commit 97a130d, whose latch still had its set-PMOS dummies,
+met all three (CI run of that commit).
 
 ## Commands
 

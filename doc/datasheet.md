@@ -50,51 +50,54 @@ figure is given.
 
 ## 3. Results over corners
 
-The table gives every row at each corner from the CI run of commit 97a130d (`signoff run
-signoff/gomlink.toml` in a fresh clone). Source: transistors with the kit's models, gl_bias extracted
-from its layout, the other blocks from their schematics with estimated wire loads, the calibration
-logic in the loop through d_cosim. Corners: tt 1.2 V 27 C with the nominal wire; ss_hot 1.08 V 85 C and
-ss_cold 1.08 V 0 C with the high-R, high-C wire (wire_rsq 0.103, wire_cscale 1.10); ff_hot 1.32 V 85 C
-with the low-R, low-C wire (0.073, 0.90).
+The table gives every row at each corner from the CI run of commit 67add60 (`signoff run
+signoff/gomlink.toml` in a fresh clone). Source: transistors with the kit's models, gl_rx and gl_bias
+extracted from their layouts, the other blocks from their schematics with estimated wire loads, the
+calibration logic in the loop through d_cosim. Corners: tt 1.2 V 27 C with the nominal wire; ss_hot
+1.08 V 85 C and ss_cold 1.08 V 0 C with the high-R, high-C wire (wire_rsq 0.103, wire_cscale 1.10);
+ff_hot 1.32 V 85 C with the low-R, low-C wire (0.073, 0.90).
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | PRBS7 errors, 127 bits at 1 Gb/s | 0 | 0 | 0 | 0 | 0 |
-| latency, clk_tx rising to rx_out 50% (ps) | <= 800 | 640 | 727 | 726 | 595 |
+| latency, clk_tx rising to rx_out 50% (ps) | <= 800 | 666 | 765 | 765 | 612 |
 | driver launch t_drv (ps) | <= 90 | 49.1 | 81.6 | 85.1 | 30.7 |
-| analog power at 1 Gb/s (mW) | <= 0.7 at tt | 0.475 | | | |
-| wake-up, en to first correct bit (ns) | <= 100 | 40.4 | 41.4 | 40.4 | 40.3 |
-| inner eye at the sampling instant (mV) | >= 8 at ss_hot | | 89.7 | | |
-| received swing at the sampling instant (mV) | reported | 49.5 | 45.0 | 45.0 | 54.2 |
-| offset after trim, worst of 16 samples (mV) | <= 4 | 1.94 | 2.31 | 2.19 | 2.06 |
-| cal10: error recovering -10 / +10 mV (LSB) | <= 1 | 0.36 / 0.87 | 0.06 / 0.37 | 0.81 / 0.30 | 0.82 / 0.52 |
+| analog power at 1 Gb/s (mW) | <= 0.7 at tt | 0.534 | | | |
+| wake-up, en to first correct bit (ns) | <= 100 | 40.4 | 41.4 | 41.4 | 40.3 |
+| inner eye at the sampling instant (mV) | >= 8 at ss_hot | | 89.4 | | |
+| received swing at the sampling instant (mV) | reported | 49.3 | 44.8 | 44.8 | 54.1 |
+| offset after trim, worst of 16 samples (mV) | <= 4 | 2.69 | 1.44 | 2.31 | 2.69 |
+| offset before trim, sigma of 16 samples (mV) | reported | 16.4 | 14.7 | 12.5 | 16.0 |
+| cal10: error recovering -10 / +10 mV (LSB) | <= 1 | 1.34 / 1.04 | 0.71 / 2.09 | 0.64 / 1.10 | 0.77 / 0.22 |
 | cal10: sign right | 1 | 1 | 1 | 1 | 1 |
-| trim range in clocked operation, smaller side (mV) | >= 40 | 72.8 | 52.0 | 46.5 | 106.5 |
-| trim step in clocked operation (mV) | reported | 2.42 | 1.71 | 1.52 | 3.59 |
-| half unit (steps) | 0.4 to 0.6 | 0.52 | 0.51 | 0.49 | 0.56 |
-| hysteresis, worst of codes 0, +-5, +-31 (steps / mV) | <= 1 / <= 2 | 0.31 / 0.75 | 0.29 / 0.5 | 0.66 / 1.0 | 0.28 / 1.0 |
-| latency / errors with a -36 and +36 mV offset | <= 800 ps / 0 | | | 727 to 729 / 0 | |
-| sleep current, clocks running (uA) | <= 1 at ff_hot | | | | 0.750 |
+| trim range in clocked operation, smaller side (mV) | >= 40 | 58.4 | 36.6 | 32.0 | 87.3 |
+| trim step in clocked operation (mV) | reported | 1.98 | 1.20 | 1.08 | 2.90 |
+| half unit (steps) | 0.4 to 0.6 | 0.44 | 0.52 | 0.46 | 0.48 |
+| hysteresis, worst of codes 0, +-5, +-31 (steps / mV) | <= 1 / <= 2 | 1.01 / 2.0 | 0.84 / 1.0 | 0.70 / 0.75 | 0.43 / 1.25 |
+| latency / errors with a -36 and +36 mV offset | <= 800 ps / 0 | | | 764 to 774 / 0 | |
+| sleep current, clocks running (uA) | <= 1 at ff_hot | | | | 0.722 |
 | stretch: 32 identical bits, errors | 0 | 0 | 0 | 0 | 0 |
-| stretch: PRBS7 at 1.5 Gb/s, errors | 0 | 0 | 0 | 3 | 0 |
+| stretch: PRBS7 at 1.5 Gb/s, errors | 0 | 0 | 27 | 5 | 0 |
 | logic reset test: unknown outputs | 0 | 0 | | | |
 
-The 1.5 Gb/s stretch row at ss_cold is not met; signoff/pending gives the reason. The model's rows, the logic's bench and its flow are not built yet.
+Not met: cal10's recovery at tt, ss_hot and ss_cold, the trim range at ss_hot and ss_cold, the
+hysteresis in steps at tt, and the 1.5 Gb/s stretch row at ss; signoff/pending gives the reasons and
+the attempts. The model's rows, the logic's bench and its flow are not built yet.
 
 ## 4. Drawn cells
 
 The receiver core is drawn by klayout.db scripts (layout/) and signed off in signoff/rx_core.toml on
 its extracted netlist. The figures are from the same CI run (`signoff run signoff/rx_core.toml`); the
-row of each cell runs on a bench that holds that cell alone.
+row of each cell runs on a bench that holds that cell alone. Wiring is the sum of the extracted
+capacitances.
 
 | cell | DRC | LVS | area (um2) | wiring (fF) | row | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|---|
 | gl_bias | clean | match | 84.3 | 7.7 | precharge settling (ns), <= 30 | 7.6 | 12.2 | 11.5 | 5.2 |
-| gl_rx | clean | match | 2502.6 | 291.1 | clk_sa to rx_out (ps), <= 190 | 153 | 247 | 244 | 109 |
+| gl_rx | clean | match | 2552.9 | 295.6 | clk_sa to rx_out (ps), <= 190 | 145 | 233 | 230 | 103 |
 
-The drawn receiver misses its row at the slow corners: its yp and yn carry 8.7 fF of wiring against
-2.7 fF estimated, and xp and xn 19 fF against 3.6 fF. With it the link rows are met at the slow
-corners but the offset after trim is not, so the link rows in section 3 use gl_rx's schematic.
+The drawn receiver misses its own row at the slow corners: its yp and yn carry 8.3 fF of wiring
+against 2.7 fF estimated, and xp and xn 19 fF against 3.6 fF. The link's rows in section 3 run on it.
 Pictures of the drawn cells and test structures are in doc/plots/.
 
 ## 5. Design values
@@ -110,10 +113,11 @@ The values below set the link's swing and time constants; the run or file that g
 | swing V_s = VDD C_c/(C_c + C_w) | 49.9 mV at 1.2 V | `make structures`, with 15 fF of receiver load |
 | trim unit | 0.15/0.13 um PMOS switch, 0.15 x 0.21 um NMOS capacitor | ip/gl_rx.spice |
 | input pair | 12 um / 0.13 um, six fingers | ip/gl_rx.spice |
-| offset before trim, sigma of 16 samples | 9.0 to 13.1 mV over the corners | CI run of commit 97a130d, trim bench |
+| offset before trim, sigma of 16 samples | 12.5 to 16.4 mV over the corners | CI run of commit 67add60, trim bench, extracted receiver |
 
 ## 6. Crossings
 
 Each block's shortest bench was run once at the crossings of the specification's ranges (`make
-crossings`, outside CI): no block stopped working or missed a row there. The design notes hold the
+crossings`, outside CI, gl_rx extracted): no block stopped working; the trim range misses its 40 mV
+row at the two slow crossings (32.0 and 36.6 mV), as at the slow corners. The design notes hold the
 table with the run.

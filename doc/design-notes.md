@@ -190,7 +190,10 @@ saves only 12 ps, so the trim rows were left where they are. Not closed: in the 
 def3606, with the drawn receiver in every gomlink bench, the offset after trim reached 15.9 mV at
 ss_hot and ss_cold (2.3 mV at tt), so the link benches went back to gl_rx's schematic and the 18 um
 NOR; the drawn cell stays in signoff/rx_core.toml, with its row and the rows on the extracted receiver
-in signoff/pending.
+in signoff/pending. Later (commit 6c4f46c, 'The drawn receiver's couplings broke its trim at
+ss_cold'): with the cross-coupled straps 1 um apart and the set-PMOS dummies dropped, rx_delay is
+233 ps at ss_hot and 230 ps at ss_cold (CI run of commit 67add60), and the link runs on the drawn
+receiver with gl_clk's 18 um NOR: 765 ps at ss_hot and ss_cold, no errors.
 
 ### The drawn receiver's trim missed the decision at ss
 Seen: in the CI run of commit def3606, with the drawn gl_rx in every gomlink bench, every negative
@@ -243,8 +246,23 @@ meant to add (rx_out to yn 0.44 fF with XO18, 0.15 fF without; rb to yp 0.42 and
 they over-compensated. Without them the hysteresis is 0.75 mV at ss_cold, 2.0 mV at tt and 1.25 mV at
 ff_hot. offset_trimmed at ss_cold on
 this receiver, 16 samples: 0.31 to 2.56 mV, the per-sample hysteresis 0.25 to 1.0 mV. With it gomlink
-simulates the extracted receiver in every bench. The trim range is unchanged by these steps (32 mV at
-ss_cold) and stays short of its 40 mV row.
+simulates the extracted receiver in every bench. In the CI run of commit 6c4f46c every locked link
+row is met on it (latency 612 to 765 ps, no errors, the eye 89.4 mV at ss_hot), offset_trimmed is
+1.44 to 2.69 mV over the 16 samples and four corners, and three rows miss: trim_range 32.0 mV at
+ss_cold and 36.6 mV at ss_hot, trim_hysteresis 1.008 LSB at tt (2.0 mV), cal10_error up to 2.09 LSB.
+Wider trim units, each DRC and LVS clean and run at the four corners (trimrange and cal10; trim at
+0.3 um): 0.3 um units reach 39.75 mV at ss_cold with the half unit at 0.43 to 0.56 LSB, but
+calibrations then end up to 7.2 mV off (offset_trimmed, 4.69 mV at tt); 0.35 um reach 41.5 mV with
+the half unit at 0.36 LSB and 2.25 mV of hysteresis at ff_hot and cal10_error 1.42 LSB; 0.4 um with a
+0.2 um half unit reach 42.4 mV with the half unit at 0.28 LSB at tt and 1.27 LSB of hysteresis at
+ss_hot. The units stay 0.15 um wide, and the three rows stand in signoff/pending.
+Seen on the way: the calibration's outcome is not repeatable from run to run. The same trim deck
+(ff_hot, sample 1, 0.3 um units, same netlist and initialisation file) ended at code 1 in one run,
+at code 0 in another and, in a run among seven others on the machine, without ready at 45 ns; the
+first transient held 2242, 2248 and 2250 time points in three runs. Three copies run side by side
+in one batch agreed with each other. The cause is not found; near-threshold decisions turn on it,
+so the calibration rows can move between runs by a code. The CI runs of commits 6c4f46c and 67add60,
+with the same circuits, gave the same figure in every row.
 
 ### An ideal offset source sat inside the IP
 Seen: ip/gl_link.spice held the bench's offset source between gl_bias and gl_rx. First fix, dropped:
@@ -296,42 +314,49 @@ about 2 minutes.
 ## Crossings
 
 Each block's shortest bench was run once at the crossings of the specification's ranges, outside CI:
-`make crossings` on the tree of commit 5b9db97 (crossings/crossings.toml, 158 s, SIGNOFF PASS). The
-driver's 90 ps budget binds at the slow crossings and is reported elsewhere. No block stopped working
-and no row was missed.
+`make crossings` on the tree of commit 67add60 with gl_rx's layout key added to
+crossings/crossings.toml, so that the receiver is extracted as gomlink simulates it: 122 s, SIGNOFF
+FAIL. The trim's range misses its 40 mV row at
+the two slow crossings, as it does at ss_hot and ss_cold (signoff/pending, gomlink:spec:trim_range);
+every other row is met, and no block stopped working.
 
 | crossing | t_drv (ps) | bias settling (ns) | trim range (mV) | hysteresis (LSB) | trim step (mV) |
 |---|---|---|---|---|---|
-| ss 1.08 V 0 C | 85.1 | 11.5 | 46.5 | 0.66 | 1.52 |
-| ff 1.08 V 85 C | 46.6 | 6.4 | 79.4 | 0.19 | 2.67 |
-| ff 1.32 V 0 C | 31.1 | 4.8 | 97.6 | 0.61 | 3.28 |
-| sf 1.08 V 85 C | 61.5 | 8.1 | 68.5 | 0.22 | 2.25 |
-| fs 1.08 V 85 C | 61.7 | 10.0 | 63.0 | 0.24 | 2.08 |
-| ff 1.32 V 85 C, slow wire | 31.8 | 6.3 | 104.5 | 0.29 | 3.51 |
-| ss 1.08 V 85 C, fast wire | 79.1 | 10.0 | 53.4 | 0.29 | 1.74 |
+| ss 1.08 V 0 C | 85.1 | 11.5 | 32.0 | 0.70 | 1.08 |
+| ff 1.08 V 85 C | 46.6 | 6.4 | 63.3 | 0.47 | 2.15 |
+| ff 1.32 V 0 C | 31.1 | 4.8 | 78.4 | 0.74 | 2.69 |
+| sf 1.08 V 85 C | 61.5 | 8.1 | 51.4 | 0.29 | 1.73 |
+| fs 1.08 V 85 C | 61.7 | 10.0 | 47.9 | 0.65 | 1.55 |
+| ff 1.32 V 85 C, slow wire | 31.8 | 6.3 | 86.8 | 0.70 | 2.87 |
+| ss 1.08 V 85 C, fast wire | 79.1 | 10.0 | 36.6 | 0.83 | 1.20 |
+
+The earlier run, on the tree of commit 5b9db97 with gl_rx's schematic, passed: trim range 46.5 to
+104.5 mV, hysteresis 0.19 to 0.66 LSB.
 
 ## Wall time of each bench, one thread
 
-Measured in the CI run of commit ba9bc7c (`.ci/run` in a fresh clone with an empty HOME, 8 cores, the
-runs of all benches sharing them), from each run's deck to its log. One ngspice thread a run.
+Measured in the CI run of commit 67add60 (`.ci/run` in a fresh clone with an empty HOME, 8 cores, the
+runs of all benches sharing them, nothing else running), from each run's deck to its log. One ngspice
+thread a run; gl_rx and gl_bias are simulated as extracted.
 
 | bench | runs | wall time a run | sum |
 |---|---|---|---|
-| link (234 ns, PRBS7 at 1 Gb/s) | 4 | 296 to 334 s | 1256 s |
-| link32 | 4 | 279 to 324 s | 1194 s |
-| link15 (192 ns) | 4 | 253 to 321 s | 1150 s |
-| linkvos (ss_cold, +-36 mV) | 2 | 124 and 127 s | 252 s |
-| trim (one mismatch sample) | 64 | 58 to 132 s | 5432 s |
-| trimrange | 4 | 101 to 107 s | 416 s |
-| cal10 | 8 | 86 to 111 s | 750 s |
-| drv | 4 | 10 to 12 s | 43 s |
-| sleep | 1 | 26 s | 26 s |
+| link (234 ns, PRBS7 at 1 Gb/s) | 4 | 129 to 147 s | 553 s |
+| link32 | 4 | 121 to 147 s | 539 s |
+| link15 (192 ns) | 4 | 130 to 171 s | 584 s |
+| linkvos (ss_cold, +-36 mV) | 2 | 139 and 152 s | 291 s |
+| trim (one mismatch sample) | 64 | 51 to 65 s | 3713 s |
+| trimrange | 4 | 114 to 121 s | 469 s |
+| cal10 | 8 | 85 to 103 s | 745 s |
+| drv | 4 | 11 to 15 s | 50 s |
+| sleep | 1 | 31 s | 31 s |
 | logic (Icarus reset test) | 1 | under 1 s | |
+| bias (rx_core.toml) | 4 | 1 to 3 s | 6 s |
+| rx (rx_core.toml) | 4 | 31 to 35 s | 132 s |
 
-The whole `.ci/run` took 1613 s: the build and the unit tests about 30 s, gomlink's spec check 1363 s
-(10520 CPU-seconds in its runs), its two planted faults 178 s (trimrange and cal10 again in a patched
-copy each, about 1200 CPU-seconds), and signoff/rx_core.toml 50 s (DRC, LVS and extraction of the two
-drawn cells, the bias and rx benches at four corners, the layout fault): about 3.3 CPU-hours in all.
-The CI run of commit ce3662e, with the same circuits, took 1430 s, its link runs 153 to 186 s each:
-the wall time spreads that much from run to run on this machine. Alone on an idle machine a trim run
-takes about 48 s and a link run about 2 minutes.
+`make test` took 1173 s of the whole `.ci/run` (about 20 minutes): gomlink's spec check 930 s (6975
+CPU-seconds in its runs), its two planted faults 178 s (trimrange and cal10 again in a patched copy
+each, about 1200 CPU-seconds), and signoff/rx_core.toml about 50 s (DRC, LVS and extraction of the two
+drawn cells, the bias and rx benches at four corners, the layout fault): about 2.3 CPU-hours in all.
+The CI run of commit ba9bc7c, with the schematic receiver, took 1613 s and its link runs 296 to 334 s
+each: the wall time spreads that much from run to run on this machine.
