@@ -256,6 +256,12 @@ calibrations then end up to 7.2 mV off (offset_trimmed, 4.69 mV at tt); 0.35 um 
 the half unit at 0.36 LSB and 2.25 mV of hysteresis at ff_hot and cal10_error 1.42 LSB; 0.4 um with a
 0.2 um half unit reach 42.4 mV with the half unit at 0.28 LSB at tt and 1.27 LSB of hysteresis at
 ss_hot. The units stay 0.15 um wide, and the three rows stand in signoff/pending.
+The hysteresis at tt is not the couplings: with every coupling of the extracted cell moved to ground
+it is still 2.0 mV at tt (the flip point after a 1 higher at every code), while gl_rx's schematic
+without the dummies gives 1.5 mV with its estimated loads and 1.0 mV with the drawn wiring of xp, xn,
+yp, yn, rx_out and rb as lumped loads (trimrange at tt, `signoff sim` on commit 67add60's netlists).
+What the extracted cell adds beyond those loads (the wiring of the other nets, the drawn junctions)
+is not yet found.
 Seen on the way: the calibration's outcome is not repeatable from run to run. The same trim deck
 (ff_hot, sample 1, 0.3 um units, same netlist and initialisation file) ended at code 1 in one run,
 at code 0 in another and, in a run among seven others on the machine, without ready at 45 ns; the
