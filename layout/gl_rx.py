@@ -669,7 +669,7 @@ x -= GAP + width("XO11")
 for device in inverter(x, "XO11", "XO12", "rb", "rx_out", "latch_n", "latch_p"):
     twin(device, {"XO11": "XO9", "XO12": "XO10"}[device.name])
 # XO8 under XO5 with its pad clear of it; XO5 keeps the place it had beside the
-# 0.3 um set-PMOS dummies that stood over XO8 (the drawn wiring does their work)
+# 0.3 um set-PMOS dummies that stood over XO8 (dropped: drawn, they over-compensated)
 x -= GAP + width("XO8")
 n = Device(TIER["latch_n"], "XO8", *size("XO8"), x,
            [("vss", "d"), ("rb", "u"), ("vss", "d")], ("ypb", "u", 0))
