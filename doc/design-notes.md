@@ -268,7 +268,14 @@ at code 0 in another and, in a run among seven others on the machine, without re
 first transient held 2242, 2248 and 2250 time points in three runs. Three copies run side by side
 in one batch agreed with each other. The cause is not found; near-threshold decisions turn on it,
 so the calibration rows can move between runs by a code. The CI runs of commits 6c4f46c and 67add60,
-with the same circuits, gave the same figure in every row.
+with the same circuits, gave the same figure in every row; the CI run of commit 046d403, again the
+same circuits (a comment changed), did not: sample 12 at ss_cold (raw offset -0.75 mV) ended its
+calibration at code 31, every magnitude bit kept, where the run of 67add60 ended at code 32, so
+offset_trimmed read 15.9 mV and the run failed. That run's deck, rerun alone with either clone's
+logic library (the two are byte for byte the same), ends at code 32 again, and its first transient
+held the same 1939 time points in both CI runs. A search that keeps every bit is what a receiver
+whose trim does not act would give. The cause is not found: until it is, a CI run can fail
+offset_trimmed on a calibration that the same deck passes.
 
 ### An ideal offset source sat inside the IP
 Seen: ip/gl_link.spice held the bench's offset source between gl_bias and gl_rx. First fix, dropped:
