@@ -307,6 +307,16 @@ Seen: a 45 ns calibration transient took 37.8 s and 4132 time points. Cause: XSP
 truncation tolerance trtol to 1 wherever an A device is present. Fix: `xtrtol=7` in the sign-off
 configuration keeps ngspice's default for the analog parts: 20.6 s and 2273 points, the same decisions;
 a 234 ns link run takes about 2 minutes instead of 8 to 15.
+Later, with the extracted receiver: the calibrations were not repeatable from run to run ('The
+drawn receiver's couplings broke its trim at ss_cold'). Every trim run with xtrtol=7 logs d_cosim's
+'XSPICE time is behind vtime' at the logic's output edges (10 times in the 45 ns calibration of
+ss_cold sample 12): the analog solver stepped back behind a time the Verilog model had already
+passed, which the model cannot undo, and the times of those steps differ in the eighth digit from
+run to run. The same deck without xtrtol=7 logs none, took 98 s instead of about 60 s, and ended at
+code 1 (1.69 mV) instead of code 32. The flip points moved too: trimrange without xtrtol=7 gives
+0.75 mV of hysteresis at tt (2.0 mV with it) and 2.0 mV at ss_cold (0.75 mV with it), so the
+mV-level trim figures were not converged in time step. Fix: xtrtol=7 dropped from the sign-off
+configuration; CI lengthens by about half.
 
 ### The measurement counted on-time bits as errors
 Seen: the sign-off run of commit 182c4ae printed 32 errors at ss_hot and ss_cold with a latency of
