@@ -332,7 +332,7 @@ Seen: one 234 ns link run takes 8 to 20 minutes at one thread (about 20 ms a tim
 kit MOS devices, 24,000 steps). Cause: the PSP model's evaluation dominates; KLU and a looser
 vntol gave nothing, trapezoidal integration 17%. Fix: only the measured nodes are saved, reltol stays
 at 1e-3, CI runs the corners in parallel, and xtrtol (the entry on XSPICE above) brought a run to
-about 2 minutes.
+about 2 minutes, until it was dropped again for the calibrations' sake.
 
 ## Crossings
 
