@@ -338,8 +338,8 @@ about 2 minutes, until it was dropped again for the calibrations' sake.
 
 Each block's shortest bench was run once at the crossings of the specification's ranges, outside CI:
 `make crossings` on the tree of commit 67add60 with gl_rx's layout key added to
-crossings/crossings.toml, so that the receiver is extracted as gomlink simulates it: 122 s, SIGNOFF
-FAIL. The trim's range misses its 40 mV row at
+crossings/crossings.toml, so that the receiver is extracted as gomlink simulates it, and with
+xtrtol=7, since dropped: 122 s, SIGNOFF FAIL. The trim's range misses its 40 mV row at
 the two slow crossings, as it does at ss_hot and ss_cold (signoff/pending, gomlink:spec:trim_range);
 every other row is met, and no block stopped working.
 
