@@ -36,7 +36,11 @@ R. Drost, ISSCC).
 The link's rows were run on transistors with the kit's models: gl_rx and gl_bias as extracted from
 their layouts, the other blocks from their schematics with estimated wire loads, the logic in the
 loop. All figures come from the CI run of commit 67add60 (`.ci/run` in a fresh clone: `signoff run
-signoff/gomlink.toml`); the datasheet (doc/datasheet.md) has the rest.
+signoff/gomlink.toml`), run with xtrtol=7; the datasheet (doc/datasheet.md) has the rest. That
+option has since been dropped (doc/design-notes.md, 'XSPICE slowed every analog run'): in the CI run
+of commit 838bc8b without it, the trim figures moved (hysteresis 1.80 LSB at ss_cold, trim range
+34.0 mV at ss_cold, cal10 error up to 1.58 LSB at ss_cold, offset after trim 1.94 to 2.81 mV;
+latency 611 to 763 ps, no errors); signoff/pending holds those figures.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
