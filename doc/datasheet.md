@@ -55,7 +55,8 @@ signoff/gomlink.toml` in a fresh clone). Source: transistors with the kit's mode
 extracted from their layouts, the other blocks from their schematics with estimated wire loads, the
 calibration logic in the loop through d_cosim. Corners: tt 1.2 V 27 C with the nominal wire; ss_hot
 1.08 V 85 C and ss_cold 1.08 V 0 C with the high-R, high-C wire (wire_rsq 0.103, wire_cscale 1.10);
-ff_hot 1.32 V 85 C with the low-R, low-C wire (0.073, 0.90).
+ff_hot 1.32 V 85 C with the low-R, low-C wire (0.073, 0.90). The run used xtrtol=7, since dropped
+(design notes, 'XSPICE slowed every analog run'); signoff/pending gives the trim rows without it.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
