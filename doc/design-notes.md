@@ -316,7 +316,9 @@ run to run. The same deck without xtrtol=7 logs none, took 98 s instead of about
 code 1 (1.69 mV) instead of code 32. The flip points moved too: trimrange without xtrtol=7 gives
 0.75 mV of hysteresis at tt (2.0 mV with it) and 2.0 mV at ss_cold (0.75 mV with it), so the
 mV-level trim figures were not converged in time step. Fix: xtrtol=7 dropped from the sign-off
-configuration; CI lengthens by about half.
+configuration. The CI run of commit 838bc8b without it passed (SIGNOFF OPEN, rc 0) in 2775 s for
+make test, its first 20 minutes sharing the machine with another CI run; its clean wall time is not
+yet measured and may exceed the 30-minute aim.
 
 ### The measurement counted on-time bits as errors
 Seen: the sign-off run of commit 182c4ae printed 32 errors at ss_hot and ss_cold with a latency of
