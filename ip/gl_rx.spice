@@ -312,7 +312,7 @@ XCn4_15 vss cn4_15 vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
 * Metal1 at 0.16 um or Metal2 at 0.20 um with a neighbour at twice the minimum space, about
 * 0.18 fF/um (the kit's Magic extraction coefficients); lengths from the floor plan, in um. The LVS
 * reference is this netlist without them (make layout). The drawn cell extracts to far more on yp, yn,
-* xp, xn and rx_out (8.7, 19 and 5.6 fF)
+* xp, xn and rx_out (8.3, 19 and 5.1 fF)
 cw_xp    xp      vss  {20*cwire*wire_cscale}
 cw_xn    xn      vss  {20*cwire*wire_cscale}
 cw_yp    yp      vss  {15*cwire*wire_cscale}
