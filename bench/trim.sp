@@ -52,6 +52,8 @@ save v(lt0) v(lt1) v(lt2) v(lt3) v(lt4) v(lt5) v(ready)
 tran 50p 45n
 let rdy = v(ready)[length(v(ready)) - 1]
 set rdyv = "$&rdy"
+let cal_end_ns = time[length(time) - 1] * 1e9
+set calend = "$&cal_end_ns"
 let c = 0
 let w = 1
 foreach b v(lt0) v(lt1) v(lt2) v(lt3) v(lt4) v(lt5)
@@ -142,6 +144,15 @@ if $rdyv > $vh / 2
   print offset_trimmed_mv hysteresis_mv trim_code
 else
   echo "trim: the logic did not raise ready, so no residual is printed"
+* which of the two: the figure's name tells in the sign-off's list of printed lines
+  let cal_end_ns = $calend
+  if cal_end_ns < 44.9
+    let cal_stopped_ns = cal_end_ns
+    print cal_stopped_ns
+  else
+    let cal_not_ready_ns = cal_end_ns
+    print cal_not_ready_ns
+  end
 end
 .endc
 .end
