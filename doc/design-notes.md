@@ -320,6 +320,32 @@ configuration. The CI run of commit 838bc8b without it passed (SIGNOFF OPEN, rc 
 make test, its first 20 minutes sharing the machine with another CI run; its clean wall time is not
 yet measured and may exceed the 30-minute aim.
 
+### A calibration in CI ended without ready
+Seen: the CI run of commit 0f6abe0 (1879 s, the same circuits as commit 838bc8b, whose run here
+passed) failed offset_trimmed: trim at ss_cold sample 8 printed its raw offset but no residual, so
+the logic's ready was low at the calibration transient's last point (45 ns). The same sample here,
+`signoff sim` at ss_cold with 8 samples, ended at code 8 with 1.19 mV after trim, as in the CI run of
+838bc8b. Its deck's calibration transient, rerun by hand in four copies side by side and then with an
+empty HOME, a bare environment, address randomisation off and from another folder: ready rises at
+41.26 ns in every run, 3346 time points, the logs byte for byte the same. Not reproduced here, so the cause is not found. The d_cosim code model queues its
+inputs and runs the Verilog model only on accepted time steps, so a rejected step does not replay
+the logic; its 'XSPICE time is behind vtime' warning, still logged without xtrtol=7 in 8 runs of the
+CI run of 838bc8b, marks a sub-picosecond lag (4.1178 against 4.1183 ns in trim tt sample 12).
+Fix, for the finding only: bench/trim.sp now names how a calibration without ready ended,
+cal_stopped_ns when its transient stopped early (ngspice abandoning the step, which the deck would
+otherwise outlive) or cal_not_ready_ns when it ran to 45 ns, so that the name shows in the sign-off's
+list of printed lines.
+
+### Convergence of the trim figures in time step
+Run: trimrange and cal10 at ss_cold and trimrange at tt with reltol=1e-4 in a scratch copy of
+gomlink.toml (`signoff sim`, extracted receiver, commit 0f6abe0), against the CI run of 838bc8b at
+the default reltol=1e-3. trimrange is converged: range 59.4 against 59.3 mV at tt and 34.6 against
+34.0 mV at ss_cold, hysteresis 0.75 and 2.0 mV at both settings. cal10 is not: at ss_cold with +10
+mV the wake ended at codes 40 and 39 (3.05 LSB) against 41 and 40 (1.58 LSB). With 2.0 mV of
+hysteresis at a 1.1 mV step the search's last decisions turn on the decision before them, so the
+calibration's last code is not fixed by the circuit alone; the hysteresis at ss_cold is the row to
+mend first.
+
 ### The measurement counted on-time bits as errors
 Seen: the sign-off run of commit 182c4ae printed 32 errors at ss_hot and ss_cold with a latency of
 792 and 787 ps, under the 800 ps limit. Cause: bench/linkmeas.py took a bit as valid only when
