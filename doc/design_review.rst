@@ -117,7 +117,8 @@ output latch, clock driver and decode had been simulated, and before the roundin
      - trim bench in clocked operation, both last decisions (offset_trimmed, 16 samples, every
        corner); trimrange bench (trim_range, trim_hysteresis), on the extracted receiver
      - offset_trimmed met; open in part: on the extracted receiver trim_range, trim_hysteresis and
-       cal10_error miss (signoff/pending)
+       cal10_error miss (signoff/pending): the drawn xp/xn wiring dilutes the trim, and at ss_cold a
+       near-threshold decision stalls with yp/yn near 0.5 V (design notes)
    * - D2
      - No latency margin: 787 ps at ss_cold, 842 and 1010 ps trimmed
      - high

@@ -277,6 +277,42 @@ held the same 1939 time points in both CI runs. A search that keeps every bit is
 whose trim does not act would give. The cause is not found: until it is, a CI run can fail
 offset_trimmed on a calibration that the same deck passes.
 
+### The drawn wiring: xp and xn cost the range, yp and yn the hysteresis
+Run: trimrange at ss_cold unless a corner is named, `signoff sim` with gl_rx's schematic or netlist
+replaced in scratch copies of gomlink.toml (tree of commit 0f6abe0, default reltol); the extracted
+receiver gives 34.0 mV of range and 2.0 mV of hysteresis (CI run of 838bc8b).
+
+| gl_rx as simulated | range (mV) | step (mV) | hysteresis (mV) |
+|---|---|---|---|
+| schematic, estimated loads | 47.1 | 1.54 | 1.0 |
+| extracted, every coupling split to ground | 32.75 | 1.06 | 1.25 |
+| schematic, drawn wiring as lumped loads (xp, xn 19 fF; yp, yn 8.7; rx_out, rb 5.6) | 31.25 | 1.02 | 2.0 |
+| the same at ff_hot | 77.4 | 2.58 | 1.5 |
+| schematic, only xp and xn at 19 fF | 31.75 | 1.03 | 0.75 |
+| schematic, only yp, yn, rx_out and rb as drawn | 46.75 | 1.53 | 2.25 |
+| schematic, only yp and yn at 8.7 fF | 47.0 | 1.54 | 2.0 |
+| schematic, only rx_out and rb at 5.6 fF | 47.4 | 1.55 | 0.5 |
+
+Cause of the hysteresis: a decision near the threshold stalls. In the bench's transient with yp and
+yn at 8.7 fF, code 0 and +0.5 mV after a forced 1, xp and xn fall to 0 within 100 ps of clk_sa, then
+yp and yn sit at 0.52 and 0.525 V for the whole 500 ps evaluation phase and rx_out keeps the previous
+decision: at ss, 0 C and 1.08 V the cross-coupled NMOS (0.5 V gate to source) and PMOS (0.56 V) are
+both near threshold, and the drawn yp and yn wiring (8.3 fF against about 3 fF estimated) slows what is
+left of the regeneration. The window of inputs that leaves the last decision standing is the
+hysteresis. Cause of the range: the xp and xn wiring, 19 fF drawn against about 4 fF estimated (of it
+about 6 fF to the trim enable lines, the switches' gates along the rows), dilutes the switched
+capacitance.
+Attempts, on the schematic with yp and yn at 8.7 fF unless said: XM3 and XM4 4.8 um, 1.5 mV; XM5 and
+XM6 1.6 um, 2.0 mV; both (XM5 and XM6 1.2 um), 1.25 mV and 45.6 mV of range. The output latch's
+yp inverter skewed low (XO1 1.6 um, XO2 0.3 um), so that a stalled decision would read as 0
+whatever came before: 3.5 mV, the flip point moved 8 mV; not adopted. On the lumped drawn loads: the
+trim switches 0.3 um wide with the same capacitors, 36.75 mV at ss_cold and 92.4 mV at ff_hot, the
+half unit 0.73 LSB; each unit an NMOS whose gate is xp and whose diffusions are the enable line, no
+switch, same size: 15.25 and 29.75 mV (ss_cold against ff_hot 1:1.95, against 1:2.48 now). On the
+extracted receiver: gl_bias's input short at 32 um, 1.75 mV. None closes the rows; what is left is
+drawn wiring: shorter yp and yn, xp and xn clear of the enable lines, or a regeneration that does
+not stall at ss 0 C. The three trim rows stay in signoff/pending.
+
 ### An ideal offset source sat inside the IP
 Seen: ip/gl_link.spice held the bench's offset source between gl_bias and gl_rx. First fix, dropped:
 the link benches shifted the threshold of gl_rx's ip input device with `alter` of its delvto; on the
