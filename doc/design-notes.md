@@ -401,24 +401,25 @@ about 2 minutes, until it was dropped again for the calibrations' sake.
 ## Crossings
 
 Each block's shortest bench was run once at the crossings of the specification's ranges, outside CI:
-`make crossings` on the tree of commit 67add60 with gl_rx's layout key added to
-crossings/crossings.toml, so that the receiver is extracted as gomlink simulates it, and with
-xtrtol=7, since dropped: 122 s, SIGNOFF FAIL. The trim's range misses its 40 mV row at
-the two slow crossings, as it does at ss_hot and ss_cold (signoff/pending, gomlink:spec:trim_range);
-every other row is met, and no block stopped working.
+`make crossings` on the tree of commit 70d18a6, gl_rx extracted as gomlink simulates it, without
+xtrtol: 4 minutes on 8 cores (27 CPU-minutes), SIGNOFF FAIL. The trim's range misses its 40 mV row at
+the two slow crossings and its hysteresis misses 1 LSB at ss 1.08 V 0 C, as at ss_hot and ss_cold
+(signoff/pending, gomlink:spec:trim_range and trim_hysteresis); every other row is met, and no block
+stopped working.
 
 | crossing | t_drv (ps) | bias settling (ns) | trim range (mV) | hysteresis (LSB) | trim step (mV) |
 |---|---|---|---|---|---|
-| ss 1.08 V 0 C | 85.1 | 11.5 | 32.0 | 0.70 | 1.08 |
-| ff 1.08 V 85 C | 46.6 | 6.4 | 63.3 | 0.47 | 2.15 |
-| ff 1.32 V 0 C | 31.1 | 4.8 | 78.4 | 0.74 | 2.69 |
-| sf 1.08 V 85 C | 61.5 | 8.1 | 51.4 | 0.29 | 1.73 |
-| fs 1.08 V 85 C | 61.7 | 10.0 | 47.9 | 0.65 | 1.55 |
-| ff 1.32 V 85 C, slow wire | 31.8 | 6.3 | 86.8 | 0.70 | 2.87 |
-| ss 1.08 V 85 C, fast wire | 79.1 | 10.0 | 36.6 | 0.83 | 1.20 |
+| ss 1.08 V 0 C | 85.1 | 11.5 | 34.0 | 1.80 | 1.11 |
+| ff 1.08 V 85 C | 46.6 | 6.4 | 62.75 | 0.24 | 2.08 |
+| ff 1.32 V 0 C | 31.1 | 4.8 | 78.6 | 0.57 | 2.63 |
+| sf 1.08 V 85 C | 61.5 | 8.1 | 53.9 | 0.00 | 1.77 |
+| fs 1.08 V 85 C | 61.7 | 10.0 | 47.4 | 0.32 | 1.55 |
+| ff 1.32 V 85 C, slow wire | 31.8 | 6.3 | 85.1 | 0.18 | 2.85 |
+| ss 1.08 V 85 C, fast wire | 79.1 | 10.0 | 37.0 | 0.21 | 1.20 |
 
-The earlier run, on the tree of commit 5b9db97 with gl_rx's schematic, passed: trim range 46.5 to
-104.5 mV, hysteresis 0.19 to 0.66 LSB.
+The run with xtrtol=7 on the tree of commit 67add60 read the same range within 2.6 mV and 0.29 to
+0.83 LSB of hysteresis (0.70 at ss 1.08 V 0 C). The earlier run, on the tree of commit 5b9db97 with
+gl_rx's schematic, passed: trim range 46.5 to 104.5 mV, hysteresis 0.19 to 0.66 LSB.
 
 ## Wall time of each bench, one thread
 
