@@ -119,6 +119,6 @@ The values below set the link's swing and time constants; the run or file that g
 ## 6. Crossings
 
 Each block's shortest bench was run once at the crossings of the specification's ranges (`make
-crossings`, outside CI, gl_rx extracted): no block stopped working; the trim range misses its 40 mV
-row at the two slow crossings (32.0 and 36.6 mV), as at the slow corners. The design notes hold the
-table with the run.
+crossings`, outside CI, gl_rx extracted, tree of commit 70d18a6): no block stopped working; the trim
+range misses its 40 mV row at the two slow crossings (34.0 and 37.0 mV) and its hysteresis misses
+1 LSB at ss 1.08 V 0 C (1.80 LSB), as at the slow corners. The design notes hold the table.
