@@ -6,7 +6,7 @@ CONFIG ?= signoff/gomlink.toml
 BENCH ?= link
 CORNER ?= tt
 
-.PHONY: all link test unit signoff sim clean
+.PHONY: all link test unit signoff sim logic-sweep clean
 all: rtl layout
 
 include rtl/build.mk
@@ -19,6 +19,10 @@ link: rtl layout
 
 sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+#----- long records on the model ----------------------------------------------
+logic-sweep:
+	sh bench/logic/sweep.sh
 
 #----- tests and sign-off -----------------------------------------------------
 unit:

@@ -1,0 +1,320 @@
+#!/usr/bin/env python3
+#------------------------------------------------------------------------------
+# run.py   Model bench: block parameters, channel run, model run
+#------------------------------------------------------------------------------
+"""Model bench at one corner: block parameters and a channel run on transistors, then the model.
+
+Definitions (vdd = $SIGNOFF_VDD, th = vdd/2, T = 1 ns, crossings interpolated linearly):
+- t_drv: mean over both outputs and the launches that change the bit, from the clock pin's rising
+  crossing to the output's first crossing in the bit's direction within T/2.
+- R_d = tau_d/(C_1 + C_c), tau_d the mean over the same edges of (t90 - t50)/ln 5 of a driver whose
+  pitchforks end on a held node (t90: 90% of the swing from the starting rail).
+- Swing: mean |v(ip) - v(in)| at the first rising crossing of clk_sa in (launch, launch + T] of each
+  slot, on the transistors; the model is sampled at launch + t_sample, t_sample being the mean of
+  those delays.
+- From the model's last step, settled from a run of zeros: spike_ratio is the near end's peak change
+  over its settled change; the far end's settled change over 2 is its swing, held to
+  V_s = vdd C_c/(C_c + C_w); its (t90 - t50)/ln 5 is its time constant, held to
+  tau = R_d (C_1 + C_c) + R_w C_w/4.
+
+Every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST and runs in $SIGNOFF_DIR, which also
+receives parameters.txt. Any failure to run, read or measure exits with status 1 and prints nothing on
+stdout.
+"""
+import bisect
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+BENCH = os.path.join(ROOT, "bench", "model")
+PERIOD = 1e-9
+FIRST_SLOT = 4.25e-9   # slot 0 leaves on the clock edge at 4.5 ns
+SLOTS = 16
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+class Bad(Exception):
+    """The bench cannot run or its records cannot be measured."""
+
+
+#----- records ------------------------------------------------------------------
+def number(word):
+    try:
+        value = float(word)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
+def read_record(path, needed):
+    """Columns of a wrdata file (wr_singlescale, wr_vecnames) as lists of floats."""
+    try:
+        with open(path) as f:
+            rows = [line.split() for line in f if line.strip()]
+    except (OSError, UnicodeDecodeError) as e:
+        raise Bad(f"cannot read {path}: {e}")
+    if len(rows) < 3:
+        raise Bad(f"{path}: fewer than 2 rows")
+    names = [w.lower() for w in rows[0]]
+    for name in needed:
+        if names.count(name) != 1:
+            raise Bad(f"{path}: column {name} missing or repeated")
+    columns = {name: [] for name in names}
+    for n, row in enumerate(rows[1:], 2):
+        if len(row) != len(names):
+            raise Bad(f"{path}:{n}: {len(row)} values for {len(names)} columns")
+        for name, word in zip(names, row):
+            value = number(word)
+            if value is None:
+                raise Bad(f"{path}:{n}: not a number: {word}")
+            columns[name].append(value)
+    time = columns["time"]
+    if any(b < a for a, b in zip(time, time[1:])):
+        raise Bad(f"{path}: time goes backwards")
+    return columns
+
+
+def value_at(time, values, t):
+    """Linear interpolation of values at t, inside the record."""
+    if not time[0] <= t <= time[-1]:
+        raise Bad(f"{t:.4e} s is outside the record")
+    i = bisect.bisect_right(time, t)
+    if i >= len(time):
+        return values[-1]
+    t0, t1 = time[i - 1], time[i]
+    if t1 == t0:
+        return values[i]
+    return values[i - 1] + (values[i] - values[i - 1]) * (t - t0) / (t1 - t0)
+
+
+def crossings(time, values, level, rising, start=None, stop=None):
+    """Interpolated instants at which values passes level upwards (rising) or downwards."""
+    found = []
+    for i in range(1, len(time)):
+        a, b = values[i - 1], values[i]
+        if (a < level <= b) if rising else (a > level >= b):
+            t = time[i - 1] + (level - a) * (time[i] - time[i - 1]) / (b - a)
+            if (start is None or t > start) and (stop is None or t <= stop):
+                found.append(t)
+    return found
+
+
+def first_crossing(time, values, level, rising, start, stop, what):
+    found = crossings(time, values, level, rising, start, stop)
+    if not found:
+        raise Bad(f"no {what} crossing of {level:.4g} in ({start:.4e}, {stop:.4e}] s")
+    return found[0]
+
+
+#----- driver -------------------------------------------------------------------
+def measure_driver(record, vdd):
+    """t_drv and tau_d from driver.dat."""
+    time, th = record["time"], vdd / 2
+    edges = crossings(time, record["clk_link"], th, True)
+    delays, taus = [], []
+    previous = None
+    for edge in edges:
+        level = value_at(time, record["d"], edge)
+        if abs(level - th) < 0.1 * vdd:
+            raise Bad(f"d garbled at the launch at {edge:.4e} s")
+        bit = level > th
+        if previous is not None and bit != previous and edge + PERIOD / 2 <= time[-1]:
+            for out, rising in (("out_p", bit), ("out_n", not bit)):
+                cross = first_crossing(time, record[out], th, rising, edge, edge + PERIOD / 2, out)
+                delays.append(cross - edge)
+            for out, rising in (("edge_p", bit), ("edge_n", not bit)):
+                t50 = first_crossing(time, record[out], th, rising, edge, edge + PERIOD / 2, out)
+                t90 = first_crossing(time, record[out], (0.9 if rising else 0.1) * vdd, rising,
+                                     t50, edge + PERIOD / 2, out)
+                taus.append((t90 - t50) / math.log(5))
+        previous = bit
+    if len(delays) < 4:
+        raise Bad("driver.dat: fewer than 2 launches that change the bit")
+    return sum(delays) / len(delays), sum(taus) / len(taus)
+
+
+#----- channel ------------------------------------------------------------------
+def measure_channel(record, vdd):
+    """Bits, samples and sampling delay of the transistor channel run. The bit held before slot 0
+    is None when both outputs are still high (the driver fired nothing on waking)."""
+    time, th = record["time"], vdd / 2
+    launches = crossings(time, record["clk_tx"], th, True, FIRST_SLOT)[:SLOTS]
+    if len(launches) < SLOTS:
+        raise Bad(f"channel.dat: {len(launches)} launches after {FIRST_SLOT:.3e} s, {SLOTS} needed")
+    out_p = value_at(time, record["out_p"], launches[0])
+    out_n = value_at(time, record["out_n"], launches[0])
+    if out_p > th and out_n > th:
+        held = None
+    elif (out_p > th) != (out_n > th):
+        held = out_p > th
+    else:
+        raise Bad("channel.dat: both driver outputs low before slot 0")
+    bits, samples, delays = [], [], []
+    for launch in launches:
+        level = value_at(time, record["d"], launch)
+        if abs(level - th) < 0.1 * vdd:
+            raise Bad(f"channel.dat: d garbled at the launch at {launch:.4e} s")
+        bit = level > th
+        if (value_at(time, record["out_p"], launch + PERIOD / 2) > th) != bit:
+            raise Bad(f"channel.dat: out_p does not carry the bit launched at {launch:.4e} s")
+        sample = first_crossing(time, record["clk_sa"], th, True, launch, launch + PERIOD, "clk_sa")
+        bits.append(bit)
+        samples.append(value_at(time, record["ip"], sample) - value_at(time, record["in"], sample))
+        delays.append(sample - launch)
+    return held, bits, samples, sum(delays) / len(delays)
+
+
+#----- model --------------------------------------------------------------------
+def measure_step(wave):
+    """Spike ratio, settled far-end swing and far-end time constant of the model's last step."""
+    if len(wave) < 100:
+        raise Bad("model: the last step's record is short")
+    time = [w[0] for w in wave]
+    near = [w[1] for w in wave]
+    far = [w[2] for w in wave]
+    near_step = near[-1] - near[0]
+    far_step = far[-1] - far[0]
+    if near_step <= 0 or far_step <= 0:
+        raise Bad("model: the last step does not rise")
+    spike = (max(near) - near[0]) / near_step
+    t50 = first_crossing(time, far, far[0] + 0.5 * far_step, True, None, None, "far end 50%")
+    t90 = first_crossing(time, far, far[0] + 0.9 * far_step, True, None, None, "far end 90%")
+    return spike, far_step / 2, (t90 - t50) / math.log(5)
+
+
+def read_model_log(path, slots):
+    samples, wave = {}, []
+    with open(path) as f:
+        for line in f:
+            words = line.split()
+            if words[:1] == ["sample"] and len(words) == 3:
+                value = number(words[2])
+                if value is None or not words[1].isdigit():
+                    raise Bad(f"{path}: garbled line: {line.strip()}")
+                samples[int(words[1])] = value
+            elif words[:1] == ["wave"] and len(words) == 4:
+                values = [number(w) for w in words[1:]]
+                if None in values:
+                    raise Bad(f"{path}: garbled line: {line.strip()}")
+                wave.append(values)
+    if sorted(samples) != list(range(slots)):
+        raise Bad(f"{path}: samples of {len(samples)} slots, {slots} expected")
+    return [samples[k] for k in range(slots)], wave
+
+
+#----- runs ---------------------------------------------------------------------
+def run(command, log, where):
+    with open(log, "w") as f:
+        result = subprocess.run(command, cwd=where, stdout=f, stderr=subprocess.STDOUT)
+    with open(log, errors="replace") as f:
+        text = f.read()
+    if result.returncode != 0:
+        raise Bad(f"{' '.join(command)} exited {result.returncode} (see {log})")
+    for line in text.splitlines():
+        lower = line.lower()
+        if "error" in lower or "fatal" in lower or "sorry" in lower:
+            raise Bad(f"{log}: {line.strip()}")
+    return text
+
+
+def printed_values(text, names):
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0].lower() in names:
+            value = number(words[2])
+            if value is None:
+                raise Bad(f"garbled figure: {line.strip()}")
+            values[words[0].lower()] = value
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise Bad(f"not printed: {', '.join(missing)}")
+    return values
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "PDK_ROOT")
+    missing = [n for n in names if not os.environ.get(n)]
+    if missing:
+        raise Bad(f"not set: {', '.join(missing)}")
+    for tool in ("ngspice", "iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise Bad(f"{tool} not found")
+    vdd = number(os.environ["SIGNOFF_VDD"])
+    if vdd is None or vdd <= 0:
+        raise Bad("SIGNOFF_VDD is not a positive number")
+    return os.environ["SIGNOFF_DIR"], vdd
+
+
+def main():
+    where, vdd = environment()
+    osdi = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    with open(os.path.join(where, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
+        for name in OSDI:
+            f.write(f"osdi {os.path.join(osdi, name)}\n")
+
+    # block parameters
+    text = run(["ngspice", "-b", os.path.join(BENCH, "passives.sp")], os.path.join(where, "passives.log"), where)
+    passive = printed_values(text, ("c_c", "c_1", "c_w", "r_w"))
+    run(["ngspice", "-b", os.path.join(BENCH, "driver.sp")], os.path.join(where, "driver.log"), where)
+    needed = ("time", "clk_link", "out_p", "out_n", "edge_p", "edge_n", "d")
+    t_drv, tau_d = measure_driver(read_record(os.path.join(where, "driver.dat"), needed), vdd)
+    C_c, C_1, C_w, R_w = passive["c_c"], passive["c_1"], passive["c_w"], passive["r_w"]
+    R_d = tau_d / (C_1 + C_c)
+
+    # transistor channel
+    run(["ngspice", "-b", os.path.join(BENCH, "channel.sp")], os.path.join(where, "channel.log"), where)
+    needed = ("time", "clk_tx", "clk_sa", "ip", "in", "out_p", "out_n", "d")
+    held, bits, transistor, t_sample = measure_channel(read_record(os.path.join(where, "channel.dat"), needed), vdd)
+
+    # model
+    with open(os.path.join(where, "pattern.mem"), "w") as f:
+        f.write("".join(f"{int(b)}\n" for b in [bool(held)] + bits))
+    parameters = {"VDD": vdd, "t_drv": t_drv, "R_d": R_d, "C_1": C_1, "C_c": C_c, "R_w": R_w,
+                  "C_w": C_w, "t_sample": t_sample}
+    top = "gl_link_model_tb"
+    command = ["iverilog", "-g2012", "-Wall", "-o", "model_tb.vvp", f"-P{top}.bits={SLOTS}",
+               f"-P{top}.asleep={int(held is None)}"]
+    command += [f"-P{top}.{name}={value:.9e}" for name, value in parameters.items()]
+    command += [os.path.join(ROOT, "model", "gl_link_model.sv"), os.path.join(BENCH, f"{top}.sv")]
+    run(command, os.path.join(where, "model_compile.log"), where)
+    run(["vvp", "-n", "model_tb.vvp"], os.path.join(where, "model_run.log"), where)
+    model, wave = read_model_log(os.path.join(where, "model_run.log"), SLOTS)
+
+    # figures
+    swing_transistor = sum(abs(v) for v in transistor) / SLOTS
+    swing_model = sum(abs(v) for v in model) / SLOTS
+    spike, settled, tau_model = measure_step(wave)
+    V_s = vdd * C_c / (C_c + C_w)
+    tau = R_d * (C_1 + C_c) + R_w * C_w / 4
+
+    with open(os.path.join(where, "parameters.txt"), "w") as f:
+        for name, value in list(parameters.items()) + [
+                ("tau_d", tau_d), ("V_s", V_s), ("tau", tau), ("tau_model", tau_model),
+                ("settled_swing", settled), ("swing_transistor", swing_transistor),
+                ("swing_model", swing_model)]:
+            f.write(f"{name:18s} {value:.6e}\n")
+        f.write("slot  bit  transistor_mv  model_mv\n")
+        for k in range(SLOTS):
+            f.write(f"{k:4d}  {int(bits[k]):3d}  {1e3 * transistor[k]:13.3f}  {1e3 * model[k]:8.3f}\n")
+
+    # model against the transistors
+    print(f"swing_error_pct = {100 * abs(swing_model - swing_transistor) / swing_transistor:.3f}")
+    # model alone
+    print(f"spike_ratio = {spike:.4f}")
+    # model against the capacitive divider
+    print(f"divider_error_pct = {100 * abs(settled - V_s) / V_s:.3f}")
+    # model against R_d (C_1 + C_c) + R_w C_w/4
+    print(f"tau_error_pct = {100 * abs(tau_model - tau) / tau:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (Bad, OSError) as e:
+        print(f"run.py: {e}", file=sys.stderr)
+        sys.exit(1)

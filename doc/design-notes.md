@@ -421,6 +421,23 @@ The run with xtrtol=7 on the tree of commit 67add60 read the same range within 2
 0.83 LSB of hysteresis (0.70 at ss 1.08 V 0 C). The earlier run, on the tree of commit 5b9db97 with
 gl_rx's schematic, passed: trim range 46.5 to 104.5 mV, hysteresis 0.19 to 0.66 LSB.
 
+## Records on the model
+
+`make logic-sweep` wakes gl_cal around the receiver model (model/gl_rx_model.sv) once for every offset
+of a fine sweep, in Icarus, with the step and hysteresis that trimrange measured on the extracted
+receiver at two corners. The worst error is the final threshold's distance from the offset, in
+steps, over the offsets within full scale. Run on the tree of commit 70d18a6 with the logic bench
+added, 18 s.
+
+| receiver figures | sweep | worst error (LSB) | at (mV) | offsets over 1 LSB | sat wrong |
+|---|---|---|---|---|---|
+| tt: step 1.96 mV, hysteresis 0.75 mV | -70 to +70 mV in 0.25 mV | 0.679 | -43.75 | 0 of 561 | 0 |
+| ss_cold: step 1.11 mV, hysteresis 2.0 mV | -40 to +40 mV in 0.25 mV | 1.396 | -31.75 | 86 of 321 | 0 |
+
+With the hysteresis at 0.38 steps (tt) no offset misses; at 1.8 steps (ss_cold) 86 do, as the
+transistors miss cal10_error there. sat is not judged within
+half the hysteresis of its edge, where the last decision sets it.
+
 ## Wall time of each bench, one thread
 
 Measured in the CI run of commit 67add60 (`.ci/run` in a fresh clone with an empty HOME, 8 cores, the
