@@ -33,8 +33,8 @@ output latch, clock driver and decode had been simulated, and before the roundin
      - Metal4 pair at w = s = 0.8 um with grounded neighbours; C per um from the drawn 100 um
        segment, extracted (make structures); C_c from the drawn pitchfork, its tines re-sized for
        50 mV
-     - make structures; link bench swing_mv; the model rows are not built
-     - open in part: model in signoff/pending
+     - make structures; link bench swing_mv; model bench (swing_error_pct at every corner)
+     - closed
    * - R3
      - A latch-based clock gate on vdd toggles asleep: 14 uA
      - high
@@ -54,8 +54,9 @@ output latch, clock driver and decode had been simulated, and before the roundin
      - high
      - cmp is captured on clk's falling edge; the bench launches d on the falling edge; every
        bridge delay is set in ps; latency is measured from gl_drv's clk pin
-     - link bench at ss_cold: latency, wake-up; flow slack not built
-     - open in part: flow in signoff/pending
+     - link bench at ss_cold: latency, wake-up; flow bench (cmp at 0.30 ns after the falling
+       edge); logic bench
+     - open in part: flow_setup in signoff/pending
    * - R6
      - Asleep, clk_sa high leaves the StrongArm metastable; rx_out mid-rail
      - medium
@@ -66,14 +67,15 @@ output latch, clock driver and decode had been simulated, and before the roundin
      - A second wake starts from the old trim
      - medium
      - the search starts from trim 0 on every wake
-     - cal10 wakes twice and takes the worse of the two codes (cal10_error)
-     - closed by cal10; logic bench in signoff/pending
+     - cal10 wakes twice and takes the worse of the two codes (cal10_error); logic bench: two
+       wakes, en dropped in every state, rst_n mid-search
+     - closed
    * - R8
      - Logic too deep for 1 GHz in the slow library
      - medium
      - one-hot states, at most two gate levels, comparisons registered a cycle ahead
-     - flow rows (not built)
-     - open: flow in signoff/pending
+     - flow bench: routing, setup and hold slack at the slow and fast corners, 5% derate
+     - open: setup slack -0.044 ns at the slow corner (flow_setup in signoff/pending)
    * - R9
      - Errors counted over too few bits; a stuck output matches half
      - high
@@ -92,8 +94,8 @@ output latch, clock driver and decode had been simulated, and before the roundin
      - Swing single-ended and settled
      - low
      - swing = mean of abs(v(ip) - v(in)) at clk_sa's rising edges
-     - link bench swing_mv; the model bench is not built
-     - closed for the link bench
+     - link bench swing_mv; model bench swing_error_pct, the same quantity
+     - closed
    * - C1
      - Latency signed off only with the trim loads off
      - high
