@@ -86,21 +86,25 @@ met all three (CI run of that commit).
 `make sim BENCH=trim CORNER=ss_cold` runs one bench at one corner; `make layout` draws the cells and
 test structures, `make structures` extracts the test structures' capacitance, `make plots` draws the
 layout pictures in doc/plots/, and `make crossings` runs each block's shortest bench at the corners'
-crossings (outside CI). `.ci/run` installs what the run needs and calls `make test`.
+crossings (outside CI), and `make logic-sweep` wakes the logic around the receiver model over a fine
+offset sweep (a record on the model, outside CI). `.ci/run` installs what the run needs and calls
+`make test`.
 
 ## Tools this project needs
 
 ngspice 45 with XSPICE and d_cosim, Verilator (through ngspice's `vlnggen`), Icarus Verilog, Python 3,
-KLayout with its Python module, Magic and netgen (used by signoff for extraction and LVS), the IHP
-SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run`'s
+KLayout with its Python module, Magic and netgen (used by signoff for extraction and LVS), the stock
+OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (read_slang built in), the IHP SG13G2
+kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run`'s
 last line is its verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is listed in signoff/pending, which CI prints; no release is cut while a row stands there.
 
 ## Layout of the repository
 
-`ip/` blocks (SPICE), `rtl/` logic, `layout/` klayout.db scripts of the drawn cells and test
-structures (GDS only under build/), `bench/` benches (ngspice decks, the measurement script),
+`ip/` blocks (SPICE), `rtl/` logic, `model/` the real-number model (driver, forks and pair; receiver
+offset and trim), `flow/` the stock OpenROAD flow script for gl_cal, `layout/` klayout.db scripts of
+the drawn cells and test structures (GDS only under build/), `bench/` benches (ngspice decks, the
+measurement scripts, the logic's bench in `bench/logic/`, the model's in `bench/model/`),
 `signoff/` the configurations, the locked limits and the pending list, `crossings/` the crossings
 run, `tests/` the project's own tests (`tests/cases/` inputs written here, `tests/faults/` planted
-faults), `doc/` datasheet, design notes, the design review's table and the layout pictures. `model/`
-and `flow/` are not built yet (see signoff/pending).
+faults), `doc/` datasheet, design notes, the design review's table and the layout pictures.
