@@ -313,6 +313,18 @@ extracted receiver: gl_bias's input short at 32 um, 1.75 mV. None closes the row
 drawn wiring: shorter yp and yn, xp and xn clear of the enable lines, or a regeneration that does
 not stall at ss 0 C. The three trim rows stay in signoff/pending.
 
+### The link spends twice a repeated wire's power
+Seen: bench/repeated.sp, one full-swing wire of the pair's Metal4 drawing (the partner wire at
+ground) driven and repeated by four sg13g2_inv_8 stages a mm apart on the link bench's PRBS7 at 1
+Gb/s, takes 0.253 mW at tt (63.2 fJ a bit and a mm, 419 ps from the data buffer to the far end;
+`signoff sim` on the tree of commit 6be1513 with the bench added, 4 s). The link takes 0.534 mW over the
+same 127 slots (link bench, CI run of commit 70d18a6): 2.1 times the repeated wire, where the
+specification claims well under half. Cause, not yet measured: the link's power row counts the
+driver, the receiver and its clock, and the receiver's StrongArm, its trim loads and clk_sa switch
+every cycle whatever the data; a hand estimate (not a run) of their switched capacitance, about
+150 fF at 1.2 V and 1 GHz, gives about 0.2 mW. Not mended: the breakdown by block is the next run,
+and the gating row comparing the two powers is not built (signoff/pending, energy_vs_repeated).
+
 ### An ideal offset source sat inside the IP
 Seen: ip/gl_link.spice held the bench's offset source between gl_bias and gl_rx. First fix, dropped:
 the link benches shifted the threshold of gl_rx's ip input device with `alter` of its delvto; on the
