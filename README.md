@@ -35,34 +35,36 @@ R. Drost, ISSCC).
 
 The link's rows were run on transistors with the kit's models: gl_rx and gl_bias as extracted from
 their layouts, the other blocks from their schematics with estimated wire loads, the logic in the
-loop. All figures come from the CI run of commit 67add60 (`.ci/run` in a fresh clone: `signoff run
-signoff/gomlink.toml`), run with xtrtol=7; the datasheet (doc/datasheet.md) has the rest. That
-option has since been dropped (doc/design-notes.md, 'XSPICE slowed every analog run'): in the CI run
-of commit 838bc8b without it, the trim figures moved (hysteresis 1.80 LSB at ss_cold, trim range
-34.0 mV at ss_cold, cal10 error up to 1.58 LSB at ss_cold, offset after trim 1.94 to 2.81 mV;
-latency 611 to 763 ps, no errors); signoff/pending holds those figures.
+loop. All figures come from the CI run of commit 2c840d1 (`.ci/run` in a fresh clone: `signoff run`
+on each configuration in signoff/, 30 minutes on 8 cores); the datasheet (doc/datasheet.md) has the
+rest.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, 127 bits at 1 Gb/s | 0 | 0 | 0 | 0 | 0 | met |
-| latency, driver clk to rx_out (ps) | <= 800 | 666 | 765 | 765 | 612 | met |
-| analog power at 1 Gb/s (mW) | <= 0.7 at tt | 0.534 | | | | met |
+| latency, driver clk to rx_out (ps) | <= 800 | 663 | 763 | 762 | 611 | met |
+| analog power at 1 Gb/s (mW) | <= 0.7 at tt | 0.535 | | | | met |
 | wake-up, en to first correct bit (ns) | <= 100 | 40.4 | 41.4 | 41.4 | 40.3 | met |
-| inner eye at the sampling instant (mV) | >= 8 at ss_hot | | 89.4 | | | met |
-| received swing (mV) | reported | 49.3 | 44.8 | 44.8 | 54.1 | reported |
-| offset after trim, worst of 16 samples (mV) | <= 4 | 2.69 | 1.44 | 2.31 | 2.69 | met |
-| cal10: error after recovering +-10 mV (LSB) | <= 1 | 1.34 | 2.09 | 1.10 | 0.77 | unmet, pending |
+| inner eye at the sampling instant (mV) | >= 8 at ss_hot | | 89.6 | | | met |
+| received swing (mV) | reported | 49.6 | 44.8 | 44.9 | 54.3 | reported |
+| offset after trim, worst of 16 samples (mV) | <= 4 | 1.94 | 2.19 | 2.81 | 2.06 | met |
+| cal10: error after recovering +-10 mV (LSB) | <= 1 | 0.42 | 1.32 | 1.58 | 0.51 | unmet at ss, pending |
 | cal10: sign right | 1 | 1 | 1 | 1 | 1 | met |
-| sleep current at ff_hot (uA) | <= 1 | | | | 0.722 | met |
+| sleep current at ff_hot (uA) | <= 1 | | | | 0.759 | met |
+| model against transistors: swing at the sampling instant (%) | <= 15 | 2.27 | 5.71 | 5.73 | 0.73 | met |
+| model: pre-emphasis peak over settled swing | >= 1.2 | 1.92 | 1.92 | 1.92 | 1.92 | met |
+| model: settled swing against the divider, tau against its formula (%) | <= 5, <= 10 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| logic bench failures / reset unknowns | 0 / 0 | 0 / 0 | | | | met |
+| logic, stock flow: route violations / hold slack (ns) | 0 / >= 0 | 0 / 0.017 | | | | met |
+| logic, stock flow: setup slack, slow corner, 5% derate (ns) | >= 0 | -0.044 | | | | unmet, pending |
 | driver launch t_drv (ps) | <= 90 (project) | 49.1 | 81.6 | 85.1 | 30.7 | met |
-| trim range in clocked operation (mV) | >= 40 (project) | 58.4 | 36.6 | 32.0 | 87.3 | unmet at ss, pending |
-| trim hysteresis (LSB / mV) | <= 1 / <= 2 (project) | 1.01 / 2.0 | 0.84 / 1.0 | 0.70 / 0.75 | 0.43 / 1.25 | unmet at tt (LSB), pending |
-| half unit (LSB) | 0.4 to 0.6 (project) | 0.44 | 0.52 | 0.46 | 0.48 | met |
-| latency / errors with a -36 and +36 mV offset, ss_cold | <= 800 ps, 0 (project) | | | 764 to 774 ps, 0 | | met |
+| trim range in clocked operation (mV) | >= 40 (project) | 59.3 | 36.9 | 34.0 | 85.3 | unmet at ss, pending |
+| trim hysteresis (LSB / mV) | <= 1 / <= 2 (project) | 0.38 / 0.75 | 0.42 / 0.5 | 1.80 / 2.0 | 0.17 / 0.5 | unmet at ss_cold (LSB), pending |
+| half unit (LSB) | 0.4 to 0.6 (project) | 0.45 | 0.52 | 0.45 | 0.48 | met |
+| latency / errors with a -36 and +36 mV offset, ss_cold | <= 800 ps, 0 (project) | | | 763 to 769 ps, 0 | | met |
+| repeated full-swing wire, same PRBS7 (mW) | reported (project) | 0.253 | | | | reported |
 | stretch: 32 identical bits, errors | 0 | 0 | 0 | 0 | 0 | met (stretch) |
-| stretch: PRBS7 at 1.5 Gb/s, errors | 0 | 0 | 27 | 5 | 0 | unmet at ss (stretch) |
-| logic reset test: unknown outputs | 0 | 0 | | | | met |
-| model, logic bench, flow | | | | | | not built, pending |
+| stretch: PRBS7 at 1.5 Gb/s, errors | 0 | 0 | 0 | 32 | 0 | unmet at ss_cold (stretch) |
 
 The drawn cells are signed off in signoff/rx_core.toml (kind analog), on their extracted netlists,
 figures from the same CI run:
@@ -72,10 +74,11 @@ figures from the same CI run:
 | gl_bias | clean | match | 84.3 | precharge settling 5.2 to 12.2 ns (limit 30) | met |
 | gl_rx | clean | match | 2552.9 | clk_sa to rx_out 103 to 233 ps (limit 190) | unmet at ss, pending |
 
-On the extracted receiver the link's locked rows and the offset after trim are met; the trim's
-range at ss, its hysteresis at tt and the cal10 recovery are not, and stand in signoff/pending with
-their attempts. The schematic receiver of commit 97a130d, whose latch still had its set-PMOS dummies,
-met all three (CI run of that commit).
+On the extracted receiver the link's locked rows and the offset after trim are met; the trim's range
+at ss, its hysteresis at ss_cold, the cal10 recovery at ss and the logic's setup slack in the slow
+library are not, and stand in signoff/pending with their attempts. The link takes 2.1 times the
+power of a repeated full-swing wire of the same drawing, where the specification claims well under
+half (design notes, 'The link spends twice a repeated wire's power').
 
 ## Commands
 

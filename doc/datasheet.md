@@ -50,40 +50,38 @@ figure is given.
 
 ## 3. Results over corners
 
-The table gives every row at each corner from the CI run of commit 67add60 (`signoff run
+The table gives every row at each corner from the CI run of commit 2c840d1 (`signoff run
 signoff/gomlink.toml` in a fresh clone). Source: transistors with the kit's models, gl_rx and gl_bias
 extracted from their layouts, the other blocks from their schematics with estimated wire loads, the
 calibration logic in the loop through d_cosim. Corners: tt 1.2 V 27 C with the nominal wire; ss_hot
 1.08 V 85 C and ss_cold 1.08 V 0 C with the high-R, high-C wire (wire_rsq 0.103, wire_cscale 1.10);
-ff_hot 1.32 V 85 C with the low-R, low-C wire (0.073, 0.90). The run used xtrtol=7, since dropped
-(design notes, 'XSPICE slowed every analog run'); signoff/pending gives the trim rows without it.
+ff_hot 1.32 V 85 C with the low-R, low-C wire (0.073, 0.90).
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | PRBS7 errors, 127 bits at 1 Gb/s | 0 | 0 | 0 | 0 | 0 |
-| latency, clk_tx rising to rx_out 50% (ps) | <= 800 | 666 | 765 | 765 | 612 |
+| latency, clk_tx rising to rx_out 50% (ps) | <= 800 | 663 | 763 | 762 | 611 |
 | driver launch t_drv (ps) | <= 90 | 49.1 | 81.6 | 85.1 | 30.7 |
-| analog power at 1 Gb/s (mW) | <= 0.7 at tt | 0.534 | | | |
+| analog power at 1 Gb/s (mW) | <= 0.7 at tt | 0.535 | | | |
 | wake-up, en to first correct bit (ns) | <= 100 | 40.4 | 41.4 | 41.4 | 40.3 |
-| inner eye at the sampling instant (mV) | >= 8 at ss_hot | | 89.4 | | |
-| received swing at the sampling instant (mV) | reported | 49.3 | 44.8 | 44.8 | 54.1 |
-| offset after trim, worst of 16 samples (mV) | <= 4 | 2.69 | 1.44 | 2.31 | 2.69 |
-| offset before trim, sigma of 16 samples (mV) | reported | 16.4 | 14.7 | 12.5 | 16.0 |
-| cal10: error recovering -10 / +10 mV (LSB) | <= 1 | 1.34 / 1.04 | 0.71 / 2.09 | 0.64 / 1.10 | 0.77 / 0.22 |
+| inner eye at the sampling instant (mV) | >= 8 at ss_hot | | 89.6 | | |
+| received swing at the sampling instant (mV) | reported | 49.6 | 44.8 | 44.9 | 54.3 |
+| offset after trim, worst of 16 samples (mV) | <= 4 | 1.94 | 2.19 | 2.81 | 2.06 |
+| offset before trim, sigma of 16 samples (mV) | reported | 11.8 | 10.8 | 9.7 | 14.4 |
+| cal10: error recovering -10 / +10 mV (LSB) | <= 1 | 0.15 / 0.42 | 1.02 / 1.32 | 1.46 / 1.58 | 0.51 / 0.03 |
 | cal10: sign right | 1 | 1 | 1 | 1 | 1 |
-| trim range in clocked operation, smaller side (mV) | >= 40 | 58.4 | 36.6 | 32.0 | 87.3 |
-| trim step in clocked operation (mV) | reported | 1.98 | 1.20 | 1.08 | 2.90 |
-| half unit (steps) | 0.4 to 0.6 | 0.44 | 0.52 | 0.46 | 0.48 |
-| hysteresis, worst of codes 0, +-5, +-31 (steps / mV) | <= 1 / <= 2 | 1.01 / 2.0 | 0.84 / 1.0 | 0.70 / 0.75 | 0.43 / 1.25 |
-| latency / errors with a -36 and +36 mV offset | <= 800 ps / 0 | | | 764 to 774 / 0 | |
-| sleep current, clocks running (uA) | <= 1 at ff_hot | | | | 0.722 |
+| trim range in clocked operation, smaller side (mV) | >= 40 | 59.3 | 36.9 | 34.0 | 85.3 |
+| trim step in clocked operation (mV) | reported | 1.95 | 1.20 | 1.11 | 2.86 |
+| half unit (steps) | 0.4 to 0.6 | 0.45 | 0.52 | 0.45 | 0.48 |
+| hysteresis, worst of codes 0, +-5, +-31 (steps / mV) | <= 1 / <= 2 | 0.38 / 0.75 | 0.42 / 0.5 | 1.80 / 2.0 | 0.17 / 0.5 |
+| latency / errors with a -36 and +36 mV offset | <= 800 ps / 0 | | | 763 to 769 / 0 | |
+| sleep current, clocks running (uA) | <= 1 at ff_hot | | | | 0.759 |
 | stretch: 32 identical bits, errors | 0 | 0 | 0 | 0 | 0 |
-| stretch: PRBS7 at 1.5 Gb/s, errors | 0 | 0 | 27 | 5 | 0 |
-| logic reset test: unknown outputs | 0 | 0 | | | |
+| stretch: PRBS7 at 1.5 Gb/s, errors | 0 | 0 | 0 | 32 | 0 |
 
-Not met: cal10's recovery at tt, ss_hot and ss_cold, the trim range at ss_hot and ss_cold, the
-hysteresis in steps at tt, and the 1.5 Gb/s stretch row at ss; signoff/pending gives the reasons and
-the attempts. The model's rows, the logic's bench and its flow are not built yet.
+Not met: cal10's recovery at ss_hot and ss_cold, the trim range at ss_hot and ss_cold, the
+hysteresis in steps at ss_cold, and the 1.5 Gb/s stretch row at ss_cold; signoff/pending gives the
+reasons and the attempts. Sections 7 and 8 give the model's and the logic's rows.
 
 ## 4. Drawn cells
 
@@ -114,7 +112,7 @@ The values below set the link's swing and time constants; the run or file that g
 | swing V_s = VDD C_c/(C_c + C_w) | 49.9 mV at 1.2 V | `make structures`, with 15 fF of receiver load |
 | trim unit | 0.15/0.13 um PMOS switch, 0.15 x 0.21 um NMOS capacitor | ip/gl_rx.spice |
 | input pair | 12 um / 0.13 um, six fingers | ip/gl_rx.spice |
-| offset before trim, sigma of 16 samples | 12.5 to 16.4 mV over the corners | CI run of commit 67add60, trim bench, extracted receiver |
+| offset before trim, sigma of 16 samples | 9.7 to 14.4 mV over the corners | CI run of commit 2c840d1, trim bench, extracted receiver |
 
 ## 6. Crossings
 
@@ -122,3 +120,75 @@ Each block's shortest bench was run once at the crossings of the specification's
 crossings`, outside CI, gl_rx extracted, tree of commit 70d18a6): no block stopped working; the trim
 range misses its 40 mV row at the two slow crossings (34.0 and 37.0 mV) and its hysteresis misses
 1 LSB at ss 1.08 V 0 C (1.80 LSB), as at the slow corners. The design notes hold the table.
+
+## 7. Real-number model
+
+model/gl_link_model.sv models the driver, the two pitchforks and the pair: after each launch the
+near end follows v_B(t) = V_s + (V_B0 - V_s) e^(-t/tau) and the far end V_s (1 - e^(-t/tau)), with
+V_s = VDD C_c/(C_c + C_w), tau = R_d (C_1 + C_c) + R_w C_w/4 and V_B0 = VDD C_c/(C_c + C_w/2), and
+the responses of successive launches add. model/gl_rx_model.sv models the receiver's decision with
+its offset, trim (sign, code times LSB, the half unit) and hysteresis. The model bench
+(bench/model/run.py) measures the parameters from the blocks' netlists at each corner, runs a 21.5 ns
+transistor channel with 16 bits, runs the model in Icarus on the same bits and compares the two on
+the swing at the sampling instant. The parameters below were measured in the CI run of commit 2c840d1.
+
+| corner | t_drv (ps) | R_d (ohm) | C_1 (fF) | C_c (fF) | R_w (ohm) | C_w (fF) | V_s (mV) | tau (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 47.6 | 281 | 17.9 | 36.3 | 440 | 848 | 49.3 | 108.5 |
+| ss_hot | 80.2 | 407 | 18.4 | 39.9 | 515 | 930 | 44.5 | 143.5 |
+| ss_cold | 82.9 | 384 | 18.3 | 39.9 | 515 | 930 | 44.5 | 142.0 |
+| ff_hot | 29.8 | 241 | 17.5 | 32.7 | 365 | 765 | 54.1 | 81.9 |
+
+The model's rows from the same run are listed below. The swing error compares the model with the
+transistors; the divider and time-constant errors compare the model's waveform with its own formulas,
+so they are zero unless the model's code departs from its equations; the spike ratio is the model's
+near-end peak over its settled swing.
+
+| row | limit | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| swing at the sampling instant, transistors (mV) | reported | 49.6 | 44.7 | 44.8 | 54.3 |
+| swing at the sampling instant, model (mV) | reported | 48.5 | 42.2 | 42.3 | 53.9 |
+| swing error, model against transistors (%) | <= 15 | 2.27 | 5.71 | 5.73 | 0.73 |
+| near-end peak over settled swing | >= 1.2 | 1.92 | 1.92 | 1.92 | 1.92 |
+| settled far-end swing against the divider (%) | <= 5 | 0 | 0 | 0 | 0 |
+| far-end time constant against its formula (%) | <= 10 | 0 | 0 | 0 | 0 |
+
+## 8. Calibration logic
+
+gl_cal is checked by a self-checking testbench around the receiver model in Icarus
+(bench/logic/gl_cal_tb.sv): offsets of both signs across and beyond the trim range, two wakes in a
+row, en dropped in every state, rst_n during the search, cal_en = 0 with a given trim_in, and the
+output sequence of every wake against the state table. It runs with the step and hysteresis measured
+at tt (1.96 and 0.75 mV) and reports a group at the ss_cold figures (1.11 and 2.0 mV) without
+counting it. The flow row runs the stock OpenROAD flow on the ihp-sg13g2 platform with a 1 ns clock,
+the slow and fast libraries and a 5% derate (flow/run.sh); cmp is constrained to 0.30 ns after the
+clock's falling edge, the receiver's 233 ps at ss_hot plus margin. The figures below are from the CI
+run of commit 2c840d1.
+
+| row | limit | result |
+|---|---|---|
+| bench failures | 0 | 0 |
+| bench at the ss_cold receiver figures, offsets off by more than 1 LSB (reported) | | 44 of 161 |
+| unknown outputs after reset | 0 | 0 |
+| routing violations | 0 | 0 |
+| worst setup slack, slow and fast corners (ns) | >= 0 | -0.044 |
+| worst hold slack (ns) | >= 0 | 0.017 |
+
+The setup slack misses in the slow library (1.08 V, 125 C): the synchroniser's en output fans out to
+about 45 loads through buffers, and the design notes and signoff/pending hold the attempts. `make
+logic-sweep` runs the calibration over a fine offset sweep on the model (design notes, 'Records on
+the model').
+
+## 9. Energy
+
+A repeated full-swing wire of the pair's drawing carries the same PRBS7 at 1 Gb/s at tt in
+bench/repeated.sp: one wire with its partner at ground, driven and repeated by four sg13g2_inv_8
+stages a mm apart. The comparison below is from the CI run of commit 2c840d1.
+
+| link | power at 1 Gb/s (mW) | energy (fJ a bit and a mm) | delay (ps) |
+|---|---|---|---|
+| gomlink (driver, receiver and clock) | 0.535 | 134 | 663 (latency, clk_tx to rx_out) |
+| repeated full-swing wire | 0.253 | 63.2 | 419 (data buffer to the far end) |
+
+gomlink takes 2.1 times the repeated wire's power, where the specification claims well under half;
+the cause is open (signoff/pending, energy_vs_repeated).

@@ -325,6 +325,20 @@ every cycle whatever the data; a hand estimate (not a run) of their switched cap
 150 fF at 1.2 V and 1 GHz, gives about 0.2 mW. Not mended: the breakdown by block is the next run,
 and the gating row comparing the two powers is not built (signoff/pending, energy_vs_repeated).
 
+### The logic misses setup in the slow library
+Seen: the stock OpenROAD flow on gl_cal (flow/run.sh, 1 ns clock, slow and fast libraries, 5%
+derate) routes with no violation and meets hold (+0.017 ns) but ends at -0.044 ns of setup slack at
+the slow corner (the kit's slow Liberty is at 1.08 V and 125 C), 12 endpoints; CI run of commit
+2c840d1, 79 s on one core. Cause: clock-to-output 0.36 to 0.38 ns and setup 0.19 to 0.20 ns leave
+about 0.42 ns, and the synchroniser's en output (merged with clk_en's next state by synthesis) fans
+out to about 45 loads through repair buffers against the library's fan-out limit of 8, ahead of the
+one-hot AND terms; the trim next-state terms from CLK_ON come next. Attempts, each a full flow run:
+a setup margin of 0.05 ns (-0.061), 45% utilisation (-0.052), ABC at 500 ps with the margin
+(-0.061), sg13g2_buf_8 in the clock tree (-0.039), en_s copied six times in a scratch copy of the
+RTL (-0.040, the trim paths from CLK_ON then lead). Not mended: the fix is in the RTL (en_s and
+CLK_ON duplicated to at most eight loads each, the trim terms flattened); signoff/pending holds the
+row.
+
 ### An ideal offset source sat inside the IP
 Seen: ip/gl_link.spice held the bench's offset source between gl_bias and gl_rx. First fix, dropped:
 the link benches shifted the threshold of gl_rx's ip input device with `alter` of its delvto; on the
@@ -452,28 +466,31 @@ half the hysteresis of its edge, where the last decision sets it.
 
 ## Wall time of each bench, one thread
 
-Measured in the CI run of commit 67add60 (`.ci/run` in a fresh clone with an empty HOME, 8 cores, the
+Measured in the CI run of commit 2c840d1 (`.ci/run` in a fresh clone with an empty HOME, 8 cores, the
 runs of all benches sharing them, nothing else running), from each run's deck to its log. One ngspice
-thread a run; gl_rx and gl_bias are simulated as extracted.
+thread a run; gl_rx and gl_bias are simulated as extracted, without xtrtol.
 
 | bench | runs | wall time a run | sum |
 |---|---|---|---|
-| link (234 ns, PRBS7 at 1 Gb/s) | 4 | 129 to 147 s | 553 s |
-| link32 | 4 | 121 to 147 s | 539 s |
-| link15 (192 ns) | 4 | 130 to 171 s | 584 s |
-| linkvos (ss_cold, +-36 mV) | 2 | 139 and 152 s | 291 s |
-| trim (one mismatch sample) | 64 | 51 to 65 s | 3713 s |
-| trimrange | 4 | 114 to 121 s | 469 s |
-| cal10 | 8 | 85 to 103 s | 745 s |
-| drv | 4 | 11 to 15 s | 50 s |
-| sleep | 1 | 31 s | 31 s |
-| logic (Icarus reset test) | 1 | under 1 s | |
-| bias (rx_core.toml) | 4 | 1 to 3 s | 6 s |
-| rx (rx_core.toml) | 4 | 31 to 35 s | 132 s |
+| link (234 ns, PRBS7 at 1 Gb/s) | 4 | 211 to 264 s | 950 s |
+| link32 | 4 | 208 to 248 s | 916 s |
+| link15 (192 ns) | 4 | 232 to 308 s | 1060 s |
+| linkvos (ss_cold, +-36 mV) | 2 | 239 and 247 s | 486 s |
+| trim (one mismatch sample) | 64 | 77 to 109 s | 5944 s |
+| trimrange | 4 | 163 to 195 s | 726 s |
+| cal10 | 8 | 133 to 178 s | 1244 s |
+| drv | 4 | 10 to 11 s | 41 s |
+| sleep | 1 | 51 s | 51 s |
+| model (block decks, channel run, model in Icarus) | 4 | 29 to 33 s | 126 s |
+| repeated | 1 | 3 s | 3 s |
+| logic (bench and reset test in Icarus) | 1 | 8 s | 8 s |
+| flow (stock OpenROAD flow, one core) | 1 | 79 s | 79 s |
+| bias (rx_core.toml) | 4 | 1 to 2 s | 7 s |
+| rx (rx_core.toml) | 4 | 40 to 48 s | 181 s |
 
-`make test` took 1173 s of the whole `.ci/run` (about 20 minutes): gomlink's spec check 930 s (6975
-CPU-seconds in its runs), its two planted faults 178 s (trimrange and cal10 again in a patched copy
-each, about 1200 CPU-seconds), and signoff/rx_core.toml about 50 s (DRC, LVS and extraction of the two
-drawn cells, the bias and rx benches at four corners, the layout fault): about 2.3 CPU-hours in all.
-The CI run of commit ba9bc7c, with the schematic receiver, took 1613 s and its link runs 296 to 334 s
-each: the wall time spreads that much from run to run on this machine.
+`make test` took 1821 s of the whole `.ci/run` (30 min 21 s): gomlink's spec check 1541 s (about
+11,600 CPU-seconds in its runs), its planted faults 200 s, and signoff/rx_core.toml about 60 s (DRC,
+LVS and extraction of the two drawn cells, the bias and rx benches, the layout fault). The run took
+209.6 CPU-minutes in all, about 3.5 CPU-hours. Without xtrtol the trim runs take 77 to 109 s against
+51 to 65 s with it, and the trim bench is half the CPU time: the run sits at the 30-minute aim.
+
