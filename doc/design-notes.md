@@ -335,7 +335,7 @@ out to about 45 loads through repair buffers against the library's fan-out limit
 one-hot AND terms; the trim next-state terms from CLK_ON come next. Attempts, each a full flow run:
 a setup margin of 0.05 ns (-0.061), 45% utilisation (-0.052), ABC at 500 ps with the margin
 (-0.061), sg13g2_buf_8 in the clock tree (-0.039), en_s copied six times in a scratch copy of the
-RTL (-0.040, the trim paths from CLK_ON then lead). Not mended: the fix is in the RTL (en_s and
+RTL (-0.040, the trim paths from CLK_ON then lead); en_s in five and CLK_ON in two copies marked (* keep *), at most eight loads each (-0.084, flow/run.sh on a working copy of commit fd01245, not committed: synthesis merged the CLK_ON copies back into st[1], whose output the placer buffered again, and the launch clock arrived 50 ps after the capture clock). Not mended: the fix is in the RTL (en_s and
 CLK_ON duplicated to at most eight loads each, the trim terms flattened); signoff/pending holds the
 row.
 
