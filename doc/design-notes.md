@@ -493,4 +493,7 @@ thread a run; gl_rx and gl_bias are simulated as extracted, without xtrtol.
 LVS and extraction of the two drawn cells, the bias and rx benches, the layout fault). The run took
 209.6 CPU-minutes in all, about 3.5 CPU-hours. Without xtrtol the trim runs take 77 to 109 s against
 51 to 65 s with it, and the trim bench is half the CPU time: the run sits at the 30-minute aim.
+The CI run of commit 263d166 (only documents and pending text changed after 2c840d1) printed the same
+figure in every row and took 1992 s for `make test` (33 min 12 s in all), its first 90 s sharing the
+machine with one run of flow/run.sh: over the aim, under the 120-minute limit.
 
