@@ -1,8 +1,8 @@
 //------------------------------------------------------------------------------
 // gl_cal_cosim.sv   gl_cal with one input and one output vector
 //------------------------------------------------------------------------------
-// vlnggen lists a Verilated module's ports in its own order, so the wrapper has exactly two ports.
-// d_cosim maps its node lists MSB first: din[10] is cmp, dout[12] is trim_h (ip/gl_cal_io.spice).
+// The shim (gl_cal_shim.cpp) maps d_cosim's two node lists onto these vectors, MSB first: din[10] is
+// cmp, dout[12] is trim_h (ip/gl_cal_io.spice).
 
 module gl_cal_cosim (
   input  logic [10:0] din,

@@ -95,7 +95,7 @@ offset sweep (a record on the model, outside CI). `.ci/run` installs what the ru
 
 ## Tools this project needs
 
-ngspice 45 with XSPICE and d_cosim, Verilator (through ngspice's `vlnggen`), Icarus Verilog, Python 3,
+ngspice 45 with XSPICE and d_cosim, Verilator with ngspice's d_cosim headers (the shim rtl/gl_cal_shim.cpp is the project's), Icarus Verilog, Python 3,
 KLayout with its Python module, Magic and netgen (used by signoff for extraction and LVS), the stock
 OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (read_slang built in), the IHP SG13G2
 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run`'s
