@@ -6,7 +6,7 @@ CONFIG ?= signoff/gomlink.toml
 BENCH ?= link
 CORNER ?= tt
 
-.PHONY: all link test unit signoff sim logic-sweep clean
+.PHONY: all link test unit signoff sim logic-sweep datasheet-plots clean
 all: rtl layout
 
 include rtl/build.mk
@@ -23,6 +23,20 @@ sim: rtl layout
 #----- long records on the model ----------------------------------------------
 logic-sweep:
 	sh bench/logic/sweep.sh
+
+#----- datasheet plots --------------------------------------------------------
+# RUN is a sign-off run folder, SOURCE the name of that run printed on each plot
+VENV ?= build/venv
+
+$(VENV)/matplotlib.stamp:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q matplotlib
+	touch $@
+
+datasheet-plots: $(VENV)/matplotlib.stamp
+	@test -n "$(RUN)" -a -n "$(SOURCE)" || \
+	  { echo 'datasheet-plots: give RUN=<run folder> and SOURCE="<run name>"'; exit 1; }
+	$(VENV)/bin/python doc/plots/datasheet_plots.py $(RUN) --run "$(SOURCE)"
 
 #----- tests and sign-off -----------------------------------------------------
 unit:

@@ -65,8 +65,8 @@ class Bad(Exception):
     """The record or the command line cannot be measured."""
 
 
-def read_record(path):
-    """Columns of NEEDED from a wrdata file, as lists of floats."""
+def read_record(path, needed=NEEDED):
+    """Columns of needed from a wrdata file (wr_singlescale, wr_vecnames), as lists of floats."""
     try:
         with open(path) as f:
             lines = [(n, line.split()) for n, line in enumerate(f, 1)]
@@ -82,11 +82,11 @@ def read_record(path):
     repeated = sorted({w for w in names if names.count(w) > 1})
     if repeated:
         raise Bad(f"{path}: repeated columns {repeated} (set wr_singlescale)")
-    missing = [w for w in NEEDED if w not in names]
+    missing = [w for w in needed if w not in names]
     if missing:
         raise Bad(f"{path}: missing columns {missing}")
-    cols = {w: [] for w in NEEDED}
-    where = {w: names.index(w) for w in NEEDED}
+    cols = {w: [] for w in needed}
+    where = {w: names.index(w) for w in needed}
     for n, words in lines[1:]:
         values = [number(w) for w in words]
         if len(values) != len(names) or None in values:

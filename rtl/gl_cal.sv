@@ -83,6 +83,8 @@ module gl_cal (
   logic [NS-1:0]   st_n;
 
   logic            en_s1, en_s;        // two-flop synchroniser of en
+  logic            en_d;               // en_s one cycle late
+  logic            wake;               // high in CLK_ON, from its own flop: the trim loads' fan-out
   logic            cal_r;              // cal_en, sampled while asleep
   logic [5:0]      tl;                 // trim loaded on waking: 0, or trim_in when cal_en = 0
   logic            cmp_n;              // cmp captured on clk's falling edge
@@ -130,21 +132,16 @@ module gl_cal (
 
     // trim[5]: loaded at CLK_ON; at SGN5 -> M4A the majority of the decisions made in SGN1, SGN2,
     // SGN3, which reach cmp_r in SGN3, SGN4, SGN5: a2 and o2 hold the first two
-    trim_n[5] = (st[I_CLKON] & tl[5])
-              | (st[I_SGN5] & a2)
-              | (st[I_SGN5] & o2 & cmp_r)
-              | (trim[5] & ~st[I_CLKON] & ~st[I_SGN5]);
+    trim_n[5] = st[I_SGN5] ? (a2 | (o2 & cmp_r)) : (wake ? tl[5] : trim[5]);
 
     // trim[k]: loaded at CLK_ON; set entering step k's A (from SGN5, or the E of step k+1); kept or
     // cleared leaving step k's E, by the decision made in B
     for (int k = 0; k < 5; k++)
-      trim_n[k] = (st[I_CLKON] & tl[k])
-                | st[I_M4A + 5*(4-k) - 1]
-                | (st[I_M4A + 5*(4-k) + 4] & keep)
-                | (trim[k] & ~st[I_CLKON] & ~st[I_M4A + 5*(4-k) + 4]);
+      trim_n[k] = st[I_M4A + 5*(4-k) + 4] ? keep
+                : (st[I_M4A + 5*(4-k) - 1] | (wake ? tl[k] : trim[k]));
 
     // sat: the search ended at magnitude 31; set at REL2 -> TX1, cleared on every wake
-    sat_n = (st[I_REL2] & full & cal_r) | (sat & ~st[I_CLKON]);
+    sat_n = (st[I_REL2] & full & cal_r) | (sat & ~wake);
   end
 
   // ---- rising-edge flip-flops ----
@@ -152,6 +149,8 @@ module gl_cal (
     if (!rst_n) begin
       en_s1  <= 1'b0;
       en_s   <= 1'b0;
+      en_d   <= 1'b0;
+      wake   <= 1'b0;
       st     <= SLEEP;
       cal_r  <= 1'b0;
       tl     <= '0;
@@ -172,6 +171,8 @@ module gl_cal (
     end else begin
       en_s1  <= en;
       en_s   <= en_s1;
+      en_d   <= en_s;
+      wake   <= en_s & ~en_d;
       st     <= state_t'(st_n);
       cal_r  <= cal_n;
       tl     <= tl_n;

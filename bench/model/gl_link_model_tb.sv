@@ -73,6 +73,19 @@ module gl_link_model_tb;
     end
   end
 
+  //----- far end over the pattern ----------------------------------------------
+  // from a period before slot 0's clock edge to a period after the last slot's, every 10 ps: time
+  // from slot 0's clock edge, far end
+  integer point;
+
+  initial begin
+    #(first_edge + (first_slot - 1) * period);
+    for (point = 0; point <= (bits + 1) * 100; point = point + 1) begin
+      $display("trace %.6e %.6e", ($realtime - first_edge - first_slot * period) * 1.0e-12, v_ip - v_in);
+      #10;
+    end
+  end
+
   //----- the last step, settled from a long run --------------------------------
   // from 50 ps before the last run's edge to its end, every ps: time, near end, far end
   initial begin

@@ -29,6 +29,11 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+# the link bench's record reader
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+from linkmeas import Bad, number, read_record  # noqa: E402
+
 BENCH = os.path.join(ROOT, "bench", "model")
 PERIOD = 1e-9
 FIRST_SLOT = 4.25e-9   # slot 0 leaves on the clock edge at 4.5 ns
@@ -36,47 +41,7 @@ SLOTS = 16
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
-class Bad(Exception):
-    """The bench cannot run or its records cannot be measured."""
-
-
 #----- records ------------------------------------------------------------------
-def number(word):
-    try:
-        value = float(word)
-    except ValueError:
-        return None
-    return value if math.isfinite(value) else None
-
-
-def read_record(path, needed):
-    """Columns of a wrdata file (wr_singlescale, wr_vecnames) as lists of floats."""
-    try:
-        with open(path) as f:
-            rows = [line.split() for line in f if line.strip()]
-    except (OSError, UnicodeDecodeError) as e:
-        raise Bad(f"cannot read {path}: {e}")
-    if len(rows) < 3:
-        raise Bad(f"{path}: fewer than 2 rows")
-    names = [w.lower() for w in rows[0]]
-    for name in needed:
-        if names.count(name) != 1:
-            raise Bad(f"{path}: column {name} missing or repeated")
-    columns = {name: [] for name in names}
-    for n, row in enumerate(rows[1:], 2):
-        if len(row) != len(names):
-            raise Bad(f"{path}:{n}: {len(row)} values for {len(names)} columns")
-        for name, word in zip(names, row):
-            value = number(word)
-            if value is None:
-                raise Bad(f"{path}:{n}: not a number: {word}")
-            columns[name].append(value)
-    time = columns["time"]
-    if any(b < a for a, b in zip(time, time[1:])):
-        raise Bad(f"{path}: time goes backwards")
-    return columns
-
-
 def value_at(time, values, t):
     """Linear interpolation of values at t, inside the record."""
     if not time[0] <= t <= time[-1]:

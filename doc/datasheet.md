@@ -83,6 +83,17 @@ Not met: cal10's recovery at ss_hot and ss_cold, the trim range at ss_hot and ss
 hysteresis in steps at ss_cold, and the 1.5 Gb/s stretch row at ss_cold; signoff/pending gives the
 reasons and the attempts. Sections 7 and 8 give the model's and the logic's rows.
 
+The eye of the received differential voltage at ss_hot, folded on each of the link bench's 127 PRBS7
+bits around its sampling instant, opens 89.6 mV there (CI run of commit 263d166, the same figures as
+that of 2c840d1).
+
+![Eye of v(ip) - v(in) at ss_hot](plots/eye_ss_hot.png)
+
+The offsets of the 16 mismatch samples at each corner are shown before trim (signed) and after trim
+(the worse flip point, in magnitude) against the 4 mV limit (the same run).
+
+![Receiver offset before and after trim](plots/trim_offsets.png)
+
 ## 4. Drawn cells
 
 The receiver core is drawn by klayout.db scripts (layout/) and signed off in signoff/rx_core.toml on
@@ -153,6 +164,11 @@ near-end peak over its settled swing.
 | settled far-end swing against the divider (%) | <= 5 | 0 | 0 | 0 | 0 |
 | far-end time constant against its formula (%) | <= 10 | 0 | 0 | 0 | 0 |
 
+The far-end differential voltage of the transistor channel at tt over the 16-bit pattern is drawn
+below with the model's value at each sampling instant (model bench, CI run of commit 263d166).
+
+![Far-end voltage, transistors and model](plots/far_end_model.png)
+
 ## 8. Calibration logic
 
 gl_cal is checked by a self-checking testbench around the receiver model in Icarus
@@ -190,5 +206,40 @@ stages a mm apart. The comparison below is from the CI run of commit 2c840d1.
 | gomlink (driver, receiver and clock) | 0.535 | 134 | 663 (latency, clk_tx to rx_out) |
 | repeated full-swing wire | 0.253 | 63.2 | 419 (data buffer to the far end) |
 
-gomlink takes 2.1 times the repeated wire's power, where the specification claims well under half;
-the cause is open (signoff/pending, energy_vs_repeated).
+![Energy of the link and of a repeated wire](plots/energy.png)
+
+gomlink takes 2.1 times the repeated wire's power, where the specification claims well under half
+(the row energy_vs_repeated, unmet and listed in signoff/pending). The split by block below is from
+the link deck at tt of commit 0e2b35c rerun with a 0 V source in each block's supply pin (design
+notes, 'The link spends twice a repeated wire's power').
+
+| block | power at 1 Gb/s, tt (uW) |
+|---|---|
+| gl_drv, driver with its clocked output stage | 241 |
+| gl_rx, StrongArm receiver with trim loads | 193 |
+| gl_clk, receiver clock gate and buffer | 101 |
+| gl_bias, precharge and keepers | 0.001 |
+
+The data's own work, the charge of one output's C_1 and coupled C_c on each data change, is about
+38 uW; the rest is switched every clock cycle whatever the data.
+
+## 10. Noise
+
+The receiver's input-referred noise is an estimate, not a periodic-noise analysis: bench/noise.sp
+finds the integration window of one decision of the extracted receiver in a transient (from the
+xp/xn common mode falling back through vdd to its reaching vdd/2), holds a second receiver with
+clk_sa high and xp, xn, yp and yn at their mid-window voltages, and integrates the input-referred
+density from .noise over the window's equivalent bandwidth 1/(2 t_int). The reset noise left on xp
+and xn as clk_sa rises is not in the figure; a hand estimate of it (sqrt(2kT/C) on about 44 fF,
+divided by an integration gain of about 3.4) adds about 8% in quadrature at ss_hot. The figures
+below are from `signoff sim` of the bench at each corner on the tree of commit 0e2b35c.
+
+| corner | integration window (ps) | input-referred noise (uV rms) |
+|---|---|---|
+| tt | 20.1 | 332 |
+| ss_hot | 31.6 | 354 |
+| ss_cold | 29.6 | 291 |
+| ff_hot | 16.5 | 400 |
+
+Against half of the 89.6 mV eye at ss_hot (section 3), 354 uV gives an error rate near 10^-3472, so
+noise sets no limit on the link; offset, hysteresis and the eye's own closure do.

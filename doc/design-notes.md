@@ -319,11 +319,29 @@ ground) driven and repeated by four sg13g2_inv_8 stages a mm apart on the link b
 Gb/s, takes 0.253 mW at tt (63.2 fJ a bit and a mm, 419 ps from the data buffer to the far end;
 `signoff sim` on the tree of commit 6be1513 with the bench added, 4 s). The link takes 0.534 mW over the
 same 127 slots (link bench, CI run of commit 70d18a6): 2.1 times the repeated wire, where the
-specification claims well under half. Cause, not yet measured: the link's power row counts the
-driver, the receiver and its clock, and the receiver's StrongArm, its trim loads and clk_sa switch
-every cycle whatever the data; a hand estimate (not a run) of their switched capacitance, about
-150 fF at 1.2 V and 1 GHz, gives about 0.2 mW. Not mended: the breakdown by block is the next run,
-and the gating row comparing the two powers is not built (signoff/pending, energy_vs_repeated).
+specification claims well under half.
+Cause, measured: the link deck at tt from `signoff sim` of commit 0e2b35c, rerun by hand with a 0 V
+source in each block's vdd pin, splits the 0.5345 mW over the same 127 slots as below. The plan's
+budget was 0.17 to 0.24 mW in all.
+
+| block | power (uW) | plan (uW) |
+|---|---|---|
+| gl_drv | 241 | 70 |
+| gl_rx | 193 | 60 |
+| gl_clk | 101 | 40 |
+| gl_bias | 0.001 | |
+
+The data's own work is small: each data change charges one output's C_1 + C_c C_w/(C_c + C_w),
+about 53 fF from the model bench's parameters at tt, so about 38 uW at the PRBS7 toggle rate. The
+rest is clocked: the driver's strobes, master clock and output sources switch every cycle, the
+StrongArm's xp, xn, yp and yn (xp and xn with 19 fF of drawn wiring and the trim units each) reset to
+vdd every cycle, and gl_clk drives the tail and reset gates of the drawn receiver. With a 4 mm wire
+of 0.56 pF a wire to ground, the repeated wire's own switched energy (about 0.7 pF with its four
+inverters, a quarter of the bits rising) is only 0.25 mW, so the link's clocked overhead alone
+exceeds half of it. Meeting the claim needs the three clocked blocks cut about four times, an
+architecture question (the driver's clocked output stage, the receiver's node capacitances, the
+clock's load) that goes to a reviewer before design work. The gating row (energy_vs_repeated, at
+most half the repeated wire's power at tt) stands in signoff/pending.
 
 ### The logic misses setup in the slow library
 Seen: the stock OpenROAD flow on gl_cal (flow/run.sh, 1 ns clock, slow and fast libraries, 5%
@@ -338,6 +356,17 @@ a setup margin of 0.05 ns (-0.061), 45% utilisation (-0.052), ABC at 500 ps with
 RTL (-0.040, the trim paths from CLK_ON then lead); en_s in five and CLK_ON in two copies marked (* keep *), at most eight loads each (-0.084, flow/run.sh on a working copy of commit fd01245, not committed: synthesis merged the CLK_ON copies back into st[1], whose output the placer buffered again, and the launch clock arrived 50 ps after the capture clock). Not mended: the fix is in the RTL (en_s and
 CLK_ON duplicated to at most eight loads each, the trim terms flattened); signoff/pending holds the
 row.
+Later attempts in the RTL, each a full run of flow/run.sh on a working copy of commit 0e2b35c: the
+trim loads and sat's clear taken from a flop of their own, wake = en_s and not en_s a cycle late,
+which equals CLK_ON but is not merged into it (-0.030; the trim[5] terms then lead); the same with
+the trim next states written as selections, the decision's step first (-0.008; en_s's fan-out leads
+again); en_s in five copies, once with (* keep *) on the copies and once on their always_ff block
+(-0.021 and -0.006: synthesis merged the copies both times); the last with TNS_END_PERCENT at 100
+(-0.006); the later half of the states gated by a copy of en_s stored inverted, which synthesis
+keeps (-0.032: ABC then put a mux2 in the trim[5] path). The second of these is in rtl/gl_cal.sv; it
+passes the logic bench with the same figures. Each change moves the worst path by a few tens of ps
+between en_s's fan-out and the trim[5] terms, which the 1 ns period at 1.08 V and 125 C leaves no
+room for without a copy of en_s that synthesis keeps or a pipelined majority.
 
 ### An ideal offset source sat inside the IP
 Seen: ip/gl_link.spice held the bench's offset source between gl_bias and gl_rx. First fix, dropped:
@@ -383,20 +412,28 @@ make test, its first 20 minutes sharing the machine with another CI run; its cle
 yet measured and may exceed the 30-minute aim.
 
 ### A calibration in CI ended without ready
-Seen: the CI run of commit 0f6abe0 (1879 s, the same circuits as commit 838bc8b, whose run here
-passed) failed offset_trimmed: trim at ss_cold sample 8 printed its raw offset but no residual, so
-the logic's ready was low at the calibration transient's last point (45 ns). The same sample here,
-`signoff sim` at ss_cold with 8 samples, ended at code 8 with 1.19 mV after trim, as in the CI run of
-838bc8b. Its deck's calibration transient, rerun by hand in four copies side by side and then with an
-empty HOME, a bare environment, address randomisation off and from another folder: ready rises at
-41.26 ns in every run, 3346 time points, the logs byte for byte the same. Not reproduced here, so the cause is not found. The d_cosim code model queues its
-inputs and runs the Verilog model only on accepted time steps, so a rejected step does not replay
-the logic; its 'XSPICE time is behind vtime' warning, still logged without xtrtol=7 in 8 runs of the
-CI run of 838bc8b, marks a sub-picosecond lag (4.1178 against 4.1183 ns in trim tt sample 12).
-Fix, for the finding only: bench/trim.sp now names how a calibration without ready ended,
-cal_stopped_ns when its transient stopped early (ngspice abandoning the step, which the deck would
-otherwise outlive) or cal_not_ready_ns when it ran to 45 ns, so that the name shows in the sign-off's
-list of printed lines.
+Seen: the CI runs of commits 0f6abe0 and 654ccdb failed offset_trimmed in the same way: trim at
+ss_cold sample 8 printed its raw offset and its flip-point decisions but no residual, and named
+cal_not_ready_ns, so its calibration transient ran to 45 ns with the logic's ready low. Here the same
+sample ends at code 8 (1.19 mV) with ready at 41.26 ns, in `signoff sim`, in the deck rerun by hand
+(four copies side by side, an empty HOME, a bare environment, address randomisation off, another
+folder), with reltol, abstol, trtol, vntol, the time step, the temperature and the integration method
+nudged (eight variants) and with the C library's FMA and AVX2 code paths switched off. The runs here
+are not always repeatable either: sample 16 at ss_cold ended at code 0 (2.44 mV) in the CI run of
+263d166 in a fresh clone here (3340 time points in its calibration), and at code 1 (1.19 mV, 3352
+points) in the same deck with the same library rerun alone, three times, and in `signoff sim`.
+Cause, found in the d_cosim path rather than reproduced: ngspice's stock Verilator shim (i) sends an
+output only when it differs from its own record of what it sent, so a change posted in a time step
+that XSPICE then abandons is dropped with the step and never sent again; the deck with reltol 2e-3
+logs 'XSPICE time is behind vtime' at 41.18 ns, the edge on which ready rises; (ii) keeps that record
+in a static array, shared by every transient of a deck; (iii) frees its Verilator context at the end
+of set-up while the model still points to it.
+Fix: the project's own shim, rtl/gl_cal_shim.cpp, built by `make rtl` with Verilator: its state is
+per instance, the context lives as long as the model, and every output is sent again on each rising
+edge of clk, so d_cosim posts any bit that the circuit does not hold and a dropped change arrives one
+cycle later. Trim at ss_cold (16 samples) in `signoff sim` gives the same code and residual in
+every sample with the new library and with the stock one (sample 16 at code 1 in both); cal10 at
+ss_cold and link at tt with the new library give the figures of the CI run of 263d166.
 
 ### Convergence of the trim figures in time step
 Run: trimrange and cal10 at ss_cold and trimrange at tt with reltol=1e-4 in a scratch copy of
