@@ -6,7 +6,7 @@ CONFIG ?= signoff/gomlink.toml
 BENCH ?= link
 CORNER ?= tt
 
-.PHONY: all link test unit signoff sim logic-sweep datasheet-plots clean
+.PHONY: all link test unit signoff sim logic-sweep skew datasheet-plots clean
 all: rtl layout
 
 include rtl/build.mk
@@ -23,6 +23,11 @@ sim: rtl layout
 #----- long records on the model ----------------------------------------------
 logic-sweep:
 	sh bench/logic/sweep.sh
+
+#----- clock skew between the ends --------------------------------------------
+# 14 link runs on 2 cores, about 45 minutes
+skew: rtl layout
+	sh bench/skew.sh
 
 #----- datasheet plots --------------------------------------------------------
 # RUN is a sign-off run folder, SOURCE the name of that run printed on each plot

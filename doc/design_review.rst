@@ -47,8 +47,9 @@ output latch, clock driver and decode had been simulated, and before the roundin
      - high
      - each end has its own clock input, fed by its own kit buffer; tx_en crosses over a 4 mm
        control wire
-     - link bench topology (skew_ps); the skew sweep is not run
-     - open in part: no skew sweep yet
+     - link bench topology (skew_ps); `make skew` at tt and ss_cold: no errors for the receiver's
+       clock from 400 ps early to on time (datasheet section 11)
+     - closed
    * - R5
      - gl_clk's delay counted nowhere; cmp read too early; bridges default to 1 ns
      - high
@@ -75,7 +76,7 @@ output latch, clock driver and decode had been simulated, and before the roundin
      - medium
      - one-hot states, at most two gate levels, comparisons registered a cycle ahead
      - flow bench: routing, setup and hold slack at the slow and fast corners, 5% derate
-     - open: setup slack -0.044 ns at the slow corner (flow_setup in signoff/pending)
+     - open: setup slack -0.008 ns at the slow corner (flow_setup in signoff/pending)
    * - R9
      - Errors counted over too few bits; a stuck output matches half
      - high
@@ -175,12 +176,12 @@ output latch, clock driver and decode had been simulated, and before the roundin
      - low
      - sat now means the offset lies beyond full scale less the half step, as the logic's header
        says
-     - logic bench (not built)
-     - open: logic bench in signoff/pending
+     - logic bench: sat exactly when the offset exceeds full scale less half a step, both signs
+     - closed
    * - F4
      - trim_h left on if en falls mid-search
      - low
      - trim_h is a flip-flop set entering M4A and cleared leaving M0E or when en_s falls, and reset
        by rst_n
-     - reset test (logic_reset); logic bench with en dropped in every state (not built)
-     - open in part: logic bench in signoff/pending
+     - reset test (logic_reset); logic bench with en dropped in every state and rst_n mid-search
+     - closed

@@ -5,7 +5,8 @@
 .param cwire = 0.18e-15
 
 *----- enable inverter ---------------------------------------------------------
-* static: clk_en changes only while clk is high
+* static: clk_en changes entering CLK_ON and SLEEP only; a change in clk's low phase clips one
+* clk_sa pulse, whose decision the logic does not use
 XMI1  enb     clk_en  vss  vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
 XMI2  enb     clk_en  vdd  vdd  sg13_lv_pmos  w=0.5u   l=0.13u  ng=1
 

@@ -35,14 +35,14 @@ R. Drost, ISSCC).
 
 The link's rows were run on transistors with the kit's models: gl_rx and gl_bias as extracted from
 their layouts, the other blocks from their schematics with estimated wire loads, the logic in the
-loop. All figures come from the CI run of commit 2c840d1 (`.ci/run` in a fresh clone: `signoff run`
-on each configuration in signoff/, 30 minutes on 8 cores); the datasheet (doc/datasheet.md) has the
-rest.
+loop. All figures come from the CI run of commit 2cbf6ff (`.ci/run` in a fresh clone: `signoff run`
+on each configuration in signoff/, 46 minutes on 8 cores shared with a two-core sweep); the
+datasheet (doc/datasheet.md) has the rest.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, 127 bits at 1 Gb/s | 0 | 0 | 0 | 0 | 0 | met |
-| latency, driver clk to rx_out (ps) | <= 800 | 663 | 763 | 762 | 611 | met |
+| latency, driver clk to rx_out (ps) | <= 800 | 663 | 762 | 762 | 611 | met |
 | analog power at 1 Gb/s (mW) | <= 0.7 at tt | 0.535 | | | | met |
 | wake-up, en to first correct bit (ns) | <= 100 | 40.4 | 41.4 | 41.4 | 40.3 | met |
 | inner eye at the sampling instant (mV) | >= 8 at ss_hot | | 89.6 | | | met |
@@ -55,14 +55,16 @@ rest.
 | model: pre-emphasis peak over settled swing | >= 1.2 | 1.92 | 1.92 | 1.92 | 1.92 | met |
 | model: settled swing against the divider, tau against its formula (%) | <= 5, <= 10 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | logic bench failures / reset unknowns | 0 / 0 | 0 / 0 | | | | met |
-| logic, stock flow: route violations / hold slack (ns) | 0 / >= 0 | 0 / 0.017 | | | | met |
-| logic, stock flow: setup slack, slow corner, 5% derate (ns) | >= 0 | -0.044 | | | | unmet, pending |
+| logic, stock flow: route violations / hold slack (ns) | 0 / >= 0 | 0 / 0.023 | | | | met |
+| logic, stock flow: setup slack, slow corner, 5% derate (ns) | >= 0 | -0.008 | | | | unmet, pending |
 | driver launch t_drv (ps) | <= 90 (project) | 49.1 | 81.6 | 85.1 | 30.7 | met |
 | trim range in clocked operation (mV) | >= 40 (project) | 59.3 | 36.9 | 34.0 | 85.3 | unmet at ss, pending |
 | trim hysteresis (LSB / mV) | <= 1 / <= 2 (project) | 0.38 / 0.75 | 0.42 / 0.5 | 1.80 / 2.0 | 0.17 / 0.5 | unmet at ss_cold (LSB), pending |
 | half unit (LSB) | 0.4 to 0.6 (project) | 0.45 | 0.52 | 0.45 | 0.48 | met |
 | latency / errors with a -36 and +36 mV offset, ss_cold | <= 800 ps, 0 (project) | | | 763 to 769 ps, 0 | | met |
 | repeated full-swing wire, same PRBS7 (mW) | reported (project) | 0.253 | | | | reported |
+| analog power against the repeated wire (mW) | <= 0.1265, half of it (project) | 0.535 | | | | unmet, pending |
+| receiver input-referred noise, an estimate (uV rms) | reported (project) | 332 | 354 | 291 | 400 | reported |
 | stretch: 32 identical bits, errors | 0 | 0 | 0 | 0 | 0 | met (stretch) |
 | stretch: PRBS7 at 1.5 Gb/s, errors | 0 | 0 | 0 | 32 | 0 | unmet at ss_cold (stretch) |
 
@@ -78,7 +80,11 @@ On the extracted receiver the link's locked rows and the offset after trim are m
 at ss, its hysteresis at ss_cold, the cal10 recovery at ss and the logic's setup slack in the slow
 library are not, and stand in signoff/pending with their attempts. The link takes 2.1 times the
 power of a repeated full-swing wire of the same drawing, where the specification claims well under
-half (design notes, 'The link spends twice a repeated wire's power').
+half; the driver, the receiver and its clock switch every cycle whatever the data (design notes,
+'The link spends twice a repeated wire's power'). Four planted faults check the checks: two in
+circuits (rx_sign_swapped, whose row trim_range is itself unmet, so it stands open; wire_n_width,
+caught by the model's swing row), one in the layout (bias_precharge_via, caught) and one in the
+logic (cal_keep_inverted, caught).
 
 ## Commands
 
@@ -89,9 +95,11 @@ half (design notes, 'The link spends twice a repeated wire's power').
 `make sim BENCH=trim CORNER=ss_cold` runs one bench at one corner; `make layout` draws the cells and
 test structures, `make structures` extracts the test structures' capacitance, `make plots` draws the
 layout pictures in doc/plots/, and `make crossings` runs each block's shortest bench at the corners'
-crossings (outside CI), and `make logic-sweep` wakes the logic around the receiver model over a fine
-offset sweep (a record on the model, outside CI). `.ci/run` installs what the run needs and calls
-`make test`.
+crossings (outside CI), `make logic-sweep` wakes the logic around the receiver model over a fine
+offset sweep (a record on the model, outside CI), `make skew` runs the link at tt and ss_cold over a
+list of clock skews between the two ends (outside CI, about 45 minutes), and `make datasheet-plots
+RUN=<sign-off run folder> SOURCE="<name of that run>"` draws the datasheet's curves into doc/plots/
+(it installs matplotlib into build/venv). `.ci/run` installs what the run needs and calls `make test`.
 
 ## Tools this project needs
 

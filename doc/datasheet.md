@@ -50,7 +50,7 @@ figure is given.
 
 ## 3. Results over corners
 
-The table gives every row at each corner from the CI run of commit 2c840d1 (`signoff run
+The table gives every row at each corner from the CI run of commit 2cbf6ff (`signoff run
 signoff/gomlink.toml` in a fresh clone). Source: transistors with the kit's models, gl_rx and gl_bias
 extracted from their layouts, the other blocks from their schematics with estimated wire loads, the
 calibration logic in the loop through d_cosim. Corners: tt 1.2 V 27 C with the nominal wire; ss_hot
@@ -60,7 +60,7 @@ ff_hot 1.32 V 85 C with the low-R, low-C wire (0.073, 0.90).
 | row | limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | PRBS7 errors, 127 bits at 1 Gb/s | 0 | 0 | 0 | 0 | 0 |
-| latency, clk_tx rising to rx_out 50% (ps) | <= 800 | 663 | 763 | 762 | 611 |
+| latency, clk_tx rising to rx_out 50% (ps) | <= 800 | 663 | 762 | 762 | 611 |
 | driver launch t_drv (ps) | <= 90 | 49.1 | 81.6 | 85.1 | 30.7 |
 | analog power at 1 Gb/s (mW) | <= 0.7 at tt | 0.535 | | | |
 | wake-up, en to first correct bit (ns) | <= 100 | 40.4 | 41.4 | 41.4 | 40.3 |
@@ -84,8 +84,7 @@ hysteresis in steps at ss_cold, and the 1.5 Gb/s stretch row at ss_cold; signoff
 reasons and the attempts. Sections 7 and 8 give the model's and the logic's rows.
 
 The eye of the received differential voltage at ss_hot, folded on each of the link bench's 127 PRBS7
-bits around its sampling instant, opens 89.6 mV there (CI run of commit 263d166, the same figures as
-that of 2c840d1).
+bits around its sampling instant, opens 89.6 mV there (the same run).
 
 ![Eye of v(ip) - v(in) at ss_hot](plots/eye_ss_hot.png)
 
@@ -123,7 +122,7 @@ The values below set the link's swing and time constants; the run or file that g
 | swing V_s = VDD C_c/(C_c + C_w) | 49.9 mV at 1.2 V | `make structures`, with 15 fF of receiver load |
 | trim unit | 0.15/0.13 um PMOS switch, 0.15 x 0.21 um NMOS capacitor | ip/gl_rx.spice |
 | input pair | 12 um / 0.13 um, six fingers | ip/gl_rx.spice |
-| offset before trim, sigma of 16 samples | 9.7 to 14.4 mV over the corners | CI run of commit 2c840d1, trim bench, extracted receiver |
+| offset before trim, sigma of 16 samples | 9.7 to 14.4 mV over the corners | CI run of commit 2cbf6ff, trim bench, extracted receiver |
 
 ## 6. Crossings
 
@@ -141,7 +140,7 @@ the responses of successive launches add. model/gl_rx_model.sv models the receiv
 its offset, trim (sign, code times LSB, the half unit) and hysteresis. The model bench
 (bench/model/run.py) measures the parameters from the blocks' netlists at each corner, runs a 21.5 ns
 transistor channel with 16 bits, runs the model in Icarus on the same bits and compares the two on
-the swing at the sampling instant. The parameters below were measured in the CI run of commit 2c840d1.
+the swing at the sampling instant. The parameters below were measured in the CI run of commit 2cbf6ff.
 
 | corner | t_drv (ps) | R_d (ohm) | C_1 (fF) | C_c (fF) | R_w (ohm) | C_w (fF) | V_s (mV) | tau (ps) |
 |---|---|---|---|---|---|---|---|---|
@@ -165,7 +164,8 @@ near-end peak over its settled swing.
 | far-end time constant against its formula (%) | <= 10 | 0 | 0 | 0 | 0 |
 
 The far-end differential voltage of the transistor channel at tt over the 16-bit pattern is drawn
-below with the model's value at each sampling instant (model bench, CI run of commit 263d166).
+below with the model's far-end waveform over it and its value at each sampling instant (model bench,
+CI run of commit 2cbf6ff).
 
 ![Far-end voltage, transistors and model](plots/far_end_model.png)
 
@@ -179,7 +179,7 @@ at tt (1.96 and 0.75 mV) and reports a group at the ss_cold figures (1.11 and 2.
 counting it. The flow row runs the stock OpenROAD flow on the ihp-sg13g2 platform with a 1 ns clock,
 the slow and fast libraries and a 5% derate (flow/run.sh); cmp is constrained to 0.30 ns after the
 clock's falling edge, the receiver's 233 ps at ss_hot plus margin. The figures below are from the CI
-run of commit 2c840d1.
+run of commit 2cbf6ff.
 
 | row | limit | result |
 |---|---|---|
@@ -187,11 +187,12 @@ run of commit 2c840d1.
 | bench at the ss_cold receiver figures, offsets off by more than 1 LSB (reported) | | 44 of 161 |
 | unknown outputs after reset | 0 | 0 |
 | routing violations | 0 | 0 |
-| worst setup slack, slow and fast corners (ns) | >= 0 | -0.044 |
-| worst hold slack (ns) | >= 0 | 0.017 |
+| worst setup slack, slow and fast corners (ns) | >= 0 | -0.008 |
+| worst hold slack (ns) | >= 0 | 0.023 |
 
-The setup slack misses in the slow library (1.08 V, 125 C): the synchroniser's en output fans out to
-about 45 loads through buffers, and the design notes and signoff/pending hold the attempts. `make
+The setup slack misses in the slow library (1.08 V, 125 C) by 8 ps: the synchroniser's en output
+fans out to about 45 loads through buffers, and the trim[5] next state follows it closely; the
+design notes and signoff/pending hold the attempts. `make
 logic-sweep` runs the calibration over a fine offset sweep on the model (design notes, 'Records on
 the model').
 
@@ -199,7 +200,7 @@ the model').
 
 A repeated full-swing wire of the pair's drawing carries the same PRBS7 at 1 Gb/s at tt in
 bench/repeated.sp: one wire with its partner at ground, driven and repeated by four sg13g2_inv_8
-stages a mm apart. The comparison below is from the CI run of commit 2c840d1.
+stages a mm apart. The comparison below is from the CI run of commit 2cbf6ff.
 
 | link | power at 1 Gb/s (mW) | energy (fJ a bit and a mm) | delay (ps) |
 |---|---|---|---|
@@ -232,7 +233,8 @@ clk_sa high and xp, xn, yp and yn at their mid-window voltages, and integrates t
 density from .noise over the window's equivalent bandwidth 1/(2 t_int). The reset noise left on xp
 and xn as clk_sa rises is not in the figure; a hand estimate of it (sqrt(2kT/C) on about 44 fF,
 divided by an integration gain of about 3.4) adds about 8% in quadrature at ss_hot. The figures
-below are from `signoff sim` of the bench at each corner on the tree of commit 0e2b35c.
+below are from the CI run of commit 2cbf6ff (noise bench, reported rows noise_estimate and
+noise_ber).
 
 | corner | integration window (ps) | input-referred noise (uV rms) |
 |---|---|---|
@@ -243,3 +245,25 @@ below are from `signoff sim` of the bench at each corner on the tree of commit 0
 
 Against half of the 89.6 mV eye at ss_hot (section 3), 354 uV gives an error rate near 10^-3472, so
 noise sets no limit on the link; offset, hysteresis and the eye's own closure do.
+
+## 11. Clock skew
+
+Each end has its own clock. `make skew` runs the link bench with the receiver's clock delayed by a
+skew against the driver's (negative: the receiver's clock early). The table gives the zero-error
+window and the latency across it, from `signoff sim` of the link bench at each skew on the tree of
+commit 0e2b35c, in 50 ps steps near the edges.
+
+| corner | zero-error window (ps) | latency across it (ps) | first failing skews (ps) |
+|---|---|---|---|
+| tt | -425 to +100 | 267 to 761 | -450, +150 |
+| ss_cold | -400 to 0 | 438 to 762 | -425, +50 |
+
+The early edge is a sampling limit: a new bit's differential crosses zero about 110 ps (tt) and
+165 ps (ss_cold) after its launch, and a receiver clock that rises before that decides the old bit;
+at ss_cold -400 ps the inner eye at clk_sa's midpoint has already closed and the receiver resolves
+the new bit only because the StrongArm keeps integrating past that point, so the usable window is
+taken inside it. The late edge is the 800 ps latency row, not the data: latency grows by each
+picosecond of late skew, and bench/linkmeas.py run again on the same records with its check
+instant moved by the skew finds every bit right up to +400 ps. Across both corners the link runs
+without errors for receiver clocks from 400 ps early (with no margin left at ss_cold) to on time.
+

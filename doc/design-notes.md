@@ -340,8 +340,11 @@ of 0.56 pF a wire to ground, the repeated wire's own switched energy (about 0.7 
 inverters, a quarter of the bits rising) is only 0.25 mW, so the link's clocked overhead alone
 exceeds half of it. Meeting the claim needs the three clocked blocks cut about four times, an
 architecture question (the driver's clocked output stage, the receiver's node capacitances, the
-clock's load) that goes to a reviewer before design work. The gating row (energy_vs_repeated, at
-most half the repeated wire's power at tt) stands in signoff/pending.
+clock's load) that goes to a reviewer before design work. The plan's own budget does not reach the
+claim either: it put the repeated wire at about 0.65 mW (an estimate) and the link at 0.17 to
+0.24 mW, while the measured wire takes 0.253 mW, so half of it, 0.127 mW, lies below even the
+plan's budget for the link. The gating row (energy_vs_repeated, at most half the repeated wire's
+power at tt) stands in signoff/pending.
 
 ### The logic misses setup in the slow library
 Seen: the stock OpenROAD flow on gl_cal (flow/run.sh, 1 ns clock, slow and fast libraries, 5%
@@ -367,6 +370,19 @@ keeps (-0.032: ABC then put a mux2 in the trim[5] path). The second of these is 
 passes the logic bench with the same figures. Each change moves the worst path by a few tens of ps
 between en_s's fan-out and the trim[5] terms, which the 1 ns period at 1.08 V and 125 C leaves no
 room for without a copy of en_s that synthesis keeps or a pipelined majority.
+
+### clk_en against clk's falling edge
+Seen: gl_clk's comment asked that clk_en change only while clk is high, since clk_sa is NOR(clk,
+not clk_en); in the slow library the routed gl_cal of the CI run of commit 2cbf6ff puts clk_en at its
+port 0.47 ns after the mean clock arrival (OpenROAD on 6_final.odb with the slow Liberty), close to
+the 0.5 ns half period, and the flow's constraint treats it as a full-cycle output.
+Cause: the comment asked more than the receiver needs. clk_en changes only entering CLK_ON and
+entering SLEEP. A late rise clips the first clk_sa pulse of CLK_ON, while pre and eq hold the inputs
+and no decision is used until SGN1's, four cycles later; a late fall clips the last pulse, while
+rx_out is held low through the output latch once clk_en is low. Fix: the comment now says so, and
+flow/constraint.sdc keeps clk_en a full-cycle output (0.20 ns before the next rising edge), which the
+routed block meets by 0.33 ns. Not simulated with the kit flops' delay: the logic runs in d_cosim
+with 10 ps outputs.
 
 ### An ideal offset source sat inside the IP
 Seen: ip/gl_link.spice held the bench's offset source between gl_bias and gl_rx. First fix, dropped:
@@ -534,3 +550,9 @@ The CI run of commit 263d166 (only documents and pending text changed after 2c84
 figure in every row and took 1992 s for `make test` (33 min 12 s in all), its first 90 s sharing the
 machine with one run of flow/run.sh: over the aim, under the 120-minute limit.
 
+The CI run of commit 2cbf6ff (the project's own d_cosim shim, the noise bench, the wire fault and the
+energy row added) passed (rc 0) in 2762 s for `make test`, 46 min 2 s in all and 242.8 CPU-minutes,
+but it shared the machine throughout with a skew sweep on two cores: its trim runs took 118 to 161 s
+and its link runs 308 to 389 s, against 77 to 109 and 211 to 264 s in the quiet run of 2c840d1, so
+its times say little about the aim. The new benches: noise 8 to 9 s a run (4 runs), and the wire
+fault's model runs (4 runs of about 40 s); the planted faults took 394 s in all.
