@@ -366,7 +366,10 @@ the trim next states written as selections, the decision's step first (-0.008; e
 again); en_s in five copies, once with (* keep *) on the copies and once on their always_ff block
 (-0.021 and -0.006: synthesis merged the copies both times); the last with TNS_END_PERCENT at 100
 (-0.006); the later half of the states gated by a copy of en_s stored inverted, which synthesis
-keeps (-0.032: ABC then put a mux2 in the trim[5] path). The second of these is in rtl/gl_cal.sv; it
+keeps (-0.032: ABC then put a mux2 in the trim[5] path); a sixth sign state in which the majority
+of the three sign decisions is registered before trim[5] takes it, with the inverted copy of en_s
+(-0.018, working copy of commit c38c2e3; the logic bench passed with its state indices moved by one;
+wake to trim[5] through three gates then leads). The second of these is in rtl/gl_cal.sv; it
 passes the logic bench with the same figures. Each change moves the worst path by a few tens of ps
 between en_s's fan-out and the trim[5] terms, which the 1 ns period at 1.08 V and 125 C leaves no
 room for without a copy of en_s that synthesis keeps or a pipelined majority.
