@@ -36,8 +36,8 @@ R. Drost, ISSCC).
 The link's rows were run on transistors with the kit's models: gl_rx and gl_bias as extracted from
 their layouts, the other blocks from their schematics with estimated wire loads, the logic in the
 loop. All figures come from the CI run of commit 2cbf6ff (`.ci/run` in a fresh clone: `signoff run`
-on each configuration in signoff/, 46 minutes on 8 cores shared with a two-core sweep); the
-datasheet (doc/datasheet.md) has the rest.
+on each configuration in signoff/); the CI run of commit 448590b printed the same figure in every
+row in 32 min 42 s on 8 cores. The datasheet (doc/datasheet.md) has the rest.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -82,9 +82,9 @@ library are not, and stand in signoff/pending with their attempts. The link take
 power of a repeated full-swing wire of the same drawing, where the specification claims well under
 half; the driver, the receiver and its clock switch every cycle whatever the data (design notes,
 'The link spends twice a repeated wire's power'). Four planted faults check the checks: two in
-circuits (rx_sign_swapped, whose row trim_range is itself unmet, so it stands open; wire_n_width,
-caught by the model's swing row), one in the layout (bias_precharge_via, caught) and one in the
-logic (cal_keep_inverted, caught).
+circuits (rx_sign_swapped, caught by the link with a 36 mV receiver offset of each sign; wire_n_width,
+caught by the model's swing row), one in the layout (bias_precharge_via) and one in the logic
+(cal_keep_inverted), each caught.
 
 ## Commands
 

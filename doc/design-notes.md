@@ -522,40 +522,40 @@ half the hysteresis of its edge, where the last decision sets it.
 
 ## Wall time of each bench, one thread
 
-Measured in the CI run of commit 2c840d1 (`.ci/run` in a fresh clone with an empty HOME, 8 cores, the
+Measured in the CI run of commit 448590b (`.ci/run` in a fresh clone with an empty HOME, 8 cores, the
 runs of all benches sharing them, nothing else running), from each run's deck to its log. One ngspice
 thread a run; gl_rx and gl_bias are simulated as extracted, without xtrtol.
 
 | bench | runs | wall time a run | sum |
 |---|---|---|---|
-| link (234 ns, PRBS7 at 1 Gb/s) | 4 | 211 to 264 s | 950 s |
-| link32 | 4 | 208 to 248 s | 916 s |
-| link15 (192 ns) | 4 | 232 to 308 s | 1060 s |
-| linkvos (ss_cold, +-36 mV) | 2 | 239 and 247 s | 486 s |
-| trim (one mismatch sample) | 64 | 77 to 109 s | 5944 s |
-| trimrange | 4 | 163 to 195 s | 726 s |
-| cal10 | 8 | 133 to 178 s | 1244 s |
-| drv | 4 | 10 to 11 s | 41 s |
-| sleep | 1 | 51 s | 51 s |
-| model (block decks, channel run, model in Icarus) | 4 | 29 to 33 s | 126 s |
-| repeated | 1 | 3 s | 3 s |
+| link (234 ns, PRBS7 at 1 Gb/s) | 4 | 233 to 285 s | 1047 s |
+| link32 | 4 | 228 to 279 s | 1009 s |
+| link15 (192 ns) | 4 | 221 to 315 s | 1039 s |
+| linkvos (ss_cold, +-36 mV) | 2 | 219 and 221 s | 440 s |
+| trim (one mismatch sample) | 64 | 80 to 116 s | 6028 s |
+| trimrange | 4 | 149 to 172 s | 645 s |
+| cal10 | 8 | 120 to 152 s | 1108 s |
+| drv | 4 | 9 to 11 s | 39 s |
+| sleep | 1 | 43 s | 43 s |
+| model (block decks, channel run, model in Icarus) | 4 | 27 to 29 s | 112 s |
+| noise | 4 | 6 to 7 s | 26 s |
+| repeated | 1 | 2 s | 2 s |
 | logic (bench and reset test in Icarus) | 1 | 8 s | 8 s |
-| flow (stock OpenROAD flow, one core) | 1 | 79 s | 79 s |
-| bias (rx_core.toml) | 4 | 1 to 2 s | 7 s |
-| rx (rx_core.toml) | 4 | 40 to 48 s | 181 s |
+| flow (stock OpenROAD flow, one core) | 1 | 69 s | 69 s |
+| bias (rx_core.toml) | 4 | 2 s | 8 s |
+| rx (rx_core.toml) | 4 | 35 to 39 s | 147 s |
 
-`make test` took 1821 s of the whole `.ci/run` (30 min 21 s): gomlink's spec check 1541 s (about
-11,600 CPU-seconds in its runs), its planted faults 200 s, and signoff/rx_core.toml about 60 s (DRC,
-LVS and extraction of the two drawn cells, the bias and rx benches, the layout fault). The run took
-209.6 CPU-minutes in all, about 3.5 CPU-hours. Without xtrtol the trim runs take 77 to 109 s against
-51 to 65 s with it, and the trim bench is half the CPU time: the run sits at the 30-minute aim.
-The CI run of commit 263d166 (only documents and pending text changed after 2c840d1) printed the same
-figure in every row and took 1992 s for `make test` (33 min 12 s in all), its first 90 s sharing the
-machine with one run of flow/run.sh: over the aim, under the 120-minute limit.
-
-The CI run of commit 2cbf6ff (the project's own d_cosim shim, the noise bench, the wire fault and the
-energy row added) passed (rc 0) in 2762 s for `make test`, 46 min 2 s in all and 242.8 CPU-minutes,
-but it shared the machine throughout with a skew sweep on two cores: its trim runs took 118 to 161 s
-and its link runs 308 to 389 s, against 77 to 109 and 211 to 264 s in the quiet run of 2c840d1, so
-its times say little about the aim. The new benches: noise 8 to 9 s a run (4 runs), and the wire
-fault's model runs (4 runs of about 40 s); the planted faults took 394 s in all.
+`make test` took 1962 s of the whole `.ci/run` (32 min 42 s, 209.4 CPU-minutes): gomlink's spec
+check 1542 s, its planted faults 349 s, and signoff/rx_core.toml about 60 s (DRC, LVS and extraction
+of the two drawn cells, the bias and rx benches, the layout fault). Every row printed the same figure
+as in the CI run of commit 2cbf6ff. The faults took 349 s against 200 s in the CI run of commit
+2c840d1: with three faults the check ran rx_sign_swapped's four trimrange runs two at a time (151 to
+172 s each, two rounds), and that fault could catch nothing while trim_range is unmet. It is now
+aimed at errors_trimmed, which the clean link meets: with the patch, linkvos at ss_cold gives 64 and
+63 errors at -36 and +36 mV (`signoff sim` on a patched clone of commit 448590b, the two runs side by
+side in 4 min 7 s). The trim bench is half the CPU time. The run is 2 min 42 s over the
+30-minute aim, under the 120-minute limit.
+The quiet CI run of commit 2c840d1 took 1821 s for `make test` (30 min 21 s, 209.6 CPU-minutes). The
+CI run of commit 2cbf6ff passed (rc 0) in 2762 s for `make test`, 46 min 2 s in all, but shared the
+machine throughout with a skew sweep on two cores (trim runs 118 to 161 s, link runs 308 to 389 s),
+so its times say little about the aim.
