@@ -36,8 +36,9 @@ R. Drost, ISSCC).
 The link's rows were run on transistors with the kit's models: gl_rx and gl_bias as extracted from
 their layouts, the other blocks from their schematics with estimated wire loads, the logic in the
 loop. All figures come from the CI run of commit 2cbf6ff (`.ci/run` in a fresh clone: `signoff run`
-on each configuration in signoff/); the CI run of commit 448590b printed the same figure in every
-row in 32 min 42 s on 8 cores. The datasheet (doc/datasheet.md) has the rest.
+on each configuration in signoff/); the CI runs of commits 448590b and 5e7ebed printed the same
+figure in every row in 32 min 42 s and 33 min 22 s on 8 cores. The datasheet (doc/datasheet.md) has
+the rest.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|

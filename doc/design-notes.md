@@ -559,3 +559,9 @@ The quiet CI run of commit 2c840d1 took 1821 s for `make test` (30 min 21 s, 209
 CI run of commit 2cbf6ff passed (rc 0) in 2762 s for `make test`, 46 min 2 s in all, but shared the
 machine throughout with a skew sweep on two cores (trim runs 118 to 161 s, link runs 308 to 389 s),
 so its times say little about the aim.
+The CI run of commit 5e7ebed (rx_sign_swapped aimed at errors_trimmed) passed (rc 0) with every row
+at the same figure and all three planted faults of gomlink caught (226 s for the faults check, the
+linkvos pair side by side): `make test` 1962 s became 2003 s (33 min 22 s, 226.9 CPU-minutes), the
+spec check 1707 s against 1542 s, because the same trim and cal10 runs took 91 to 136 s and 165 to
+201 s against 80 to 116 s and 120 to 152 s, nothing else running: the machine's own speed moves the
+whole run by about 10%.
