@@ -19,7 +19,8 @@ export HOLD_SLACK_MARGIN      = 0.05
 
 # Floorplan
 export CORE_UTILIZATION       = 25
-export PLACE_DENSITY          = 0.60
+# spread: at 0.60 the en_s buffer tree left setup 8 ps short in the slow library
+export PLACE_DENSITY          = 0.50
 export MAKE_TRACKS            = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL          = $(FLOW_DIR)/fastroute.tcl
 
