@@ -57,7 +57,7 @@ output latch, clock driver and decode had been simulated, and before the roundin
        bridge delay is set in ps; latency is measured from gl_drv's clk pin
      - link bench at ss_cold: latency, wake-up; flow bench (cmp at 0.30 ns after the falling
        edge); logic bench
-     - open in part: flow_setup in signoff/pending
+     - closed
    * - R6
      - Asleep, clk_sa high leaves the StrongArm metastable; rx_out mid-rail
      - medium
@@ -76,7 +76,7 @@ output latch, clock driver and decode had been simulated, and before the roundin
      - medium
      - one-hot states, at most two gate levels, comparisons registered a cycle ahead
      - flow bench: routing, setup and hold slack at the slow and fast corners, 5% derate
-     - open: setup slack -0.008 ns at the slow corner (flow_setup in signoff/pending)
+     - closed: setup slack +0.009 ns at the slow corner (flow/run.sh on commit 203ed7f)
    * - R9
      - Errors counted over too few bits; a stuck output matches half
      - high

@@ -56,8 +56,8 @@ the rest.
 | model: pre-emphasis peak over settled swing | >= 1.2 | 1.92 | 1.92 | 1.92 | 1.92 | met |
 | model: settled swing against the divider, tau against its formula (%) | <= 5, <= 10 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | logic bench failures / reset unknowns | 0 / 0 | 0 / 0 | | | | met |
-| logic, stock flow: route violations / hold slack (ns) | 0 / >= 0 | 0 / 0.023 | | | | met |
-| logic, stock flow: setup slack, slow corner, 5% derate (ns) | >= 0 | -0.008 | | | | unmet, pending |
+| logic, stock flow: route violations / hold slack (ns) | 0 / >= 0 | 0 / 0.022 | | | | met |
+| logic, stock flow: setup slack, slow corner, 5% derate (ns) | >= 0 | 0.009 | | | | met (flow/run.sh on commit 203ed7f) |
 | driver launch t_drv (ps) | <= 90 (project) | 49.1 | 81.6 | 85.1 | 30.7 | met |
 | trim range in clocked operation (mV) | >= 40 (project) | 59.3 | 36.9 | 34.0 | 85.3 | unmet at ss, pending |
 | trim hysteresis (LSB / mV) | <= 1 / <= 2 (project) | 0.38 / 0.75 | 0.42 / 0.5 | 1.80 / 2.0 | 0.17 / 0.5 | unmet at ss_cold (LSB), pending |
@@ -78,8 +78,8 @@ figures from the same CI run:
 | gl_rx | clean | match | 2552.9 | clk_sa to rx_out 103 to 233 ps (limit 190) | unmet at ss, pending |
 
 On the extracted receiver the link's locked rows and the offset after trim are met; the trim's range
-at ss, its hysteresis at ss_cold, the cal10 recovery at ss and the logic's setup slack in the slow
-library are not, and stand in signoff/pending with their attempts. The link takes 2.1 times the
+at ss, its hysteresis at ss_cold and the cal10 recovery at ss are not, and stand in signoff/pending
+with their attempts. The link takes 2.1 times the
 power of a repeated full-swing wire of the same drawing, where the specification claims well under
 half; the driver, the receiver and its clock switch every cycle whatever the data (design notes,
 'The link spends twice a repeated wire's power'). Four planted faults check the checks: two in

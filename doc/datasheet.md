@@ -187,12 +187,13 @@ run of commit 2cbf6ff.
 | bench at the ss_cold receiver figures, offsets off by more than 1 LSB (reported) | | 44 of 161 |
 | unknown outputs after reset | 0 | 0 |
 | routing violations | 0 | 0 |
-| worst setup slack, slow and fast corners (ns) | >= 0 | -0.008 |
-| worst hold slack (ns) | >= 0 | 0.023 |
+| worst setup slack, slow and fast corners (ns) | >= 0 | 0.009 (flow/run.sh on commit 203ed7f) |
+| worst hold slack (ns) | >= 0 | 0.022 (the same) |
 
-The setup slack misses in the slow library (1.08 V, 125 C) by 8 ps: the synchroniser's en output
-fans out to about 45 loads through buffers, and the trim[5] next state follows it closely; the
-design notes and signoff/pending hold the attempts. `make
+In the CI run of commit 2cbf6ff the setup slack missed in the slow library (1.08 V, 125 C) by 8 ps,
+the synchroniser's en output fanning out to about 45 loads through buffers; with the placement
+density at 0.50 instead of 0.60 the routed block meets it by 9 ps (the design notes hold the
+attempts). `make
 logic-sweep` runs the calibration over a fine offset sweep on the model (design notes, 'Records on
 the model').
 

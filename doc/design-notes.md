@@ -357,8 +357,8 @@ one-hot AND terms; the trim next-state terms from CLK_ON come next. Attempts, ea
 a setup margin of 0.05 ns (-0.061), 45% utilisation (-0.052), ABC at 500 ps with the margin
 (-0.061), sg13g2_buf_8 in the clock tree (-0.039), en_s copied six times in a scratch copy of the
 RTL (-0.040, the trim paths from CLK_ON then lead); en_s in five and CLK_ON in two copies marked (* keep *), at most eight loads each (-0.084, flow/run.sh on a working copy of commit fd01245, not committed: synthesis merged the CLK_ON copies back into st[1], whose output the placer buffered again, and the launch clock arrived 50 ps after the capture clock). Not mended: the fix is in the RTL (en_s and
-CLK_ON duplicated to at most eight loads each, the trim terms flattened); signoff/pending holds the
-row.
+CLK_ON duplicated to at most eight loads each, the trim terms flattened); the row stood in
+signoff/pending.
 Later attempts in the RTL, each a full run of flow/run.sh on a working copy of commit 0e2b35c: the
 trim loads and sat's clear taken from a flop of their own, wake = en_s and not en_s a cycle late,
 which equals CLK_ON but is not merged into it (-0.030; the trim[5] terms then lead); the same with
@@ -373,6 +373,10 @@ wake to trim[5] through three gates then leads). The second of these is in rtl/g
 passes the logic bench with the same figures. Each change moves the worst path by a few tens of ps
 between en_s's fan-out and the trim[5] terms, which the 1 ns period at 1.08 V and 125 C leaves no
 room for without a copy of en_s that synthesis keeps or a pipelined majority.
+Fix: with the RTL of commit 448590b, placement densities of 0.50 and 0.70 instead of 0.60 give
++0.009 and +0.004 ns (utilisation 35% gives -0.020, a clock-tree cluster of 16 -0.008; flow/run.sh
+on clones of commit c6c0c0e, each once, and 0.50 twice with the same figures). flow/config.mk now
+places at 0.50: setup +0.009 ns, hold +0.022 ns, no routing violation.
 
 ### clk_en against clk's falling edge
 Seen: gl_clk's comment asked that clk_en change only while clk is high, since clk_sa is NOR(clk,
