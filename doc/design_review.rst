@@ -76,7 +76,7 @@ output latch, clock driver and decode had been simulated, and before the roundin
      - medium
      - one-hot states, at most two gate levels, comparisons registered a cycle ahead
      - flow bench: routing, setup and hold slack at the slow and fast corners, 5% derate
-     - closed: setup slack +0.009 ns at the slow corner (flow/run.sh on commit 203ed7f)
+     - closed: setup slack +0.009 ns at the slow corner (CI run of commit 99fddd2)
    * - R9
      - Errors counted over too few bits; a stuck output matches half
      - high

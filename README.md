@@ -37,8 +37,9 @@ The link's rows were run on transistors with the kit's models: gl_rx and gl_bias
 their layouts, the other blocks from their schematics with estimated wire loads, the logic in the
 loop. All figures come from the CI run of commit 2cbf6ff (`.ci/run` in a fresh clone: `signoff run`
 on each configuration in signoff/); the CI runs of commits 448590b and 5e7ebed printed the same
-figure in every row in 32 min 42 s and 33 min 22 s on 8 cores. The datasheet (doc/datasheet.md) has
-the rest.
+figure in every row in 32 min 42 s and 33 min 22 s on 8 cores, and that of commit 99fddd2 the same
+but for the logic's setup slack, now met, in 31 min 39 s. The datasheet (doc/datasheet.md) has the
+rest.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -57,7 +58,7 @@ the rest.
 | model: settled swing against the divider, tau against its formula (%) | <= 5, <= 10 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | logic bench failures / reset unknowns | 0 / 0 | 0 / 0 | | | | met |
 | logic, stock flow: route violations / hold slack (ns) | 0 / >= 0 | 0 / 0.022 | | | | met |
-| logic, stock flow: setup slack, slow corner, 5% derate (ns) | >= 0 | 0.009 | | | | met (flow/run.sh on commit 203ed7f) |
+| logic, stock flow: setup slack, slow corner, 5% derate (ns) | >= 0 | 0.009 | | | | met (CI run of commit 99fddd2) |
 | driver launch t_drv (ps) | <= 90 (project) | 49.1 | 81.6 | 85.1 | 30.7 | met |
 | trim range in clocked operation (mV) | >= 40 (project) | 59.3 | 36.9 | 34.0 | 85.3 | unmet at ss, pending |
 | trim hysteresis (LSB / mV) | <= 1 / <= 2 (project) | 0.38 / 0.75 | 0.42 / 0.5 | 1.80 / 2.0 | 0.17 / 0.5 | unmet at ss_cold (LSB), pending |

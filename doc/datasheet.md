@@ -187,7 +187,7 @@ run of commit 2cbf6ff.
 | bench at the ss_cold receiver figures, offsets off by more than 1 LSB (reported) | | 44 of 161 |
 | unknown outputs after reset | 0 | 0 |
 | routing violations | 0 | 0 |
-| worst setup slack, slow and fast corners (ns) | >= 0 | 0.009 (flow/run.sh on commit 203ed7f) |
+| worst setup slack, slow and fast corners (ns) | >= 0 | 0.009 (CI run of commit 99fddd2) |
 | worst hold slack (ns) | >= 0 | 0.022 (the same) |
 
 In the CI run of commit 2cbf6ff the setup slack missed in the slow library (1.08 V, 125 C) by 8 ps,

@@ -569,3 +569,6 @@ linkvos pair side by side): `make test` 1962 s became 2003 s (33 min 22 s, 226.9
 spec check 1707 s against 1542 s, because the same trim and cal10 runs took 91 to 136 s and 165 to
 201 s against 80 to 116 s and 120 to 152 s, nothing else running: the machine's own speed moves the
 whole run by about 10%.
+The CI run of commit 99fddd2 (placement density 0.50 in the flow) passed (rc 0): every row at the
+same figure but the logic's setup slack, now +0.009 ns and met, all planted faults caught (243 s),
+`make test` 1899 s (31 min 39 s, 211.0 CPU-minutes), 1 min 39 s over the 30-minute aim.
