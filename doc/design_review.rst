@@ -74,7 +74,7 @@ output latch, clock driver and decode had been simulated, and before the roundin
    * - R8
      - Logic too deep for 1 GHz in the slow library
      - medium
-     - one-hot states, at most two gate levels, comparisons registered a cycle ahead
+     - one-hot states, at most three gate levels, comparisons registered a cycle ahead
      - flow bench: routing, setup and hold slack at the slow and fast corners, 5% derate
      - closed: setup slack +0.009 ns at the slow corner (CI run of commit 99fddd2)
    * - R9

@@ -7,8 +7,8 @@
 // edge and retimed onto a rising edge with no logic between, so the block's one half-cycle path
 // holds no gate. During the magnitude search trim_h switches on a half-step unit on the side opposite
 // the sign, so the search ends at the code nearest the offset rather than the one below it; sat then
-// means the offset lies beyond full scale less that half step. Next-state logic is one-hot with at
-// most two gate levels, for 1 GHz in the slow library.
+// means the offset lies beyond full scale less that half step. Next-state logic is one-hot and at
+// most three gate levels deep, for 1 GHz in the slow library.
 //
 //   state    cycles  clk_en pre eq tx_en ready  trim
 //   SLEEP    -       0      1   0  0     0      held
@@ -84,7 +84,9 @@ module gl_cal (
 
   logic            en_s1, en_s;        // two-flop synchroniser of en
   logic            en_d;               // en_s one cycle late
-  logic            wake;               // high in CLK_ON, from its own flop: the trim loads' fan-out
+  // wake equals st[CLK_ON] but is built from en_d rather than st[SLEEP], so that synthesis keeps it a
+  // flop of its own and the trim loads' fan-out stays off the state register
+  logic            wake;
   logic            cal_r;              // cal_en, sampled while asleep
   logic [5:0]      tl;                 // trim loaded on waking: 0, or trim_in when cal_en = 0
   logic            cmp_n;              // cmp captured on clk's falling edge
