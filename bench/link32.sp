@@ -5,7 +5,8 @@ link32: the whole link after a wake, 32 ones, 32 zeros, then PRBS7, at 1 Gb/s
 .param tper    = 1n
 .param pat     = 2
 .param skew_ps = 0
+.param vos_mv  = 0
 .param tstop   = 234n
-.include $ROOT/ip/gl_link.spice
+.include $ROOT/bench/common/gl_link_bench.spice
 .include $ROOT/bench/common/linkbody.spice
 .end
