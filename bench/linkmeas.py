@@ -2,12 +2,15 @@
 #------------------------------------------------------------------------------
 # linkmeas.py   Link bench figures from a wrdata record
 #------------------------------------------------------------------------------
-"""Link bench figures from an ngspice wrdata record: bit errors, latency, wake-up, eye and swing.
+"""Link bench figures from an ngspice wrdata record: bit errors, latency, wake-up, eye, swing, power.
 
 Input: a file written by ngspice `wrdata` with `set wr_singlescale` and `set wr_vecnames`: one header
 line of vector names, then rows of numbers, time steps non-uniform. A name is taken bare or as v(name);
 the record needs time, clk_tx (the driver's clock pin), clk_sa (the receiver's sampling clock), ip, in
-(receiver inputs), rx_out, ready, d (the driver's data pin), en, out_p and out_n (the driver's outputs).
+(receiver inputs), rx_out, ready, d (the driver's data pin), en, out_p and out_n (the driver's outputs),
+and the currents i_drv, i_rx, i_clk and i_bias (each into its block's vdd pin) and i_clk_tx and i_clk_rx
+(from the bench's clock buffer into the pin). --power names the deck's file holding `power_mw = value`,
+the vdd supply's average power over the same window.
 Values between rows are interpolated linearly. th = vdd/2 is every threshold: a signal is high at or
 above th, and a crossing is the interpolated instant at which it passes th. T = --period-ps.
 
@@ -40,17 +43,25 @@ Definitions:
 - ready_ns: from t_en to ready's first high instant at or after t_en. If ready is never high there,
   ready_ns is the record length from en, and a fixed slot with no clk_sa edge omits eye and swing
   (both said on stderr); with ready, that slot is an error exit (broken clock).
+- Power window: from --first-ns for slots periods, the window of the deck's power_mw. Currents are
+  integrated over it by the trapezoid rule, a segment that changes sign split at its zero.
+  power_drv_uw, power_rx_uw, power_clk_uw, power_bias_uw = vdd times the block's mean current.
+  power_clk_tx_pin_uw, power_clk_rx_pin_uw = vdd times the integral of the pin's positive (charging)
+  current, divided by the window: what the chip pays to drive the pin. power_clk_with_pin_uw =
+  power_clk_uw + power_clk_rx_pin_uw. The four blocks must add up to power_mw within SUM_TOLERANCE
+  of it (0.1%): the blocks are all that vdd feeds, and a larger gap is a broken record or window.
 
 Error exit (status 1, nothing on stdout, the reason on stderr): a missing or unreadable file, no header,
 a missing or repeated column, a row of the wrong length, a non-number, NaN or infinity, time going
 backwards, fewer than 2 rows, fewer launch edges than slots after --first-ns or a check instant past
 the record's end, a garbled d, en not as above, a stimulus that is not the expected one, fixed slots
-without a 1, a 0 or a transition, a missing or non-positive --vdd.
+without a 1, a 0 or a transition, a missing or non-positive --vdd, a record that ends before the power
+window, a power file without one finite power_mw, blocks that do not add up to it.
 
 Usage: linkmeas.py FILE --vdd 1.2 --period-ps 1000 --en-ns 5 --first-ns 105 --slots 127 --check-ps 800
-                   [--expect prbs7|run32]        (--vdd defaults to $SIGNOFF_VDD)
-Prints errors, latency_ps, t_drv_ps, wakeup_ns, eye_mv, swing_mv, ready_ns, slots: one `name = value`
-a line.
+                   --power power.txt [--expect prbs7|run32]        (--vdd defaults to $SIGNOFF_VDD)
+Prints errors, latency_ps, t_drv_ps, wakeup_ns, eye_mv, swing_mv, ready_ns, slots, then the power
+figures in the order above: one `name = value` a line.
 """
 import argparse
 import bisect
@@ -58,7 +69,10 @@ import math
 import os
 import sys
 
-NEEDED = ("time", "clk_tx", "clk_sa", "ip", "in", "rx_out", "ready", "d", "en", "out_p", "out_n")
+NEEDED = ("time", "clk_tx", "clk_sa", "ip", "in", "rx_out", "ready", "d", "en", "out_p", "out_n",
+          "i_drv", "i_rx", "i_clk", "i_bias", "i_clk_tx", "i_clk_rx")
+BLOCKS = ("drv", "rx", "clk", "bias")
+SUM_TOLERANCE = 0.001
 
 
 class Bad(Exception):
@@ -134,6 +148,52 @@ def at(t, v, x):
     if t[i] == t[i - 1]:
         return v[i]
     return v[i - 1] + (v[i] - v[i - 1]) * (x - t[i - 1]) / (t[i] - t[i - 1])
+
+
+def integral(t, v, start, stop, positive=False):
+    """Integral of v (or of its positive part) over [start, stop], linear between rows."""
+    i, j = bisect.bisect_right(t, start), bisect.bisect_left(t, stop)
+    points = [(start, at(t, v, start))] + list(zip(t[i:j], v[i:j])) + [(stop, at(t, v, stop))]
+    total = 0.0
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if not positive or (v0 >= 0 and v1 >= 0):
+            total += (v0 + v1) / 2 * (t1 - t0)
+        elif v0 > 0 or v1 > 0:
+            zero = t0 + v0 * (t1 - t0) / (v0 - v1)
+            total += v0 / 2 * (zero - t0) if v0 > 0 else v1 / 2 * (t1 - zero)
+    return total
+
+
+def read_power(path):
+    """power_mw from the deck's power file."""
+    try:
+        with open(path) as f:
+            lines = [line.split("=") for line in f if line.strip()]
+    except (OSError, UnicodeDecodeError) as e:
+        raise Bad(f"cannot read {path}: {e}")
+    values = [number(words[1]) for words in lines if len(words) == 2 and words[0].strip() == "power_mw"]
+    if len(values) != 1 or len(lines) != 1 or values[0] is None:
+        raise Bad(f"{path}: not one line `power_mw = number`")
+    return values[0]
+
+
+def power(rec, vdd, period_ps, first_ns, slots, supply_mw):
+    """Power figures in print order, as (name, value), over the power window."""
+    t = rec["time"]
+    start = first_ns * 1e-9
+    stop = start + slots * period_ps * 1e-12
+    if t[0] > start or t[-1] < stop:
+        raise Bad(f"record too short: it ends before the power window, {first_ns} to {stop * 1e9:.3f} ns")
+    uw = lambda name, positive=False: vdd * integral(t, rec["i_" + name], start, stop, positive) \
+        / (stop - start) * 1e6
+    blocks = [(f"power_{name}_uw", uw(name)) for name in BLOCKS]
+    total = sum(value for _, value in blocks)
+    if abs(total - supply_mw * 1e3) > SUM_TOLERANCE * abs(supply_mw * 1e3):
+        raise Bad(f"the blocks add up to {total:.3f} uW against power_mw = {supply_mw * 1e3:.3f} uW "
+                  f"(tolerance {SUM_TOLERANCE:.1%})")
+    clk_tx, clk_rx = uw("clk_tx", True), uw("clk_rx", True)
+    return blocks + [("power_clk_tx_pin_uw", clk_tx), ("power_clk_rx_pin_uw", clk_rx),
+                     ("power_clk_with_pin_uw", dict(blocks)["power_clk_uw"] + clk_rx)]
 
 
 def check_stimulus(bits, expect):
@@ -246,6 +306,7 @@ def main(argv=None):
     for name in ("--period-ps", "--en-ns", "--first-ns", "--check-ps"):
         p.add_argument(name, type=float, required=True)
     p.add_argument("--slots", type=int, required=True)
+    p.add_argument("--power", required=True)
     p.add_argument("--expect", choices=("prbs7", "run32"))
     a = p.parse_args(argv)
     try:
@@ -253,8 +314,9 @@ def main(argv=None):
         if a.vdd is None or not all(math.isfinite(x) and x > 0 for x in numbers) or a.slots < 1 \
                 or not (math.isfinite(a.en_ns) and math.isfinite(a.first_ns)):
             raise Bad("need --vdd (or SIGNOFF_VDD), --period-ps, --check-ps > 0, --slots >= 1, finite times")
-        figures = measure(read_record(a.file), a.vdd, a.period_ps, a.en_ns, a.first_ns, a.slots,
-                          a.check_ps, a.expect)
+        record = read_record(a.file)
+        figures = measure(record, a.vdd, a.period_ps, a.en_ns, a.first_ns, a.slots, a.check_ps, a.expect)
+        figures += power(record, a.vdd, a.period_ps, a.first_ns, a.slots, read_power(a.power))
     except Bad as e:
         print(f"linkmeas: {e}", file=sys.stderr)
         return 1

@@ -140,7 +140,7 @@ output latch, clock driver and decode had been simulated, and before the roundin
      - An ideal offset source inside ip/gl_link.spice
      - medium
      - the IP netlist holds blocks only; the offset source is the bench's
-       (bench/common/link_vos.spice, bench/common/clocked_offset.spice)
+       (bench/common/gl_link_bench.spice, bench/common/clocked_offset.spice)
      - ip/gl_link.spice
      - closed
    * - D5

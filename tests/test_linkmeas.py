@@ -5,8 +5,11 @@ on the falling edges, en at 5 ns, ready rising inside a cycle that sends a 1, rx
 delayed by a known latency (0 before it carries data), ip - in = +-V reached 380 ps after the launch and
 flat until the next one, clk_sa rising half a period after each launch, and the driver's out_p = the
 sent bit a known driver delay after the launch, out_n its complement (both high while asleep, before
-cycle 40). All waveforms are piecewise linear and every corner is a row of the record, so the script's
-linear interpolation is exact; the other rows come at random, non-uniform steps.
+cycle 40). The supply currents of the blocks are each a level plus a triangle every cycle, three times
+larger outside the power window, and the clock pins' currents swing both ways every cycle with more
+charge in than out, so a swapped sign or a factor of 2 gives another figure. All waveforms are
+piecewise linear and every corner is a row of the record, so the script's linear interpolation is
+exact; the other rows come at random, non-uniform steps.
 """
 import bisect
 import importlib.util
@@ -31,9 +34,30 @@ L, V = 700e-12, 0.05                       # latency, differential amplitude
 DRV, AWAKE = 150e-12, 40                   # driver delay, first driven cycle
 ARGS = ["--vdd", "1.2", "--period-ps", "1000", "--en-ns", "5", "--first-ns", "105",
         "--slots", "127", "--check-ps", "800"]
+CURRENTS = ["i_drv", "i_rx", "i_clk", "i_bias", "i_clk_tx", "i_clk_rx"]
 NAMES = ["time", "v(clk_tx)", "v(clk_sa)", "v(ip)", "v(in)", "v(rx_out)", "v(ready)", "v(d)", "v(en)",
-         "v(out_p)", "v(out_n)"]
-ORDER = ["errors", "latency_ps", "t_drv_ps", "wakeup_ns", "eye_mv", "swing_mv", "ready_ns", "slots"]
+         "v(out_p)", "v(out_n)"] + CURRENTS
+POWER_ORDER = ["power_drv_uw", "power_rx_uw", "power_clk_uw", "power_bias_uw", "power_clk_tx_pin_uw",
+               "power_clk_rx_pin_uw", "power_clk_with_pin_uw"]
+ORDER = ["errors", "latency_ps", "t_drv_ps", "wakeup_ns", "eye_mv", "swing_mv", "ready_ns", "slots"] \
+    + POWER_ORDER
+
+# supply currents: (level, triangle's offset from the launch, base, peak), each a charge of base * peak / 2
+#   gl_drv  50 uA + 100 fC a cycle = 150 uA, 180 uW
+#   gl_rx   20 uA +  80 fC a cycle = 100 uA, 120 uW
+#   gl_clk   0 uA +  60 fC a cycle =  60 uA,  72 uW
+#   gl_bias  1 uA                  =   1 uA, 1.2 uW
+SUPPLY = {"i_drv": (50e-6, 20e-12, 100e-12, 2e-3), "i_rx": (20e-6, 520e-12, 100e-12, 1.6e-3),
+          "i_clk": (0.0, 500e-12, 100e-12, 1.2e-3), "i_bias": (1e-6, 0.0, 0.0, 0.0)}
+POWER = {"power_drv_uw": 180, "power_rx_uw": 120, "power_clk_uw": 72, "power_bias_uw": 1.2,
+         "power_clk_tx_pin_uw": 60, "power_clk_rx_pin_uw": 70, "power_clk_with_pin_uw": 142}
+POWER_TEXT = "power_mw = 0.3732\n"
+# clock pins: breakpoints (offset from the edge, current) of one cycle's current
+#   clk_tx  +50 fC at the rising edge, -30 fC at the falling one: 60 uW (36 swapped, 24 net)
+#   clk_rx  +58.33 fC then -20.83 fC, one ramp through zero between rows: 70 uW (25 swapped)
+PIN = {"i_clk_tx": [(0.0, 0.0), (50e-12, 1e-3), (100e-12, 0.0),
+                    (500e-12, 0.0), (550e-12, -0.6e-3), (600e-12, 0.0)],
+       "i_clk_rx": [(450e-12, 0.0), (500e-12, 1e-3), (600e-12, -0.5e-3), (650e-12, 0.0)]}
 
 
 def prbs7(n, reverse=False):
@@ -98,6 +122,13 @@ def link(bits=BITS, lat=None, rx="data", rx_from=M + 1, ready=(M + 0.3) * T, amp
         "ready": steps(0.0, [(ready, VDD)] if ready else [], 50e-12),
         "en": steps(0.0, [(EN, VDD)], 50e-12),
     }
+    for name, (level, offset, base, peak) in SUPPLY.items():
+        wave[name] = [(0.0, level)] + [
+            (n * T + offset + dt, level + peak * (1 if FIRST <= n < FIRST + SLOTS else 3) * x)
+            for n in range(1, cycles) for dt, x in ((0.0, 0), (base / 2, 1), (base, 0))]
+    for name, shape in PIN.items():
+        wave[name] = [(0.0, 0.0)] + [(n * T + dt, i * (1 if FIRST <= n < FIRST + SLOTS else 3))
+                                     for n in range(1, cycles) for dt, i in shape]
     for name, mode, delay in (("out_p", out_p, drv_p or {}), ("out_n", out_n, drv_n or {})):
         if mode in ("bit", "complement"):
             o = [1 if n < AWAKE else b if mode == "bit" else 1 - b for n, b in enumerate(bits)]
@@ -115,7 +146,7 @@ def link(bits=BITS, lat=None, rx="data", rx_from=M + 1, ready=(M + 0.3) * T, amp
     sign = -1 if swap else 1
     col["ip"] = [CM + sign * v / 2 for v in col["s"]]
     col["in"] = [CM - sign * v / 2 for v in col["s"]]
-    return [time] + [col[n[2:-1]] for n in NAMES[1:]]
+    return [time] + [col[n[2:-1]] if n.startswith("v(") else col[n] for n in NAMES[1:]]
 
 
 def text(cols, names=NAMES):
@@ -127,17 +158,19 @@ CLEAN = link()
 
 
 class LinkMeas(unittest.TestCase):
-    def run_script(self, content, args=ARGS, env=None):
+    def run_script(self, content, args=ARGS, env=None, power=POWER_TEXT):
+        """The script on content, with power (None: no file) as the deck's power file."""
         with tempfile.TemporaryDirectory() as tmp:
-            path = os.path.join(tmp, "link.txt")
-            if content is not None:
-                with open(path, "w") as f:
-                    f.write(content if isinstance(content, str) else text(content))
-            return subprocess.run([sys.executable, str(SCRIPT), path, *args],
+            path, power_path = os.path.join(tmp, "link.txt"), os.path.join(tmp, "power.txt")
+            for name, text_ in ((path, content), (power_path, power)):
+                if text_ is not None:
+                    with open(name, "w") as f:
+                        f.write(text_ if isinstance(text_, str) else text(text_))
+            return subprocess.run([sys.executable, str(SCRIPT), path, *args, "--power", power_path],
                                   capture_output=True, text=True, env=env)
 
-    def figures(self, content, args=ARGS, env=None):
-        p = self.run_script(content, args, env)
+    def figures(self, content, args=ARGS, env=None, power=POWER_TEXT):
+        p = self.run_script(content, args, env, power)
         self.assertEqual(p.returncode, 0, p.stderr)
         out = {}
         for line in p.stdout.splitlines():
@@ -147,8 +180,8 @@ class LinkMeas(unittest.TestCase):
             out[m[1]] = float(m[2])
         return out
 
-    def fails(self, content, args=ARGS, env=None):
-        p = self.run_script(content, args, env)
+    def fails(self, content, args=ARGS, env=None, power=POWER_TEXT):
+        p = self.run_script(content, args, env, power)
         self.assertNotEqual(p.returncode, 0, p.stdout)
         self.assertEqual(p.stdout, "")
         self.assertTrue(p.stderr.strip())
@@ -170,6 +203,7 @@ class LinkMeas(unittest.TestCase):
         names = ["time", "v(wp)", "out_n", "en", "d", "ready", "rx_out", "in", "ip", "clk_sa", "clk_tx",
                  "out_p"]
         cols = [CLEAN[0], CLEAN[1]] + [CLEAN[NAMES.index(f"v({n})")] for n in names[2:]]
+        names, cols = names + CURRENTS[::-1], cols + [CLEAN[NAMES.index(n)] for n in CURRENTS[::-1]]
         args = ARGS[2:] + ["--expect", "prbs7"]
         f = self.figures(text(cols, names), args, dict(os.environ, SIGNOFF_VDD="1.2"))
         self.assertEqual((f["errors"], round(f["latency_ps"]), round(f["t_drv_ps"])), (0, 700, 150))
@@ -278,12 +312,15 @@ class LinkMeas(unittest.TestCase):
 
     def test_slot_zero_is_the_first_launch_at_or_after_first_ns(self):
         late = link(rx_from=41, ready=150.3e-9)     # slots checked before 150.3 ns are wrong
-        rec = {n if n == "time" else n[2:-1]: c for n, c in zip(NAMES, late)}
+        rec = {n[2:-1] if n.startswith("v(") else n: c for n, c in zip(NAMES, late)}
         self.assertEqual(linkmeas.crossings(rec["time"], rec["clk_tx"], VDD / 2, True)[FIRST - 1], 105e-9)
         f = dict(linkmeas.measure(rec, VDD, 1000, 5, 105, SLOTS, 800))
         self.assertEqual(f["errors"], 150 - FIRST)
         shifted = [a if a != "105" else "105.5" for a in ARGS]
-        self.assertEqual(self.figures(late, shifted)["errors"], 150 - FIRST - 1)
+        # the power window moves too: gl_drv's triangle at 105.02 ns out, its larger one at 232.02 ns in
+        f = self.figures(late, shifted, power="power_mw = 0.37509\n")
+        self.assertEqual(f["errors"], 150 - FIRST - 1)
+        self.assertAlmostEqual(f["power_drv_uw"], 180 + 1.2 * 200e-15 / 127e-9 * 1e6, delta=0.01)
 
     def test_no_ready(self):
         f = self.figures(link(ready=None))
@@ -295,7 +332,8 @@ class LinkMeas(unittest.TestCase):
 
     def test_no_ready_and_no_sampling_clock(self):
         f = self.figures(link(ready=None, rx=0.0, sa_from=CYCLES))
-        self.assertEqual(list(f), ["errors", "latency_ps", "t_drv_ps", "wakeup_ns", "ready_ns", "slots"])
+        self.assertEqual(list(f), ["errors", "latency_ps", "t_drv_ps", "wakeup_ns", "ready_ns", "slots"]
+                         + POWER_ORDER)
         self.assertEqual(f["errors"], SLOTS)
         self.assertAlmostEqual(f["latency_ps"], 2000, delta=2)
 
@@ -310,6 +348,65 @@ class LinkMeas(unittest.TestCase):
         f = self.figures(link(lat={n: 850e-12 for n in range(CYCLES)}))
         self.assertEqual(f["errors"], TRANSITIONS)
         self.assertAlmostEqual(f["latency_ps"], 850, delta=2)
+
+    # --- power ---
+    def test_power_by_block_and_pin(self):
+        f = self.figures(CLEAN)
+        for name, value in POWER.items():
+            self.assertAlmostEqual(f[name], value, delta=0.002, msg=name)
+
+    def test_pin_power_counts_the_charging_current(self):
+        for name, swapped in (("i_clk_tx", 36), ("i_clk_rx", 25)):
+            cols = list(CLEAN)
+            cols[NAMES.index(name)] = [-x for x in CLEAN[NAMES.index(name)]]
+            f = self.figures(cols)
+            self.assertAlmostEqual(f[f"power_{name[2:]}_pin_uw"], swapped, delta=0.002)
+        cols = list(CLEAN)
+        cols[NAMES.index("i_clk_rx")] = [2 * x for x in CLEAN[NAMES.index("i_clk_rx")]]
+        f = self.figures(cols)
+        self.assertAlmostEqual(f["power_clk_rx_pin_uw"], 140, delta=0.004)
+        self.assertAlmostEqual(f["power_clk_with_pin_uw"], 212, delta=0.004)
+
+    def test_positive_part_split_at_zero(self):
+        # zeros at 0.25 and 3.5: positive triangles of 0.125 and 0.25, net -6
+        t, v = [0.0, 1.0, 2.0, 4.0], [1.0, -3.0, -3.0, 1.0]
+        self.assertAlmostEqual(linkmeas.integral(t, v, 0.0, 4.0), -6.0)
+        self.assertAlmostEqual(linkmeas.integral(t, v, 0.0, 4.0, positive=True), 0.375)
+        self.assertAlmostEqual(linkmeas.integral(t, v, 0.25, 3.5, positive=True), 0.0)
+        self.assertAlmostEqual(linkmeas.integral(t, v, 0.1, 3.9), -6.0 - 0.08 - 0.09)
+        self.assertAlmostEqual(linkmeas.integral(t, v, 0.1, 3.9, positive=True), 0.045 + 0.16)
+
+    def test_blocks_must_add_up_to_power_mw(self):
+        self.figures(CLEAN, power="power_mw = 0.37345\n")       # 0.07% over
+        self.figures(CLEAN, power="power_mw = 0.37295\n")       # 0.07% under
+        for power in ("power_mw = 0.3737\n", "power_mw = 0.3727\n", "power_mw = 0.7464\n",
+                      "power_mw = -0.3732\n"):
+            self.fails(CLEAN, power=power)
+        for name, scale in (("i_drv", -1), ("i_rx", 2), ("i_clk", 0.5)):
+            cols = list(CLEAN)
+            cols[NAMES.index(name)] = [scale * x for x in CLEAN[NAMES.index(name)]]
+            self.fails(cols)
+
+    def test_power_file_missing_or_garbled(self):
+        for power in (None, "", "power_mw = \n", "power_mw = nan\n", "power_mw 0.3732\n",
+                      "power = 0.3732\n", "power_mw = 0.3732\npower_mw = 0.3732\n"):
+            self.fails(CLEAN, power=power)
+        with tempfile.TemporaryDirectory() as tmp:
+            path = os.path.join(tmp, "link.txt")
+            with open(path, "w") as f:
+                f.write(text(CLEAN))
+            p = subprocess.run([sys.executable, str(SCRIPT), path, *ARGS], capture_output=True, text=True)
+            self.assertNotEqual(p.returncode, 0)
+            self.assertEqual(p.stdout, "")
+
+    def test_missing_or_garbled_current(self):
+        for name in CURRENTS:
+            i = NAMES.index(name)
+            self.fails(text(CLEAN[:i] + CLEAN[i + 1:], NAMES[:i] + NAMES[i + 1:]))
+            lines = text(CLEAN).splitlines()
+            words = lines[3000].split()
+            words[i] = "nan"
+            self.fails("\n".join(lines[:3000] + ["  ".join(words)] + lines[3001:]))
 
     # --- stimuli ---
     def test_reverse_prbs7_and_run32_accepted(self):

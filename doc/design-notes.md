@@ -395,9 +395,9 @@ with 10 ps outputs.
 Seen: ip/gl_link.spice held the bench's offset source between gl_bias and gl_rx. First fix, dropped:
 the link benches shifted the threshold of gl_rx's ip input device with `alter` of its delvto; on the
 drawn receiver that device is six extracted fingers with names of the extraction's choosing, and the
-alter found no device. Fix: the IP netlist holds blocks only; bench/linkvos.sp includes the bench's
-copy of the link (bench/common/link_vos.spice), block for block with the source in series with gl_rx's
-ip, and the trim benches keep theirs in bench/common/clocked_offset.spice.
+alter found no device. Fix: the IP netlist holds blocks only; the link benches include the bench's
+copy of the link (bench/common/gl_link_bench.spice), block for block with the source in series with
+gl_rx's ip, and the trim benches keep theirs in bench/common/clocked_offset.spice.
 
 ### The pitchfork's tines touched the wire spine
 Seen: the first extraction of the drawn pitchfork reported a and b shorted. Cause: the wire spine sat
