@@ -91,7 +91,8 @@ caught by the model's swing row), one in the layout (bias_precharge_via) and one
 ## Commands
 
     make link     # the whole link at typical (tt, 1.2 V, 27 C), logic in the loop: prints errors,
-                  # latency_ps, t_drv_ps, power_mw, wakeup_ns, eye_mv, swing_mv
+                  # latency_ps, t_drv_ps, power_mw, wakeup_ns, eye_mv, swing_mv and the power of
+                  # each analog block and clock pin
     make test     # the project's own tests, then `signoff run` on each configuration in signoff/
 
 `make sim BENCH=trim CORNER=ss_cold` runs one bench at one corner; `make layout` draws the cells and

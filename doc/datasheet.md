@@ -211,16 +211,20 @@ stages a mm apart. The comparison below is from the CI run of commit 2cbf6ff.
 ![Energy of the link and of a repeated wire](plots/energy.png)
 
 gomlink takes 2.1 times the repeated wire's power, where the specification claims well under half
-(the row energy_vs_repeated, unmet and listed in signoff/pending). The split by block below is from
-the link deck at tt of commit 0e2b35c rerun with a 0 V source in each block's supply pin (design
-notes, 'The link spends twice a repeated wire's power').
+(the row energy_vs_repeated, unmet and listed in signoff/pending). The link bench measures each
+block's supply through a 0 V source in its vdd pin, and each clock pin's charging current between
+the bench's clock buffer and the pin; the blocks add up to power_mw, which leaves the clock pins out.
+The split below is from the link bench at tt (`signoff sim` on the tree of commit dad016c).
 
-| block | power at 1 Gb/s, tt (uW) |
-|---|---|
-| gl_drv, driver with its clocked output stage | 241 |
-| gl_rx, StrongArm receiver with trim loads | 193 |
-| gl_clk, receiver clock gate and buffer | 101 |
-| gl_bias, precharge and keepers | 0.001 |
+| block | power at 1 Gb/s, tt (uW) | row |
+|---|---|---|
+| gl_drv, driver with its clocked output stage | 241.2 | reported |
+| gl_rx, StrongArm receiver with trim loads | 192.6 | <= 60, unmet |
+| gl_clk, receiver clock gate and buffer | 100.7 | reported |
+| gl_bias, precharge and keepers | 0.001 | reported |
+| clk_tx pin, driven by the chip's clock | 73.3 | reported |
+| clk_rx pin, driven by the chip's clock | 54.8 | reported |
+| gl_clk with the clk_rx pin | 155.5 | <= 40, unmet |
 
 The data's own work, the charge of one output's C_1 and coupled C_c on each data change, is about
 38 uW; the rest is switched every clock cycle whatever the data.
@@ -267,4 +271,8 @@ taken inside it. The late edge is the 800 ps latency row, not the data: latency 
 picosecond of late skew, and bench/linkmeas.py run again on the same records with its check
 instant moved by the skew finds every bit right up to +400 ps. Across both corners the link runs
 without errors for receiver clocks from 400 ps early (with no margin left at ss_cold) to on time.
+
+The project rows errors_skew and latency_skew hold the link at ss_cold with the receiver's clock
+80 ps late. The link gives 64 errors and 839.6 ps there (`signoff sim` on the tree of commit
+dad016c), so both rows are unmet and stand in signoff/pending.
 

@@ -346,6 +346,38 @@ claim either: it put the repeated wire at about 0.65 mW (an estimate) and the li
 plan's budget for the link. The gating row (energy_vs_repeated, at most half the repeated wire's
 power at tt) stands in signoff/pending.
 
+### The receiver and its clock take three to four times their budget
+Seen: the link benches print each analog block's supply power and the power to drive each clock pin
+over power_mw's 127 slots. The link bench at tt (`signoff sim signoff/gomlink.toml link --corner tt`
+on the tree of commit dad016c) gives the split below: gl_rx misses its row by 3.2 times and gl_clk
+with the clk_rx pin by 3.9 times.
+
+| consumer | power at tt (uW) | row |
+|---|---|---|
+| gl_drv | 241.2 | reported |
+| gl_rx | 192.6 | rx_power, <= 60 |
+| gl_clk | 100.7 | reported |
+| gl_bias | 0.001 | reported |
+| clk_tx pin (about 51 fF) | 73.3 | reported |
+| clk_rx pin (about 38 fF) | 54.8 | reported |
+| gl_clk with the clk_rx pin | 155.5 | clk_power, <= 40 |
+
+The four blocks add up to 534.53 uW against power_mw's 534.54 uW. bench/linkmeas.py fails a run in
+which they differ by more than 0.1%, because vdd feeds these blocks alone.
+Cause: as in the entry above, the StrongArm's nodes reset every cycle whatever the data, and gl_clk
+drives the drawn receiver's tail and reset gates. Fix: the receiver is being re-sized; rx_power and
+clk_power stand in signoff/pending until then.
+
+### Late receiver clock at ss_cold
+Seen: with the receiver's clock 80 ps late (skew_ps = 80) at ss_cold the link bench gives 839.6 ps of
+latency and 64 errors of 127 (`signoff sim signoff/gomlink.toml link --corner ss_cold --at
+skew_ps=80` on the tree of commit dad016c). The same skew at tt gives 741.3 ps and no error (the
+tt run of the entry above, which runs the rows' skew point too).
+Cause: latency grows by each picosecond of late skew, and at ss_cold the link has 38 ps of the 800 ps
+left (762 ps on time). The errors are the PRBS7's 64 transitions reaching rx_out after the 800 ps
+check instant; checked 880 ps after each launch, the same record has none. Fix: none yet;
+errors_skew and latency_skew stand in signoff/pending and need a faster receiver at ss_cold.
+
 ### The logic misses setup in the slow library
 Seen: the stock OpenROAD flow on gl_cal (flow/run.sh, 1 ns clock, slow and fast libraries, 5%
 derate) routes with no violation and meets hold (+0.017 ns) but ends at -0.044 ns of setup slack at
