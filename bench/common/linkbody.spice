@@ -32,10 +32,11 @@ xbr rst_n rstn_s vb 0 sg13g2_buf_1
 xbe en en_s vb 0 sg13g2_buf_1
 
 * clock pin currents
-* The charge that a clock buffer pushes into its pin is what a chip pays to drive that pin, so each
-* clock reaches its pin through a 0 V source on the bench side.
+* Each clock reaches its pin through a 0 V source on the bench side: the charge that the buffer
+* pushes into the pin is what a chip pays to drive it.
 vclk_tx clk_tx_buf clk_tx 0
 vclk_rx clk_rx_buf clk_rx 0
+
 * cal_en = 1 (search), trim_in = 0: tie cells, as on the die
 xcal1 cal_en vdd_d 0 sg13g2_tiehi
 xl clk_tx clk_rx d rst_n en cal_en 0 0 0 0 0 0 rx_out ready sat vdd vdd_d 0 gl_link
