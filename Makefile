@@ -15,7 +15,7 @@ include crossings/crossings.mk
 
 #----- while designing --------------------------------------------------------
 link: rtl layout
-	signoff sim $(CONFIG) link --corner tt
+	signoff sim $(CONFIG) link --corner tt --at skew_ps=0
 
 sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -6,22 +6,26 @@
 
 *----- StrongArm ---------------------------------------------------------------
 * inputs sit near vdd, so the pair has its whole gate drive; yp falls first when ip > in
-* tail: wider loaded clk_sa more than it gained at ss 0 C
-XM0   tail  clk_sa  vss   vss  sg13_lv_nmos  w=10u  l=0.13u  ng=6
-* input pair: sigma(dVt) about 3 mV a device from the kit's 3.9 mV*um
-XM1   xp    ip      tail  vss  sg13_lv_nmos  w=12u  l=0.13u  ng=6
-XM2   xn    in      tail  vss  sg13_lv_nmos  w=12u  l=0.13u  ng=6
-* regeneration
-XM3   yp    yn      xp    vss  sg13_lv_nmos  w=3.2u  l=0.13u  ng=2
-XM4   yn    yp      xn    vss  sg13_lv_nmos  w=3.2u  l=0.13u  ng=2
-XM5   yp    yn      vdd   vdd  sg13_lv_pmos  w=0.8u  l=0.13u  ng=1
-XM6   yn    yp      vdd   vdd  sg13_lv_pmos  w=0.8u  l=0.13u  ng=1
+* tail: 14 um, 3 ps faster at ss 0 C than 10 um; wider gained nothing
+XM0   tail  clk_sa  vss   vss  sg13_lv_nmos  w=14u   l=0.13u  ng=6
+* input pair: a quarter of the raw offset's variance at ss 85 C, so it keeps its size
+XM1   xp    ip      tail  vss  sg13_lv_nmos  w=12u   l=0.13u  ng=6
+XM2   xn    in      tail  vss  sg13_lv_nmos  w=12u   l=0.13u  ng=6
+* regeneration: the NMOS pair set two thirds of the raw offset's variance at 0.13 um; 0.18 um takes
+* the offset's sigma at ss 85 C from 6.5 to 4.7 mV and costs no delay
+XM3   yp    yn      xp    vss  sg13_lv_nmos  w=4.4u  l=0.18u  ng=2
+XM4   yn    yp      xn    vss  sg13_lv_nmos  w=4.4u  l=0.18u  ng=2
+* cross PMOS: the flip point's dependence on the last decision at ff 85 C falls as they widen
+* (0.4 um 3 mV, 1 um 1.25 mV); wider slows the decision at ss 0 C
+XM5   yp    yn      vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+XM6   yn    yp      vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 * output reset: wide, because its gate overlap lifts yp and yn above vdd as clk_sa rises, which
-* bought 15 ps of regeneration at ss 0 C over a 2.4 um device
-XM7   yp    clk_sa  vdd   vdd  sg13_lv_pmos  w=4.8u  l=0.13u  ng=2
-XM8   yn    clk_sa  vdd   vdd  sg13_lv_pmos  w=4.8u  l=0.13u  ng=2
+* gives the cross NMOS their gate drive sooner
+XM7   yp    clk_sa  vdd   vdd  sg13_lv_pmos  w=6.4u  l=0.13u  ng=2
+XM8   yn    clk_sa  vdd   vdd  sg13_lv_pmos  w=6.4u  l=0.13u  ng=2
 * internal-node reset: xp, xn, the trim loads that are on and the tail must be back at their rails
-* within the half period at ss 0 C, or each decision starts from the last one's leftovers
+* within the half period at ss 0 C, or each decision starts from the last one's leftovers; at 1.2 um
+* the loads that were on did not recharge and the range fell from 42 to 27 mV
 XM9   xp    clk_sa  vdd   vdd  sg13_lv_pmos  w=2.5u  l=0.13u  ng=2
 XM10  xn    clk_sa  vdd   vdd  sg13_lv_pmos  w=2.5u  l=0.13u  ng=2
 
@@ -30,14 +34,16 @@ XM10  xn    clk_sa  vdd   vdd  sg13_lv_pmos  w=2.5u  l=0.13u  ng=2
 * sources sit at vdd, so a drain at either rail changes that load little. A 1 reaches rx_out one
 * stage after yp falls, a 0 two stages after yn falls; the inverters trip high so that the second
 * stage starts early
+* the inverters' 2.5 um PMOS start the 0 path as soon as yn dips
 XO1   ypb     yp      vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
-XO2   ypb     yp      vdd  vdd  sg13_lv_pmos  w=1.6u  l=0.13u  ng=1
+XO2   ypb     yp      vdd  vdd  sg13_lv_pmos  w=2.5u  l=0.13u  ng=1
 XO3   ynb     yn      vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
-XO4   ynb     yn      vdd  vdd  sg13_lv_pmos  w=1.6u  l=0.13u  ng=1
-* set and reset of rx_out and its complement rb
-XO5   rx_out  yp      vdd  vdd  sg13_lv_pmos  w=2u  l=0.13u  ng=1
+XO4   ynb     yn      vdd  vdd  sg13_lv_pmos  w=2.5u  l=0.13u  ng=1
+* set and reset of rx_out and its complement rb: 1.5 um set PMOS, 13 ps faster at ss 0 C than 1 um;
+* a larger one loads yp and yn by an amount that depends on the last decision
+XO5   rx_out  yp      vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1
 XO6   rx_out  ynb     vss  vss  sg13_lv_nmos  w=1.6u  l=0.13u  ng=2
-XO7   rb      yn      vdd  vdd  sg13_lv_pmos  w=2u  l=0.13u  ng=1
+XO7   rb      yn      vdd  vdd  sg13_lv_pmos  w=1.5u  l=0.13u  ng=1
 XO8   rb      ypb     vss  vss  sg13_lv_nmos  w=1.6u  l=0.13u  ng=2
 * no dummies on yp and yn: a set PMOS has more gate capacitance while its drain sits at vdd, so after
 * a 1 the next 1 comes harder. Drawn, 0.3 um dummy PMOS with both ends on the other output added
@@ -160,159 +166,42 @@ XDhn5  ennh  anh     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 XDhn6  ennh  anh     vdd   vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
 
 *----- trim loads, ip side: raises the threshold when on -------------------
-* a unit is a PMOS switch and an NMOS gate capacitor, one instance a unit so that each draws its own
-* mismatch; PMOS because xp and xn start each decision at vdd, where an NMOS switch would be off. The
-* capacitor's 0.21 um length sets the half unit, a switch alone, near half a unit. Wider
-* units widen the range in clocked operation far less than they grow (0.15 um gives 32 mV at ss 0 C on
-* the drawn cell, 0.3 um 39.75 mV), and on the drawn cell 0.3 um units ended calibrations up to
-* 7.2 mV off
-* weight 1
-XSp0_0  xp  enp0  cp0_0  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp0_0  vss cp0_0  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-* weight 2
-XSp1_0  xp  enp1  cp1_0  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp1_0  vss cp1_0  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSp1_1  xp  enp1  cp1_1  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp1_1  vss cp1_1  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-* weight 4
-XSp2_0  xp  enp2  cp2_0  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp2_0  vss cp2_0  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSp2_1  xp  enp2  cp2_1  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp2_1  vss cp2_1  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSp2_2  xp  enp2  cp2_2  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp2_2  vss cp2_2  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSp2_3  xp  enp2  cp2_3  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp2_3  vss cp2_3  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-* weight 8
-XSp3_0  xp  enp3  cp3_0  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp3_0  vss cp3_0  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSp3_1  xp  enp3  cp3_1  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp3_1  vss cp3_1  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSp3_2  xp  enp3  cp3_2  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp3_2  vss cp3_2  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSp3_3  xp  enp3  cp3_3  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp3_3  vss cp3_3  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSp3_4  xp  enp3  cp3_4  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp3_4  vss cp3_4  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSp3_5  xp  enp3  cp3_5  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp3_5  vss cp3_5  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSp3_6  xp  enp3  cp3_6  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp3_6  vss cp3_6  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSp3_7  xp  enp3  cp3_7  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp3_7  vss cp3_7  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
+* Weight K is a PMOS switch K x 0.15 um wide in series with an NMOS gate capacitor of K x 0.15 by
+* 0.26 um, one device each, so that xp carries one drain a weight. PMOS because xp and xn start each
+* decision at vdd, where an NMOS switch would be off. The capacitor's 0.26 um length gives 45 mV of
+* range at ss 0 C with the half unit, a switch alone, at about half a step
+XSp0  xp  enp0  cp0  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
+XCp0  vss  cp0  vss  vss  sg13_lv_nmos  w=0.15u  l=0.26u  ng=1
+XSp1  xp  enp1  cp1  vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
+XCp1  vss  cp1  vss  vss  sg13_lv_nmos  w=0.3u  l=0.26u  ng=1
+XSp2  xp  enp2  cp2  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XCp2  vss  cp2  vss  vss  sg13_lv_nmos  w=0.6u  l=0.26u  ng=1
+XSp3  xp  enp3  cp3  vdd  sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
+XCp3  vss  cp3  vss  vss  sg13_lv_nmos  w=1.2u  l=0.26u  ng=1
+XSp4  xp  enp4  cp4  vdd  sg13_lv_pmos  w=2.4u  l=0.13u  ng=1
+XCp4  vss  cp4  vss  vss  sg13_lv_nmos  w=2.4u  l=0.26u  ng=1
 * weight 1/2: the switch alone, its far diffusion left open
-XSph   xp  enph  cph  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-* weight 16
-XSp4_0  xp  enp4  cp4_0  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp4_0  vss cp4_0  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSp4_1  xp  enp4  cp4_1  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp4_1  vss cp4_1  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSp4_2  xp  enp4  cp4_2  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp4_2  vss cp4_2  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSp4_3  xp  enp4  cp4_3  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp4_3  vss cp4_3  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSp4_4  xp  enp4  cp4_4  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp4_4  vss cp4_4  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSp4_5  xp  enp4  cp4_5  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp4_5  vss cp4_5  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSp4_6  xp  enp4  cp4_6  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp4_6  vss cp4_6  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSp4_7  xp  enp4  cp4_7  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp4_7  vss cp4_7  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSp4_8  xp  enp4  cp4_8  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp4_8  vss cp4_8  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSp4_9  xp  enp4  cp4_9  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp4_9  vss cp4_9  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSp4_10 xp  enp4  cp4_10 vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp4_10 vss cp4_10 vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSp4_11 xp  enp4  cp4_11 vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp4_11 vss cp4_11 vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSp4_12 xp  enp4  cp4_12 vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp4_12 vss cp4_12 vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSp4_13 xp  enp4  cp4_13 vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp4_13 vss cp4_13 vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSp4_14 xp  enp4  cp4_14 vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp4_14 vss cp4_14 vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSp4_15 xp  enp4  cp4_15 vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp4_15 vss cp4_15 vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
+XSph  xp  enph  cph  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
 
 *----- trim loads, in side: lowers the threshold when on -------------------
-* weight 1
-XSn0_0  xn  enn0  cn0_0  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn0_0  vss cn0_0  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-* weight 2
-XSn1_0  xn  enn1  cn1_0  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn1_0  vss cn1_0  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSn1_1  xn  enn1  cn1_1  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn1_1  vss cn1_1  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-* weight 4
-XSn2_0  xn  enn2  cn2_0  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn2_0  vss cn2_0  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSn2_1  xn  enn2  cn2_1  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn2_1  vss cn2_1  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSn2_2  xn  enn2  cn2_2  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn2_2  vss cn2_2  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSn2_3  xn  enn2  cn2_3  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn2_3  vss cn2_3  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-* weight 8
-XSn3_0  xn  enn3  cn3_0  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn3_0  vss cn3_0  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSn3_1  xn  enn3  cn3_1  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn3_1  vss cn3_1  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSn3_2  xn  enn3  cn3_2  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn3_2  vss cn3_2  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSn3_3  xn  enn3  cn3_3  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn3_3  vss cn3_3  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSn3_4  xn  enn3  cn3_4  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn3_4  vss cn3_4  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSn3_5  xn  enn3  cn3_5  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn3_5  vss cn3_5  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSn3_6  xn  enn3  cn3_6  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn3_6  vss cn3_6  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSn3_7  xn  enn3  cn3_7  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn3_7  vss cn3_7  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
+XSn0  xn  enn0  cn0  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
+XCn0  vss  cn0  vss  vss  sg13_lv_nmos  w=0.15u  l=0.26u  ng=1
+XSn1  xn  enn1  cn1  vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
+XCn1  vss  cn1  vss  vss  sg13_lv_nmos  w=0.3u  l=0.26u  ng=1
+XSn2  xn  enn2  cn2  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
+XCn2  vss  cn2  vss  vss  sg13_lv_nmos  w=0.6u  l=0.26u  ng=1
+XSn3  xn  enn3  cn3  vdd  sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
+XCn3  vss  cn3  vss  vss  sg13_lv_nmos  w=1.2u  l=0.26u  ng=1
+XSn4  xn  enn4  cn4  vdd  sg13_lv_pmos  w=2.4u  l=0.13u  ng=1
+XCn4  vss  cn4  vss  vss  sg13_lv_nmos  w=2.4u  l=0.26u  ng=1
 * weight 1/2: the switch alone, its far diffusion left open
-XSnh   xn  ennh  cnh  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-* weight 16
-XSn4_0  xn  enn4  cn4_0  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn4_0  vss cn4_0  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSn4_1  xn  enn4  cn4_1  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn4_1  vss cn4_1  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSn4_2  xn  enn4  cn4_2  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn4_2  vss cn4_2  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSn4_3  xn  enn4  cn4_3  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn4_3  vss cn4_3  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSn4_4  xn  enn4  cn4_4  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn4_4  vss cn4_4  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSn4_5  xn  enn4  cn4_5  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn4_5  vss cn4_5  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSn4_6  xn  enn4  cn4_6  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn4_6  vss cn4_6  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSn4_7  xn  enn4  cn4_7  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn4_7  vss cn4_7  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSn4_8  xn  enn4  cn4_8  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn4_8  vss cn4_8  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSn4_9  xn  enn4  cn4_9  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn4_9  vss cn4_9  vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSn4_10 xn  enn4  cn4_10 vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn4_10 vss cn4_10 vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSn4_11 xn  enn4  cn4_11 vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn4_11 vss cn4_11 vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSn4_12 xn  enn4  cn4_12 vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn4_12 vss cn4_12 vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSn4_13 xn  enn4  cn4_13 vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn4_13 vss cn4_13 vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSn4_14 xn  enn4  cn4_14 vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn4_14 vss cn4_14 vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-XSn4_15 xn  enn4  cn4_15 vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn4_15 vss cn4_15 vss  vss  sg13_lv_nmos  w=0.15u  l=0.21u  ng=1
-
+XSnh  xn  ennh  cnh  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
 
 *----- estimated wire loads ----------------------------------------------------
 * Metal1 at 0.16 um or Metal2 at 0.20 um with a neighbour at twice the minimum space, about
 * 0.18 fF/um (the kit's Magic extraction coefficients); lengths from the floor plan, in um. The LVS
-* reference is this netlist without them (make layout). The drawn cell extracts to far more on yp, yn,
-* xp, xn and rx_out (8.3, 19 and 5.1 fF)
+* reference is this netlist without them (make layout); the drawn cell must stay within 5 fF on xp
+* and xn and 3 fF on yp and yn
 cw_xp    xp      vss  {20*cwire*wire_cscale}
 cw_xn    xn      vss  {20*cwire*wire_cscale}
 cw_yp    yp      vss  {15*cwire*wire_cscale}
