@@ -6,9 +6,10 @@
 
 *----- StrongArm ---------------------------------------------------------------
 * inputs sit near vdd, so the pair has its whole gate drive; yp falls first when ip > in
-* tail: 14 um, 3 ps faster at ss 0 C than 10 um; wider gained nothing
-XM0   tail  clk_sa  vss   vss  sg13_lv_nmos  w=14u   l=0.13u  ng=6
-* input pair: a quarter of the raw offset's variance at ss 85 C, so it keeps its size
+* tail: 10 um; 14 um was 3 ps faster at ss 0 C for 6 fF more on clk_sa
+XM0   tail  clk_sa  vss   vss  sg13_lv_nmos  w=10u   l=0.13u  ng=6
+* input pair: a quarter of the raw offset's variance at ss 85 C; at 8 um xp and xn shrank so far
+* that a step at ff 85 C reached 4.1 mV and the half unit 0.61 of a step
 XM1   xp    ip      tail  vss  sg13_lv_nmos  w=12u   l=0.13u  ng=6
 XM2   xn    in      tail  vss  sg13_lv_nmos  w=12u   l=0.13u  ng=6
 * regeneration: the NMOS pair set two thirds of the raw offset's variance at 0.13 um; 0.18 um takes
@@ -21,8 +22,8 @@ XM5   yp    yn      vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 XM6   yn    yp      vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 * output reset: wide, because its gate overlap lifts yp and yn above vdd as clk_sa rises, which
 * gives the cross NMOS their gate drive sooner
-XM7   yp    clk_sa  vdd   vdd  sg13_lv_pmos  w=6.4u  l=0.13u  ng=2
-XM8   yn    clk_sa  vdd   vdd  sg13_lv_pmos  w=6.4u  l=0.13u  ng=2
+XM7   yp    clk_sa  vdd   vdd  sg13_lv_pmos  w=4.8u  l=0.13u  ng=2
+XM8   yn    clk_sa  vdd   vdd  sg13_lv_pmos  w=4.8u  l=0.13u  ng=2
 * internal-node reset: xp, xn, the trim loads that are on and the tail must be back at their rails
 * within the half period at ss 0 C, or each decision starts from the last one's leftovers; at 1.2 um
 * the loads that were on did not recharge and the range fell from 42 to 27 mV
@@ -166,34 +167,34 @@ XDhn5  ennh  anh     vss   vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 XDhn6  ennh  anh     vdd   vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
 
 *----- trim loads, ip side: raises the threshold when on -------------------
-* Weight K is a PMOS switch K x 0.15 um wide in series with an NMOS gate capacitor of K x 0.15 by
-* 0.26 um, one device each, so that xp carries one drain a weight. PMOS because xp and xn start each
-* decision at vdd, where an NMOS switch would be off. The capacitor's 0.26 um length gives 45 mV of
-* range at ss 0 C with the half unit, a switch alone, at about half a step
+* Weight K is a PMOS switch of K fingers 0.15 um wide in series with an NMOS gate capacitor of K
+* fingers 0.15 by 0.26 um, so that every finger scales with its weight and xp carries one device a
+* weight. PMOS because xp and xn start each decision at vdd, where an NMOS switch would be off. The
+* capacitor's 0.26 um length puts the half unit, a switch alone, at 0.47 to 0.50 of a step
 XSp0  xp  enp0  cp0  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
 XCp0  vss  cp0  vss  vss  sg13_lv_nmos  w=0.15u  l=0.26u  ng=1
-XSp1  xp  enp1  cp1  vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
-XCp1  vss  cp1  vss  vss  sg13_lv_nmos  w=0.3u  l=0.26u  ng=1
-XSp2  xp  enp2  cp2  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
-XCp2  vss  cp2  vss  vss  sg13_lv_nmos  w=0.6u  l=0.26u  ng=1
-XSp3  xp  enp3  cp3  vdd  sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
-XCp3  vss  cp3  vss  vss  sg13_lv_nmos  w=1.2u  l=0.26u  ng=1
-XSp4  xp  enp4  cp4  vdd  sg13_lv_pmos  w=2.4u  l=0.13u  ng=1
-XCp4  vss  cp4  vss  vss  sg13_lv_nmos  w=2.4u  l=0.26u  ng=1
+XSp1  xp  enp1  cp1  vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=2
+XCp1  vss  cp1  vss  vss  sg13_lv_nmos  w=0.3u  l=0.26u  ng=2
+XSp2  xp  enp2  cp2  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=4
+XCp2  vss  cp2  vss  vss  sg13_lv_nmos  w=0.6u  l=0.26u  ng=4
+XSp3  xp  enp3  cp3  vdd  sg13_lv_pmos  w=1.2u  l=0.13u  ng=8
+XCp3  vss  cp3  vss  vss  sg13_lv_nmos  w=1.2u  l=0.26u  ng=8
+XSp4  xp  enp4  cp4  vdd  sg13_lv_pmos  w=2.4u  l=0.13u  ng=16
+XCp4  vss  cp4  vss  vss  sg13_lv_nmos  w=2.4u  l=0.26u  ng=16
 * weight 1/2: the switch alone, its far diffusion left open
 XSph  xp  enph  cph  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
 
 *----- trim loads, in side: lowers the threshold when on -------------------
 XSn0  xn  enn0  cn0  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
 XCn0  vss  cn0  vss  vss  sg13_lv_nmos  w=0.15u  l=0.26u  ng=1
-XSn1  xn  enn1  cn1  vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=1
-XCn1  vss  cn1  vss  vss  sg13_lv_nmos  w=0.3u  l=0.26u  ng=1
-XSn2  xn  enn2  cn2  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
-XCn2  vss  cn2  vss  vss  sg13_lv_nmos  w=0.6u  l=0.26u  ng=1
-XSn3  xn  enn3  cn3  vdd  sg13_lv_pmos  w=1.2u  l=0.13u  ng=1
-XCn3  vss  cn3  vss  vss  sg13_lv_nmos  w=1.2u  l=0.26u  ng=1
-XSn4  xn  enn4  cn4  vdd  sg13_lv_pmos  w=2.4u  l=0.13u  ng=1
-XCn4  vss  cn4  vss  vss  sg13_lv_nmos  w=2.4u  l=0.26u  ng=1
+XSn1  xn  enn1  cn1  vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=2
+XCn1  vss  cn1  vss  vss  sg13_lv_nmos  w=0.3u  l=0.26u  ng=2
+XSn2  xn  enn2  cn2  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=4
+XCn2  vss  cn2  vss  vss  sg13_lv_nmos  w=0.6u  l=0.26u  ng=4
+XSn3  xn  enn3  cn3  vdd  sg13_lv_pmos  w=1.2u  l=0.13u  ng=8
+XCn3  vss  cn3  vss  vss  sg13_lv_nmos  w=1.2u  l=0.26u  ng=8
+XSn4  xn  enn4  cn4  vdd  sg13_lv_pmos  w=2.4u  l=0.13u  ng=16
+XCn4  vss  cn4  vss  vss  sg13_lv_nmos  w=2.4u  l=0.26u  ng=16
 * weight 1/2: the switch alone, its far diffusion left open
 XSnh  xn  ennh  cnh  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
 
