@@ -1,7 +1,8 @@
 """bench/model/run.py's measurements against synthetic records with known answers.
 
 Edges are exponentials v = a + (b - a)(1 - e^(-(t - t0)/tau)) sampled every 0.1 ps, so the 50% and
-90% crossings are t0 + tau ln 2 and t0 + tau ln 10 to within the interpolation error.
+90% crossings are t0 + tau ln 2 and t0 + tau ln 10 to within the interpolation error. The receiver's
+flip points come from tests/cases/receiver_flips.log, in the form receiver.sp prints them.
 """
 import importlib.util
 import math
@@ -11,6 +12,7 @@ import unittest
 from pathlib import Path
 
 SCRIPT = Path(__file__).resolve().parent.parent / "bench" / "model" / "run.py"
+FLIPS = Path(__file__).resolve().parent / "cases" / "receiver_flips.log"
 _spec = importlib.util.spec_from_file_location("model_run", SCRIPT)
 run = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(run)
@@ -167,6 +169,75 @@ class Records(unittest.TestCase):
         path = self.write("sample 0 1e-3\nwave 0 1 1\n")
         with self.assertRaises(run.Bad):
             run.read_model_log(path, 2)
+
+
+class Receiver(unittest.TestCase):
+    def setUp(self):
+        self.text = FLIPS.read_text()
+
+    def edit(self, old, new):
+        self.assertIn(old, self.text)
+        return self.text.replace(old, new)
+
+    def test_known_step_and_hysteresis(self):
+        # middles 61.5 and -61 mV at full scale; -1.375 after a 1 and -2.125 mV after a 0 at code 0
+        lsb, hysteresis, threshold = run.receiver_figures(run.read_flips(self.text))
+        self.assertAlmostEqual(lsb, 0.1225 / 62, delta=1e-9)
+        self.assertAlmostEqual(hysteresis, -0.75e-3, delta=1e-9)
+        self.assertAlmostEqual(threshold, -1.75e-3, delta=1e-9)
+
+    def test_hysteresis_takes_its_sign_from_the_last_decision(self):
+        text = self.edit("flip 0 1 -0.0015 -0.00125", "flip 0 1 -0.00275 -0.0025")
+        self.assertAlmostEqual(run.receiver_figures(run.read_flips(text))[1], 0.5e-3, delta=1e-9)
+
+    def test_missing_flip_point_fails(self):
+        with self.assertRaises(run.Bad):
+            run.read_flips(self.edit("flip 31 1 -0.0625 -0.0595 -0.192 0\n", ""))
+
+    def test_garbled_flip_point_fails(self):
+        with self.assertRaises(run.Bad):
+            run.read_flips(self.edit("flip 0 0 -0.00225 -0.002 ", "flip 0 0 -0.00225 nan "))
+
+    def test_repeated_flip_point_fails(self):
+        with self.assertRaises(run.Bad):
+            run.read_flips(self.text + "flip 0 1 -0.0015 -0.00125 -0.008 0.008\n")
+
+    def test_flip_point_at_the_end_of_its_search_fails(self):
+        with self.assertRaises(run.Bad):
+            run.read_flips(self.edit("flip 63 1 0.06 0.063 0 0.192", "flip 63 1 0.189 0.192 0 0.192"))
+
+    def test_trim_of_the_wrong_sign_fails(self):
+        text = self.edit("flip 63 1 0.06 0.063 0 0.192", "flip 63 1 -0.065 -0.062 -0.192 0")
+        text = text.replace("flip 31 1 -0.0625 -0.0595 -0.192 0", "flip 31 1 0.0595 0.0625 0 0.192")
+        with self.assertRaises(run.Bad):
+            run.receiver_figures(run.read_flips(text))
+
+    def test_wide_bracket_fails(self):
+        text = self.edit("flip 0 0 -0.00225 -0.002 ", "flip 0 0 -0.003 -0.002 ")
+        with self.assertRaises(run.Bad):
+            run.receiver_figures(run.read_flips(text))
+
+
+class Logs(unittest.TestCase):
+    def run_echo(self, line, allowed):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        where = folder.name
+        return run.run(["printf", "%s\\n", line], os.path.join(where, "echo.log"), where, allowed)
+
+    def test_icarus_note_passes(self):
+        line = "rtl/gl_cal.sv:106: sorry: constant selects in always_* processes are not fully supported"
+        self.assertIn("sorry", self.run_echo(line, run.ICARUS_NOTE))
+
+    def test_other_sorry_fails(self):
+        with self.assertRaises(run.Bad):
+            self.run_echo("rtl/gl_cal.sv:12: sorry: Unsupported construct", run.ICARUS_NOTE)
+
+    def test_calibration_lines_pass_and_an_error_fails(self):
+        self.run_echo("point -62.50 mV trim 31 sat 1 error 0.250 LSB", run.SWEEP_POINT)
+        self.run_echo("worst_error_lsb = 0.500", run.SWEEP_POINT)
+        with self.assertRaises(run.Bad):
+            self.run_echo("ERROR: sweep_tb.sv:40: no such module", run.SWEEP_POINT)
 
 
 if __name__ == "__main__":

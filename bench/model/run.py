@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 #------------------------------------------------------------------------------
-# run.py   Model bench: block parameters, channel run, model run
+# run.py   Model bench: block parameters, receiver, channel and model runs
 #------------------------------------------------------------------------------
-"""Model bench at one corner: block parameters and a channel run on transistors, then the model.
+"""Model bench at one corner: block parameters, the receiver's step and hysteresis and a channel run
+on transistors, then the model and a calibration on the receiver model.
 
 Definitions (vdd = $SIGNOFF_VDD, th = vdd/2, T = 1 ns, crossings interpolated linearly):
 - t_drv: mean over both outputs and the launches that change the bit, from the clock pin's rising
@@ -16,6 +17,12 @@ Definitions (vdd = $SIGNOFF_VDD, th = vdd/2, T = 1 ns, crossings interpolated li
   over its settled change; the far end's settled change over 2 is its swing, held to
   V_s = vdd C_c/(C_c + C_w); its (t90 - t50)/ln 5 is its time constant, held to
   tau = R_d (C_1 + C_c) + R_w C_w/4.
+- Receiver, from flip points bisected in clocked operation (each the middle of its last bracket):
+  the step is the distance between the flip points after a 1 at codes 63 and 31 over 62 steps; the
+  hysteresis H is code 0's flip point after a 0 less that after a 1, the sign gl_rx_model takes.
+- cal_error_lsb: gl_cal around gl_rx_model with that step and H, woken once at each offset from -32
+  to +32 steps in quarter steps (bench/logic/sweep_tb.sv); the worst distance of the trimmed
+  threshold from its offset, in steps, over the offsets within full scale.
 
 Every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST and runs in $SIGNOFF_DIR, which also
 receives parameters.txt. Any failure to run, read or measure exits with status 1 and prints nothing on
@@ -24,6 +31,7 @@ stdout.
 import bisect
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -39,6 +47,16 @@ PERIOD = 1e-9
 FIRST_SLOT = 4.25e-9   # slot 0 leaves on the clock edge at 4.5 ns
 SLOTS = 16
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+# flip points of receiver.sp: (code, last decision)
+FLIPS = ((63, 1), (0, 1), (0, 0), (31, 1))
+PRECISION = 0.25e-3      # V, bound on the step's and the hysteresis's error
+SWEEP_STEPS = 32         # offsets of the calibration sweep each side, in steps, a quarter step apart
+# lines that name no failure: Icarus's note on each always_* process of gl_cal that it makes
+# sensitive to a whole vector, and the calibration's line for each offset
+ICARUS_NOTE = re.compile(r": sorry: constant selects in always_\* processes are not fully supported")
+SWEEP_POINT = re.compile(r"^(point -?[0-9.]+ mV trim [0-9]+ sat [01] error [0-9.]+ LSB"
+                         r"|worst_error_lsb = [0-9.]+)$")
 
 
 #----- records ------------------------------------------------------------------
@@ -170,8 +188,55 @@ def read_model_log(path, slots):
     return [samples[k] for k in range(slots)], wave
 
 
+#----- receiver -----------------------------------------------------------------
+def read_flips(text):
+    """Brackets of the flip points that receiver.sp prints as lines
+    'flip CODE LAST LO HI START STOP' (volts), keyed by (code, last decision)."""
+    flips = {}
+    for line in text.splitlines():
+        words = line.replace('"', " ").split()
+        if words[:1] != ["flip"]:
+            continue
+        values = [number(w) for w in words[1:]]
+        if len(values) != 6 or None in values:
+            raise Bad(f"receiver: garbled line: {line.strip()}")
+        key = (round(values[0]), round(values[1]))
+        if key not in FLIPS:
+            raise Bad(f"receiver: unexpected flip point: {line.strip()}")
+        if key in flips:
+            raise Bad(f"receiver: flip point at code {key[0]} after a {key[1]} printed twice")
+        lo, hi, start, stop = values[2:]
+        if not start <= lo < hi <= stop:
+            raise Bad(f"receiver: bracket outside its search: {line.strip()}")
+        if lo == start or hi == stop:
+            raise Bad(f"receiver: flip point at code {key[0]} after a {key[1]} at the end of its "
+                      f"search ({start:.4g} to {stop:.4g} V)")
+        flips[key] = (lo, hi)
+    missing = [f"code {c} after a {a}" for c, a in FLIPS if (c, a) not in flips]
+    if missing:
+        raise Bad(f"receiver: no flip point at {', '.join(missing)}")
+    return flips
+
+
+def receiver_figures(flips):
+    """Step, hysteresis and code 0's threshold (V) from read_flips' brackets."""
+    middle = {key: (lo + hi) / 2 for key, (lo, hi) in flips.items()}
+    width = {key: hi - lo for key, (lo, hi) in flips.items()}
+    lsb = (middle[63, 1] - middle[31, 1]) / 62
+    hysteresis = middle[0, 0] - middle[0, 1]
+    if lsb <= 0:
+        raise Bad(f"receiver: code 63 flips {-62e3 * lsb:.3f} mV below code 31")
+    lsb_error = (width[63, 1] + width[31, 1]) / (2 * 62)
+    hysteresis_error = (width[0, 0] + width[0, 1]) / 2
+    if max(lsb_error, hysteresis_error) > PRECISION * (1 + 1e-6):
+        raise Bad(f"receiver: brackets too wide (step within {1e3 * lsb_error:.3f} mV, hysteresis "
+                  f"within {1e3 * hysteresis_error:.3f} mV)")
+    return lsb, hysteresis, (middle[0, 0] + middle[0, 1]) / 2
+
+
 #----- runs ---------------------------------------------------------------------
-def run(command, log, where):
+def run(command, log, where, allowed=None):
+    """Runs command in where into log; a line naming an error fails it, unless allowed matches."""
     with open(log, "w") as f:
         result = subprocess.run(command, cwd=where, stdout=f, stderr=subprocess.STDOUT)
     with open(log, errors="replace") as f:
@@ -180,6 +245,8 @@ def run(command, log, where):
         raise Bad(f"{' '.join(command)} exited {result.returncode} (see {log})")
     for line in text.splitlines():
         lower = line.lower()
+        if allowed is not None and allowed.search(line):
+            continue
         if "error" in lower or "fatal" in lower or "sorry" in lower:
             raise Bad(f"{log}: {line.strip()}")
     return text
@@ -231,6 +298,10 @@ def main():
     C_c, C_1, C_w, R_w = passive["c_c"], passive["c_1"], passive["c_w"], passive["r_w"]
     R_d = tau_d / (C_1 + C_c)
 
+    # receiver step and hysteresis
+    text = run(["ngspice", "-b", os.path.join(BENCH, "receiver.sp")], os.path.join(where, "receiver.log"), where)
+    rx_lsb, rx_hysteresis, rx_threshold = receiver_figures(read_flips(text))
+
     # transistor channel
     run(["ngspice", "-b", os.path.join(BENCH, "channel.sp")], os.path.join(where, "channel.log"), where)
     needed = ("time", "clk_tx", "clk_sa", "ip", "in", "out_p", "out_n", "d")
@@ -250,6 +321,19 @@ def main():
     run(["vvp", "-n", "model_tb.vvp"], os.path.join(where, "model_run.log"), where)
     model, wave = read_model_log(os.path.join(where, "model_run.log"), SLOTS)
 
+    # calibration on the receiver model
+    lsb_mv, hysteresis_mv = 1e3 * rx_lsb, 1e3 * rx_hysteresis
+    top = "sweep_tb"
+    command = ["iverilog", "-g2012", "-Wno-timescale", "-o", "cal_tb.vvp",
+               f"-P{top}.LSB={lsb_mv:.6f}", f"-P{top}.H={hysteresis_mv:.6f}",
+               f"-P{top}.V_FROM={-SWEEP_STEPS * lsb_mv:.6f}", f"-P{top}.V_STEP={lsb_mv / 4:.6f}",
+               f"-P{top}.POINTS={8 * SWEEP_STEPS + 1}"]
+    command += [os.path.join(ROOT, "bench", "logic", f"{top}.sv"),
+                os.path.join(ROOT, "model", "gl_rx_model.sv"), os.path.join(ROOT, "rtl", "gl_cal.sv")]
+    run(command, os.path.join(where, "cal_compile.log"), where, ICARUS_NOTE)
+    text = run(["vvp", "-n", "cal_tb.vvp"], os.path.join(where, "cal_run.log"), where, SWEEP_POINT)
+    cal = printed_values(text, ("worst_error_lsb",))
+
     # figures
     swing_transistor = sum(abs(v) for v in transistor) / SLOTS
     swing_model = sum(abs(v) for v in model) / SLOTS
@@ -261,7 +345,8 @@ def main():
         for name, value in list(parameters.items()) + [
                 ("tau_d", tau_d), ("V_s", V_s), ("tau", tau), ("tau_model", tau_model),
                 ("settled_swing", settled), ("swing_transistor", swing_transistor),
-                ("swing_model", swing_model)]:
+                ("swing_model", swing_model), ("rx_lsb", rx_lsb), ("rx_hysteresis", rx_hysteresis),
+                ("rx_threshold", rx_threshold)]:
             f.write(f"{name:18s} {value:.6e}\n")
         f.write("slot  bit  transistor_mv  model_mv\n")
         for k in range(SLOTS):
@@ -275,6 +360,10 @@ def main():
     print(f"divider_error_pct = {100 * abs(settled - V_s) / V_s:.3f}")
     # model against R_d (C_1 + C_c) + R_w C_w/4
     print(f"tau_error_pct = {100 * abs(tau_model - tau) / tau:.3f}")
+    # receiver, measured for the model, and the calibration on the model
+    print(f"rx_lsb_mv = {lsb_mv:.4f}")
+    print(f"rx_hysteresis_mv = {hysteresis_mv:.4f}")
+    print(f"cal_error_lsb = {cal['worst_error_lsb']:.3f}")
 
 
 if __name__ == "__main__":
