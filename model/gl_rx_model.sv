@@ -31,7 +31,7 @@ module gl_rx_model #(
       M     = trim[4:0];
       shift = s * (M - trim_h / 2.0) * LSB;
 
-      // hysteresis: the last decision pulls the threshold towards itself
+      // hysteresis: the last decision moves the threshold by H/2, towards itself for H > 0
       v_th  = shift + (d ? -H / 2.0 : H / 2.0);
 
       d     = (v_in + V_os > v_th);

@@ -13,6 +13,8 @@ module gl_cal_tb;
   localparam int  READY_LIMIT = 100;         // cycles from en
   localparam int  SHOWN       = 40;          // failure messages printed
 
+  // fixed receiver figures from trimrange at tt and ss_cold; the model bench measures its own at
+  // each corner
   localparam real LSB_TT      = 1.96;        // mV
   localparam real H_TT        = 0.75;
   localparam real LSB_SS      = 1.11;

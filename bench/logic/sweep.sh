@@ -7,7 +7,8 @@ cd "$(dirname "$0")/../.."
 out=build/logic
 mkdir -p "$out"
 
-# receiver figures from trimrange on the extracted receiver
+# fixed receiver figures from trimrange on the extracted receiver; the model bench measures its own
+# at each corner
 for corner in tt ss_cold; do
   if [ "$corner" = tt ]; then
     flags="-Psweep_tb.LSB=1.96 -Psweep_tb.H=0.75"
