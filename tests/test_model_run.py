@@ -192,7 +192,7 @@ class Receiver(unittest.TestCase):
 
     def test_missing_flip_point_fails(self):
         with self.assertRaises(run.Bad):
-            run.read_flips(self.edit("flip 31 1 -0.0625 -0.0595 -0.192 0\n", ""))
+            run.read_flips(self.edit("flip 31 1 -0.0625 -0.0595 -0.256 0\n", ""))
 
     def test_garbled_flip_point_fails(self):
         with self.assertRaises(run.Bad):
@@ -200,15 +200,15 @@ class Receiver(unittest.TestCase):
 
     def test_repeated_flip_point_fails(self):
         with self.assertRaises(run.Bad):
-            run.read_flips(self.text + "flip 0 1 -0.0015 -0.00125 -0.008 0.008\n")
+            run.read_flips(self.text + "flip 0 1 -0.0015 -0.00125 -0.016 0.016\n")
 
     def test_flip_point_at_the_end_of_its_search_fails(self):
         with self.assertRaises(run.Bad):
-            run.read_flips(self.edit("flip 63 1 0.06 0.063 0 0.192", "flip 63 1 0.189 0.192 0 0.192"))
+            run.read_flips(self.edit("flip 63 1 0.06 0.063 0 0.256", "flip 63 1 0.254 0.256 0 0.256"))
 
     def test_trim_of_the_wrong_sign_fails(self):
-        text = self.edit("flip 63 1 0.06 0.063 0 0.192", "flip 63 1 -0.065 -0.062 -0.192 0")
-        text = text.replace("flip 31 1 -0.0625 -0.0595 -0.192 0", "flip 31 1 0.0595 0.0625 0 0.192")
+        text = self.edit("flip 63 1 0.06 0.063 0 0.256", "flip 63 1 -0.065 -0.062 -0.256 0")
+        text = text.replace("flip 31 1 -0.0625 -0.0595 -0.256 0", "flip 31 1 0.0595 0.0625 0 0.256")
         with self.assertRaises(run.Bad):
             run.receiver_figures(run.read_flips(text))
 

@@ -70,9 +70,9 @@ xbo    rxo_b  rx_out  vb  0  sg13g2_buf_1
 set num_threads=1
 
 *----- searches ----------------------------------------------------------------
-* k = 0 to 3: code 63 after a 1, code 0 after a 1 and after a 0, code 31 after a 1 (V). Six
-* halvings leave 3 mV at full scale, the step within 0.05 mV, and 0.25 mV at code 0. The forcing
-* must exceed half the widest search
+* k = 0 to 3: code 63 after a 1, code 0 after a 1 and after a 0, code 31 after a 1 (V). Seven
+* halvings leave 2 mV at full scale, which puts the step within 0.04 mV, and 0.25 mV at code 0. The
+* forcing must exceed half the widest search
 set sources = ( vt63 vu1 vu0 vt31 )
 let code = vector(4)
 let after = vector(4)
@@ -87,12 +87,12 @@ let after[1] = 1
 let after[2] = 0
 let after[3] = 1
 let start[0] = 0
-let stop[0] = 0.192
-let start[1] = -0.008
-let stop[1] = 0.008
-let start[2] = -0.008
-let stop[2] = 0.008
-let start[3] = -0.192
+let stop[0] = 0.256
+let start[1] = -0.016
+let stop[1] = 0.016
+let start[2] = -0.016
+let stop[2] = 0.016
+let start[3] = -0.256
 let stop[3] = 0
 let lo = start
 let hi = stop
@@ -102,7 +102,7 @@ let hi = stop
 * or 0) that misses its rail is printed as an error, which fails the bench. A test decision (role 2)
 * near its flip point may still be resolving when read, and counts by the half-supply level
 set roles = ( 1 2 1 2 0 2 1 2 )
-repeat 6
+repeat 7
   foreach k 0 1 2 3
     let mid = (lo[$k] + hi[$k]) / 2
     set midv = "$&mid"
