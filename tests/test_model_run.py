@@ -180,14 +180,14 @@ class Receiver(unittest.TestCase):
         return self.text.replace(old, new)
 
     def test_known_step_and_hysteresis(self):
-        # middles 61.5 and -61 mV at full scale; -1.375 after a 1 and -2.125 mV after a 0 at code 0
+        # middles 61.5 and -61 mV at full scale; -1.375 after a 1 and -2.125 mV after a 0 at code 32
         lsb, hysteresis, threshold = run.receiver_figures(run.read_flips(self.text))
         self.assertAlmostEqual(lsb, 0.1225 / 62, delta=1e-9)
         self.assertAlmostEqual(hysteresis, -0.75e-3, delta=1e-9)
         self.assertAlmostEqual(threshold, -1.75e-3, delta=1e-9)
 
     def test_hysteresis_takes_its_sign_from_the_last_decision(self):
-        text = self.edit("flip 0 1 -0.0015 -0.00125", "flip 0 1 -0.00275 -0.0025")
+        text = self.edit("flip 32 1 -0.0015 -0.00125", "flip 32 1 -0.00275 -0.0025")
         self.assertAlmostEqual(run.receiver_figures(run.read_flips(text))[1], 0.5e-3, delta=1e-9)
 
     def test_missing_flip_point_fails(self):
@@ -196,11 +196,11 @@ class Receiver(unittest.TestCase):
 
     def test_garbled_flip_point_fails(self):
         with self.assertRaises(run.Bad):
-            run.read_flips(self.edit("flip 0 0 -0.00225 -0.002 ", "flip 0 0 -0.00225 nan "))
+            run.read_flips(self.edit("flip 32 0 -0.00225 -0.002 ", "flip 32 0 -0.00225 nan "))
 
     def test_repeated_flip_point_fails(self):
         with self.assertRaises(run.Bad):
-            run.read_flips(self.text + "flip 0 1 -0.0015 -0.00125 -0.016 0.016\n")
+            run.read_flips(self.text + "flip 32 1 -0.0015 -0.00125 -0.016 0.016\n")
 
     def test_flip_point_at_the_end_of_its_search_fails(self):
         with self.assertRaises(run.Bad):
@@ -213,7 +213,7 @@ class Receiver(unittest.TestCase):
             run.receiver_figures(run.read_flips(text))
 
     def test_wide_bracket_fails(self):
-        text = self.edit("flip 0 0 -0.00225 -0.002 ", "flip 0 0 -0.003 -0.002 ")
+        text = self.edit("flip 32 0 -0.00225 -0.002 ", "flip 32 0 -0.003 -0.002 ")
         with self.assertRaises(run.Bad):
             run.receiver_figures(run.read_flips(text))
 

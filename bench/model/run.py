@@ -19,7 +19,8 @@ Definitions (vdd = $SIGNOFF_VDD, th = vdd/2, T = 1 ns, crossings interpolated li
   tau = R_d (C_1 + C_c) + R_w C_w/4.
 - Receiver, from flip points bisected in clocked operation (each the middle of its last bracket):
   the step is the distance between the flip points after a 1 at codes 63 and 31 over 62 steps; the
-  hysteresis H is code 0's flip point after a 0 less that after a 1, the sign gl_rx_model takes.
+  hysteresis H is the flip point after a 0 less that after a 1 at code 32 (magnitude 0, no trim
+  load on, as at code 0), the sign gl_rx_model takes.
 - cal_error_lsb: gl_cal around gl_rx_model with that step and H, woken once at each offset from -32
   to +32 steps in quarter steps (bench/logic/sweep_tb.sv); the worst distance of the trimmed
   threshold from its offset, in steps, over the offsets within full scale.
@@ -49,7 +50,7 @@ SLOTS = 16
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 # flip points of receiver.sp: (code, last decision)
-FLIPS = ((63, 1), (0, 1), (0, 0), (31, 1))
+FLIPS = ((63, 1), (32, 1), (32, 0), (31, 1))
 PRECISION = 0.25e-3      # V, bound on the step's and the hysteresis's error
 SWEEP_STEPS = 32         # offsets of the calibration sweep each side, in steps, a quarter step apart
 # lines that name no failure: Icarus's note on each always_* process of gl_cal that it makes
@@ -219,19 +220,19 @@ def read_flips(text):
 
 
 def receiver_figures(flips):
-    """Step, hysteresis and code 0's threshold (V) from read_flips' brackets."""
+    """Step, hysteresis and the threshold at magnitude 0 (V) from read_flips' brackets."""
     middle = {key: (lo + hi) / 2 for key, (lo, hi) in flips.items()}
     width = {key: hi - lo for key, (lo, hi) in flips.items()}
     lsb = (middle[63, 1] - middle[31, 1]) / 62
-    hysteresis = middle[0, 0] - middle[0, 1]
+    hysteresis = middle[32, 0] - middle[32, 1]
     if lsb <= 0:
         raise Bad(f"receiver: code 63 flips {-62e3 * lsb:.3f} mV below code 31")
     lsb_error = (width[63, 1] + width[31, 1]) / (2 * 62)
-    hysteresis_error = (width[0, 0] + width[0, 1]) / 2
+    hysteresis_error = (width[32, 0] + width[32, 1]) / 2
     if max(lsb_error, hysteresis_error) > PRECISION * (1 + 1e-6):
         raise Bad(f"receiver: brackets too wide (step within {1e3 * lsb_error:.3f} mV, hysteresis "
                   f"within {1e3 * hysteresis_error:.3f} mV)")
-    return lsb, hysteresis, (middle[0, 0] + middle[0, 1]) / 2
+    return lsb, hysteresis, (middle[32, 0] + middle[32, 1]) / 2
 
 
 #----- runs ---------------------------------------------------------------------
