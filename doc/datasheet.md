@@ -138,9 +138,10 @@ near end follows v_B(t) = V_s + (V_B0 - V_s) e^(-t/tau) and the far end V_s (1 -
 V_s = VDD C_c/(C_c + C_w), tau = R_d (C_1 + C_c) + R_w C_w/4 and V_B0 = VDD C_c/(C_c + C_w/2), and
 the responses of successive launches add. model/gl_rx_model.sv models the receiver's decision with
 its offset, trim (sign, code times LSB, the half unit) and hysteresis. The model bench
-(bench/model/run.py) measures the parameters from the blocks' netlists at each corner, runs a 21.5 ns
-transistor channel with 16 bits, runs the model in Icarus on the same bits and compares the two on
-the swing at the sampling instant. The parameters below were measured in the CI run of commit 2cbf6ff.
+(bench/model/run.py) measures the parameters from the blocks' netlists at each corner, including the
+receiver's step and hysteresis, runs a 21.5 ns transistor channel with 16 bits, runs the model in
+Icarus on the same bits and compares the two on the swing at the sampling instant. The parameters
+below were measured in the CI run of commit 2cbf6ff.
 
 | corner | t_drv (ps) | R_d (ohm) | C_1 (fF) | C_c (fF) | R_w (ohm) | C_w (fF) | V_s (mV) | tau (ps) |
 |---|---|---|---|---|---|---|---|---|
@@ -163,6 +164,30 @@ near-end peak over its settled swing.
 | settled far-end swing against the divider (%) | <= 5 | 0 | 0 | 0 | 0 |
 | far-end time constant against its formula (%) | <= 10 | 0 | 0 | 0 | 0 |
 
+The receiver's step and hysteresis are bisected in clocked operation at 1 GHz
+(bench/model/receiver.sp), with gl_rx, gl_clk, gl_bias, the pitchforks and the pair held as in the
+trim benches and the control pins driven from the bench. An offset source in series with ip sets
+each test decision, and a forced decision comes before each test. At codes 63 and 31 the flip point
+after a 1 is found, each code from its own operating point, and at code 32 (magnitude 0, no trim load
+on, as at code 0) the flip points after a 1 and after a 0. Seven pairs of transients leave the
+full-scale flip points within 2 mV, so the step within 0.04 mV, and those at magnitude 0 within
+0.25 mV. The step is the full-scale distance over 62 steps. The hysteresis is the flip point after a
+0 less that after a 1, the sign that gl_rx_model takes: a negative value means that a decision makes
+the next one of the same value harder. gl_cal is then woken around gl_rx_model with these figures at
+257 offsets from -32 to +32 steps, and the worst distance of the trimmed threshold from its offset
+within full scale is reported.
+
+The receiver figures below come from `signoff sim signoff/gomlink.toml model` at each corner on
+commit 2aa3363; ss_hot was not run. trimrange's step from the CI run of commit 2cbf6ff is given for
+comparison (it takes the mean of both flip points at each full-scale code).
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| receiver step for the model (mV) | reported | 1.968 | 1.097 | 2.839 |
+| trimrange's step (mV) | reported | 1.95 | 1.11 | 2.86 |
+| hysteresis at magnitude 0 for the model (mV) | reported | -0.75 | 2.0 | -0.25 |
+| calibration on the model, worst error (LSB) | reported | 0.50 | 1.25 | 0.50 |
+
 The far-end differential voltage of the transistor channel at tt over the 16-bit pattern is drawn
 below with the model's far-end waveform over it and its value at each sampling instant (model bench,
 CI run of commit 2cbf6ff).
@@ -174,9 +199,9 @@ CI run of commit 2cbf6ff).
 gl_cal is checked by a self-checking testbench around the receiver model in Icarus
 (bench/logic/gl_cal_tb.sv): offsets of both signs across and beyond the trim range, two wakes in a
 row, en dropped in every state, rst_n during the search, cal_en = 0 with a given trim_in, and the
-output sequence of every wake against the state table. It runs with the step and hysteresis measured
-at tt (1.96 and 0.75 mV) and reports a group at the ss_cold figures (1.11 and 2.0 mV) without
-counting it. The flow row runs the stock OpenROAD flow on the ihp-sg13g2 platform with a 1 ns clock,
+output sequence of every wake against the state table. It keeps fixed receiver figures, the step and
+hysteresis that trimrange measured at tt (1.96 and 0.75 mV), and reports a group at the ss_cold
+figures (1.11 and 2.0 mV) without counting it. The flow row runs the stock OpenROAD flow on the ihp-sg13g2 platform with a 1 ns clock,
 the slow and fast libraries and a 5% derate (flow/run.sh); cmp is constrained to 0.30 ns after the
 clock's falling edge, the receiver's 233 ps at ss_hot plus margin. The figures below are from the CI
 run of commit 2cbf6ff.

@@ -484,6 +484,21 @@ vntol gave nothing, trapezoidal integration 17%. Fix: only the measured nodes ar
 at 1e-3, CI runs the corners in parallel, and xtrtol (the entry on XSPICE above) brought a run to
 about 2 minutes, until it was dropped again for the calibrations' sake.
 
+### The model bench's flip points moved with the time step and the trim's history
+Seen: the first receiver deck of the model bench (bench/model/receiver.sp), with three codes in one
+transient at ngspice's default trtol of 7, read code 0's flip points at tt 2 and 3 mV below
+trimrange's, and 1.75 mV of hysteresis against 0.75 mV. At ss_cold, with the codes in the order 63, 0,
+31, the forced 1 just after the in-side loads were switched on read 0. With code 63 switched on
+1.5 ns before its test, its flip point after a 1 lay at 28 to 30 mV (30 to 32 mV with the sign set
+4 ns earlier), against 32 to 34 mV from its operating point. Cause: the flip points are not
+converged in time step at trtol 7; against trtol 1, which XSPICE sets in the trim benches, trtol 2
+and 3 and trtol 7 with a 10 ps step limit moved them by 0.25 to 0.75 mV. The trim loads switched on
+at ss_cold had not settled 1.5 ns later; the mechanism was not examined. Fix: trtol=1 in the deck,
+which gives trimrange's flip points at code 0 at tt (-1.375 and -2.125 mV) and takes about twice as
+long a transient. Each full-scale code starts from its own operating point, and magnitude 0 follows
+code 63 as code 32, which only switches loads off. Note that gl_cal's magnitude search also decides
+1.5 cycles after each trim change; how much of cal10_error at ss_cold this explains was not examined.
+
 ## Crossings
 
 Each block's shortest bench was run once at the crossings of the specification's ranges, outside CI:
@@ -511,7 +526,8 @@ gl_rx's schematic, passed: trim range 46.5 to 104.5 mV, hysteresis 0.19 to 0.66 
 
 `make logic-sweep` wakes gl_cal around the receiver model (model/gl_rx_model.sv) once for every offset
 of a fine sweep, in Icarus, with the step and hysteresis that trimrange measured on the extracted
-receiver at two corners. The worst error is the final threshold's distance from the offset, in
+receiver at two corners. These are fixed figures; the model bench measures the step and hysteresis
+at its own corner and runs the same sweep with them, in quarter steps (datasheet, section 7). The worst error is the final threshold's distance from the offset, in
 steps, over the offsets within full scale. Run on the tree of commit 70d18a6 with the logic bench
 added, 18 s.
 
@@ -572,3 +588,9 @@ whole run by about 10%.
 The CI run of commit 99fddd2 (placement density 0.50 in the flow) passed (rc 0): every row at the
 same figure but the logic's setup slack, now +0.009 ns and met, all planted faults caught (243 s),
 `make test` 1899 s (31 min 39 s, 211.0 CPU-minutes), 1 min 39 s over the 30-minute aim.
+The model bench's receiver deck on commit 2aa3363 (seven pairs of transients of 6.5 and 2.5 ns at
+trtol 1) took 38.5 to 43.1 s a corner at one thread in `signoff sim` at tt, ss_cold and ff_hot, on the
+shared machine (load average 2 to 6), and the calibration on the model about 1.5 s. The whole bench
+took 71 to 77 s there, against 27 to 29 s in the CI run of commit 448590b. The planted fault
+wire_n_width reruns the model bench at every corner, so CI runs the deck eight times. It has not
+been run in CI yet.
