@@ -200,7 +200,7 @@ class Receiver(unittest.TestCase):
 
     def test_repeated_flip_point_fails(self):
         with self.assertRaises(run.Bad):
-            run.read_flips(self.text + "flip 32 1 -0.0015 -0.00125 -0.016 0.016\n")
+            run.read_flips(self.text + "flip 32 1 -0.0015 -0.00125 -0.032 0.032\n")
 
     def test_flip_point_at_the_end_of_its_search_fails(self):
         with self.assertRaises(run.Bad):

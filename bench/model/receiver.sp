@@ -75,9 +75,11 @@ set vhv = "$&vh"
 destroy all
 
 *----- searches ----------------------------------------------------------------
-* k = 0 to 3: code 63 after a 1, code 32 after a 1 and after a 0, code 31 after a 1 (V). Seven
-* halvings leave 2 mV at full scale, which puts the step within 0.04 mV, and 0.25 mV at code 32. The
-* forcing must exceed half the widest search
+* k = 0 to 3: code 63 after a 1, code 32 after a 1 and after a 0, code 31 after a 1 (V). Eight
+* halvings leave 1 mV at full scale, which puts the step within 0.02 mV, and 0.25 mV at code 32. The
+* forcing must exceed half the widest search. The planted fault wire_n_width, an n wire of ten times
+* the resistance, moves code 32's flip points to -15 to -22.5 mV over the corners, inside its search,
+* so that the model's swing and not the search catches it
 let code = vector(4)
 let after = vector(4)
 let start = vector(4)
@@ -92,10 +94,10 @@ let after[2] = 0
 let after[3] = 1
 let start[0] = 0
 let stop[0] = 0.256
-let start[1] = -0.016
-let stop[1] = 0.016
-let start[2] = -0.016
-let stop[2] = 0.016
+let start[1] = -0.032
+let stop[1] = 0.032
+let start[2] = -0.032
+let stop[2] = 0.032
 let start[3] = -0.256
 let stop[3] = 0
 let lo = start
@@ -107,7 +109,7 @@ let hi = stop
 * printed as an error, which fails the bench. A test decision (role 2) near its flip point may still
 * be resolving when read, and counts by the half-supply level
 set roles = ( 1 2 1 2 0 2 1 2 )
-repeat 7
+repeat 8
   let mid = (lo[1] + hi[1]) / 2
   set midv = "$&mid"
   alter vu1 dc = $midv
