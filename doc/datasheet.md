@@ -169,8 +169,8 @@ The receiver's step and hysteresis are bisected in clocked operation at 1 GHz
 trim benches and the control pins driven from the bench. An offset source in series with ip sets
 each test decision, and a forced decision comes before each test. At codes 63 and 31 the flip point
 after a 1 is found, each code from its own operating point, and at code 32 (magnitude 0, no trim load
-on, as at code 0) the flip points after a 1 and after a 0. Seven pairs of transients leave the
-full-scale flip points within 2 mV, so the step within 0.04 mV, and those at magnitude 0 within
+on, as at code 0) the flip points after a 1 and after a 0. Eight pairs of transients leave the
+full-scale flip points within 1 mV, so the step within 0.02 mV, and those at magnitude 0 within
 0.25 mV. The step is the full-scale distance over 62 steps. The hysteresis is the flip point after a
 0 less that after a 1, the sign that gl_rx_model takes: a negative value means that a decision makes
 the next one of the same value harder. gl_cal is then woken around gl_rx_model with these figures at
@@ -178,15 +178,16 @@ the next one of the same value harder. gl_cal is then woken around gl_rx_model w
 within full scale is reported.
 
 The receiver figures below come from `signoff sim signoff/gomlink.toml model` at each corner on
-commit 2aa3363; ss_hot was not run. trimrange's step from the CI run of commit 2cbf6ff is given for
-comparison (it takes the mean of both flip points at each full-scale code).
+commit de64d43, in which the model's four rows above printed the same figures as in the CI run of
+commit 2cbf6ff. trimrange's step from that CI run is given for comparison (it takes the mean of both
+flip points at each full-scale code).
 
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| receiver step for the model (mV) | reported | 1.968 | 1.097 | 2.839 |
-| trimrange's step (mV) | reported | 1.95 | 1.11 | 2.86 |
-| hysteresis at magnitude 0 for the model (mV) | reported | -0.75 | 2.0 | -0.25 |
-| calibration on the model, worst error (LSB) | reported | 0.50 | 1.25 | 0.50 |
+| row | limit | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| receiver step for the model (mV) | reported | 1.952 | 1.194 | 1.097 | 2.855 |
+| trimrange's step (mV) | reported | 1.95 | 1.20 | 1.11 | 2.86 |
+| hysteresis at magnitude 0 for the model (mV) | reported | -0.75 | 0.5 | 2.0 | -0.25 |
+| calibration on the model, worst error (LSB) | reported | 0.50 | 0.50 | 1.25 | 0.50 |
 
 The far-end differential voltage of the transistor channel at tt over the 16-bit pattern is drawn
 below with the model's far-end waveform over it and its value at each sampling instant (model bench,

@@ -498,6 +498,10 @@ which gives trimrange's flip points at code 0 at tt (-1.375 and -2.125 mV) and t
 long a transient. Each full-scale code starts from its own operating point, and magnitude 0 follows
 code 63 as code 32, which only switches loads off. Note that gl_cal's magnitude search also decides
 1.5 cycles after each trim change; how much of cal10_error at ss_cold this explains was not examined.
+Later, with code 32 searched over +-16 mV, the planted fault wire_n_width stopped the model bench
+instead of failing its swing row: the n wire's tenfold resistance puts code 32's flip points at -15
+to -22.5 mV over the corners. The search now spans +-32 mV with one more halving, and the fault
+misses model_swing by figure at every corner (30 to 72%, `signoff sim` on a patched tree).
 
 ## Crossings
 
@@ -588,9 +592,9 @@ whole run by about 10%.
 The CI run of commit 99fddd2 (placement density 0.50 in the flow) passed (rc 0): every row at the
 same figure but the logic's setup slack, now +0.009 ns and met, all planted faults caught (243 s),
 `make test` 1899 s (31 min 39 s, 211.0 CPU-minutes), 1 min 39 s over the 30-minute aim.
-The model bench's receiver deck on commit 2aa3363 (seven pairs of transients of 6.5 and 2.5 ns at
-trtol 1) took 38.5 to 43.1 s a corner at one thread in `signoff sim` at tt, ss_cold and ff_hot, on the
-shared machine (load average 2 to 6), and the calibration on the model about 1.5 s. The whole bench
-took 71 to 77 s there, against 27 to 29 s in the CI run of commit 448590b. The planted fault
+The model bench's receiver deck on commit de64d43 (eight pairs of transients of 6.5 and 2.5 ns at
+trtol 1) took 41.5 to 48.0 s a corner at one thread in `signoff sim` at the four corners, on the
+shared machine (load average 2.5 to 5), and the calibration on the model about 1.3 s. The whole bench
+took 72 to 80 s there, against 27 to 29 s in the CI run of commit 448590b. The planted fault
 wire_n_width reruns the model bench at every corner, so CI runs the deck eight times. It has not
 been run in CI yet.
