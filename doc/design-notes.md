@@ -346,6 +346,57 @@ claim either: it put the repeated wire at about 0.65 mW (an estimate) and the li
 plan's budget for the link. The gating row (energy_vs_repeated, at most half the repeated wire's
 power at tt) stands in signoff/pending.
 
+### The receiver was sized for its raw offset, not for its trim
+Seen: the drawn receiver of commit b5ed9b4 missed its trim range at ss (34 mV), its hysteresis at
+ss_cold (1.8 LSB), cal10_error at ss and rx_delay, and took 193 uW with 101 uW in gl_clk and 55 uW
+into the clk_rx pin at tt. Its 12 um input pair had been sized as if the receiver were untrimmed.
+Run: the raw offset split by device group, on gl_rx's schematic of commit b5ed9b4 at ss_hot, the 16
+fixed seeds of the trim bench, each group alone with mismatch (the kit's mm_ok = 0 on every other
+device), the flip points bisected at code 0 in clocked operation as in bench/trim.sp (`signoff sim`
+of a scratch configuration, 16 samples a group).
+
+| device group | sigma of the raw offset (mV) |
+|---|---|
+| all | 6.55 |
+| cross NMOS XM3, XM4 (3.2/0.13 um) | 5.28 |
+| input pair XM1, XM2 (12/0.13 um) | 3.19 |
+| reset PMOS XM7 to XM10 | 1.61 |
+| output latch XO1 to XO16 | 0.28 |
+| cross PMOS XM5, XM6 | 0.20 |
+| trim units | 0.14 |
+| decode, gl_bias | no variation over the 16 samples |
+
+The squares add to 40.8 mV2 against 42.9 for all devices together. The cross NMOS set two thirds of
+the variance: during integration they carry the discharge of yp and yn, so their mismatch reaches the
+input divided only by the integration's gain. Fix: XM3 and XM4 at 0.18 um (4.4 um wide), which
+brought the sigma at ss_hot to 4.73 mV with no loss of delay (rx bench at ss_cold, 180 against
+179 ps); the pair keeps its size.
+Attempts toward the receiver's 60 uW and gl_clk's 40 uW budgets, each on the schematic with its
+estimated wire loads (trimrange, rx and a power bench of gl_rx and gl_clk clocked at 1 GHz with the
+data alternating every cycle, `signoff sim` of a scratch configuration):
+
+| receiver | gl_rx at tt (uW) | hysteresis at ss_cold (mV) | range at ss_cold (mV) | clk_sa to rx_out at ss_cold (ps) |
+|---|---|---|---|---|
+| tail 4, pair 4, cross 1.6/0.8 um, resets 1.6 and 1.0 um, NMOS varactor trim | 112 | 4.5 | 45.6 | 254 |
+| the same with the cross NMOS at 3.2 um | 117 | 2.5 | 42.3 | 240 |
+| the same with the cross NMOS at 4.0/0.2 um | 114 | 1.0 | 40.3 | 265 |
+| the same with the output latch halved | 101 | 3.5 | 45.9 | 260 |
+| tail 8, pair 8, resets 3.2 and 1.6 um | 152 | 1.0 | 39.4 | 205 |
+| tail 10, pair 12 (the core of b5ed9b4), one device a trim weight | 154 | 0.75 | 43.4 | 194 |
+| the same with a 14 um tail, 6.4 um output reset, x resets at 1.2 um | 168 | 0.5 | 26.6 | 187 |
+| chosen: tail 10, pair 12, cross 4.4/0.18 and 1.0 um, output latch for ss_cold | 164 | 0.5 | 47.9 | 186 |
+
+The small receivers stall at ss_cold: at 1.08 V and 0 C the cross-coupled pair's metastable point
+sits near both thresholds, so a decision near the threshold is still unresolved at the end of the
+evaluation phase when the nodes are small against the output latch's gates; the hysteresis and the
+delay both miss. An x reset of 1.2 um leaves the trim loads that are on short of vdd at the next
+decision, and the range collapses (D1). NMOS varactors on xp (gate on xp, diffusions on the enable
+line) need no switch, but their depletion capacitance loads xp when off and diluted the range.
+The receiver's 60 uW is therefore not reached: xp and xn alone take 2 x 29 fF x 1.44 V2 at 1 GHz,
+over 80 uW, at the size that holds the rows at ss_cold. gl_clk's NOR takes its wide PMOS on the static
+enable input and a narrow one on clk: 40 and 14 um instead of 18 and 18 um are 15 ps faster at ss_cold
+and put 22% less charge into the clock pin; gl_clk with its pin still takes 126 uW at tt against 40.
+
 ### The receiver and its clock take three to four times their budget
 Seen: the link benches print each analog block's supply power and the power to drive each clock pin
 over power_mw's 127 slots. The link bench at tt (`signoff sim signoff/gomlink.toml link --corner tt`
