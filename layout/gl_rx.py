@@ -5,65 +5,38 @@ import os
 import re
 import pya
 
-OUTPUT = "build/layout/gl_rx.gds"
+SCHEMATIC = "ip/gl_rx.spice"
+OUTPUT    = "build/layout/gl_rx.gds"
 
-#----- device sizes, as in ip/gl_rx.spice --------------------------------------
-# kind, w (um), l (um), ng
-SIZES = {
-    "XM0":  ("nmos", 10,   0.13, 6),
-    "XM1":  ("nmos", 12,   0.13, 6),
-    "XM2":  ("nmos", 12,   0.13, 6),
-    "XM3":  ("nmos", 3.2,  0.13, 2),
-    "XM4":  ("nmos", 3.2,  0.13, 2),
-    "XM5":  ("pmos", 0.8,  0.13, 1),
-    "XM6":  ("pmos", 0.8,  0.13, 1),
-    "XM7":  ("pmos", 4.8,  0.13, 2),
-    "XM8":  ("pmos", 4.8,  0.13, 2),
-    "XM9":  ("pmos", 2.5,  0.13, 2),
-    "XM10": ("pmos", 2.5,  0.13, 2),
-    "XO1":  ("nmos", 0.3,  0.13, 1),
-    "XO2":  ("pmos", 1.6,  0.13, 1),
-    "XO3":  ("nmos", 0.3,  0.13, 1),
-    "XO4":  ("pmos", 1.6,  0.13, 1),
-    "XO5":  ("pmos", 2,    0.13, 1),
-    "XO6":  ("nmos", 1.6,  0.13, 2),
-    "XO7":  ("pmos", 2,    0.13, 1),
-    "XO8":  ("nmos", 1.6,  0.13, 2),
-    "XO9":  ("nmos", 0.15, 0.5,  1),
-    "XO10": ("pmos", 0.15, 0.5,  1),
-    "XO11": ("nmos", 0.15, 0.5,  1),
-    "XO12": ("pmos", 0.15, 0.5,  1),
-    "XO13": ("nmos", 0.3,  0.13, 1),
-    "XO14": ("pmos", 0.3,  0.13, 1),
-    "XO15": ("nmos", 0.3,  0.13, 1),
-    "XO16": ("pmos", 0.3,  0.13, 1),
-    "inverter_n": ("nmos", 0.6,  0.13, 1),      # XD1..XD4, XDki1/2, XDhi1/2
-    "inverter_p": ("pmos", 1.2,  0.13, 1),
-    "nor_n":      ("nmos", 0.3,  0.13, 1),      # XDk[pn]1..4
-    "nor_p":      ("pmos", 0.6,  0.13, 1),
-    "driver_n":   ("nmos", 0.3,  0.13, 1),      # XDk[pn]5/6
-    "driver_p":   ("pmos", 0.6,  0.13, 1),
-    "switch":     ("pmos", 0.15, 0.13, 1),      # trim unit
-    "capacitor":  ("nmos", 0.15, 0.21, 1),
-}
+#----- device sizes from the schematic -----------------------------------------
+# name: kind, w (um), l (um), ng
+SIZES = {}
+for line in open(SCHEMATIC):
+    fields = line.split()
+    if fields and fields[0][0] == "X" and len(fields) > 6:
+        values = dict(f.split("=") for f in fields[6:] if "=" in f)
+        SIZES[fields[0]] = (fields[5].split("_")[-1], float(values["w"].rstrip("u")),
+                            float(values["l"].rstrip("u")), int(values["ng"]))
 
 # matched pairs, drawn in halves
 HALVES = ("XM1", "XM2", "XM3", "XM4")
+BITS   = (0, 1, 2, 3, 4, "h")
 
 #----- pitches and clearances (um) ---------------------------------------------
-TRACK       = 0.48      # Metal2 track pitch: via pads of two nets one track apart clear Metal1
-CLEAR       = 0.33      # device edge to the nearest track
-GAP         = 0.24      # Activ to Activ in a row
-AXIS_GAP    = 0.15      # half the gap at the axis
-CROSS_GAP   = 0.25      # the same for the cross-coupled pairs and the PMOS row
-CONFLICT    = 0.40      # Metal1 stubs closer than this in x must not overlap in y
-PAD         = 0.30      # poly contact pad
-STRIP       = 0.16
-VIA_LONG    = 0.29      # via pad along its wire
-VIA_SHORT   = 0.21      # Metal1 via pad across
-WIRE        = 0.20      # Metal2 and Metal3 width
-UNIT_RISE   = 1.15      # trim capacitor above its switch
-COLUMN      = 1.05      # decode and latch column
+TRACK      = 0.48      # Metal2 track pitch: via pads of two nets one track apart clear Metal1
+CLEAR      = 0.33      # device edge to the nearest track
+GAP        = 0.24      # Activ to Activ in a row
+AXIS_GAP   = 0.15      # half the gap at the axis
+CROSS_GAP  = 0.215     # the same for the cross-coupled pairs
+PMOS_GAP   = 0.25      # and for the PMOS row
+CONFLICT   = 0.39      # Metal1 stubs closer than this in x must not overlap in y
+PAD        = 0.30      # poly contact pad
+STRIP      = 0.16
+VIA_LONG   = 0.29      # via pad along its wire
+VIA_SHORT  = 0.21      # Metal1 via pad across
+WIRE       = 0.20      # Metal2 and Metal3 width
+UNIT_RISE  = 1.15      # trim capacitor above its switch
+COLUMN     = 1.05      # decode and latch column
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -97,7 +70,7 @@ def centred(layer, x, y, width, height):
 
 
 #----- kit devices -------------------------------------------------------------
-# one PCell variant, own frame
+# one PCell variant in its own frame
 class Shape:
 
     def __init__(self, cell, tie=False):
@@ -151,9 +124,10 @@ class Pin:
         self.x, self.y, self.net, self.direction = snap(x), y, net, direction
 
 
+# A device in a tier. Each strip and the gate pad name a net and a direction:
+# 'u' or 'd' leads it into the channel above or below, an upper-case gate side
+# is a pad that no channel reaches, None leaves a strip alone.
 class Device:
-    """One PCell in a tier, strips and gate pad in its own frame. Direction 'u'
-    or 'd' leads a terminal into the channel above or below."""
 
     def __init__(self, tier, name, kind, size, x, strips, gate=None, mirror=False, dy=0.0):
         self.tier, self.name, self.kind, self.size = tier, name, kind, size
@@ -180,8 +154,8 @@ class Device:
     def right(self):
         return self.x + self.shape.width
 
+    # gate contact centre, own frame
     def pad(self):
-        """Gate contact centre; an upper-case side is a pad no channel reaches."""
         net, side, where = self.gate
         strips = self.shape.strips
         if where == "L":
@@ -226,6 +200,7 @@ class Device:
                                       pya.DTrans(rotation, pya.DVector(shift, self.layout_y(0)))))
         if not self.gate:
             return
+
         # poly bar out to the contact
         pad_x, pad_y = self.pad()
         fingers = self.shape.fingers
@@ -240,7 +215,7 @@ class Device:
         centred(METAL1, self.layout_x(pad_x), self.layout_y(pad_y), STRIP, 0.26)
 
 
-# mirror image, nets swapped
+# mirror image about x = 0, nets swapped
 def twin(device, name):
     strips = [(swap(net), direction) for net, direction in device.strips]
     gate = (swap(device.gate[0]),) + tuple(device.gate[1:]) if device.gate else None
@@ -274,7 +249,7 @@ APART = {frozenset(pair) for pair in (("rx_out", "rb"), ("yp", "ypb"), ("yn", "y
                                       ("yp", "rx_out"), ("yn", "rx_out"), ("yp", "rb"),
                                       ("yn", "rb"))}
 APART |= {frozenset((f"en{side}{bit}", f"x{side}#{row}{'L' if side == 'p' else 'R'}"))
-          for side in "pn" for bit in "01234h" for row in "AB"}
+          for side in "pn" for bit in BITS for row in "AB"}
 
 
 class Tier:
@@ -307,7 +282,7 @@ class Channel:
         nets = {}
         for pin in self.pins():
             nets.setdefault(pin.net, []).append(pin)
-        for net, xs in self.links.items():
+        for net in self.links:
             nets.setdefault(net, [])
 
         # placement check
@@ -412,9 +387,8 @@ class Channel:
 LINKS = []
 
 
+# stops: channels, or (channel, piece) pairs; edge runs the riser out for a port
 def link(net, x, channels, edge=None):
-    """Metal3 riser over the net's tracks in channels, each a channel or a
-    (channel, piece name) pair; edge 'top' or 'bottom' runs it out for a port."""
     stops = [c if isinstance(c, tuple) else (c, net) for c in channels]
     for channel, segment in stops:
         channel.links.setdefault(segment, []).append(snap(x))
@@ -446,10 +420,11 @@ def port(net, x, y, layer=METAL3):
 
 
 #----- floor plan --------------------------------------------------------------
-# Mirrored about x = 0, the ip half on the left; the trim rows beside the input
-# pair, decode below and latch above the StrongArm.
-TIERS = [Tier(name) for name in ("decode_n", "decode_p", "tail", "input_1", "input_2",
-                                 "cross_1", "cross_2", "pmos", "latch_n", "latch_p")]
+# Mirrored about x = 0, the ip half on the left. The trim weights stand beside
+# the input pair, the decode below the tail in two row pairs, the latch above.
+TIERS = [Tier(name) for name in ("decode_n1", "decode_p1", "decode_n2", "decode_p2", "tail",
+                                 "input_1", "input_2", "cross_1", "cross_2", "pmos",
+                                 "latch_n", "latch_p")]
 TIER = {t.name: t for t in TIERS}
 CHANNELS = [Channel(None, TIERS[0])] + [Channel(a, b) for a, b in zip(TIERS, TIERS[1:])] \
     + [Channel(TIERS[-1], None)]
@@ -496,18 +471,16 @@ matched("input_2", "XM2", "XM1", [("tail", "d"), ("xn", "u")] * 2, ("in", "d", 1
 
 # cross-coupled NMOS, drains and gates facing each other
 # The upper row's sources face up, so that the channel between the rows holds
-# only yp and yn. Straight, each half's two drain-to-gate straps ran 0.35 um
-# apart over the channel's height: 0.7 fF from yp to yn, which set most of the
-# hysteresis at ss 0 C. The lower gate is contacted outside the device and the
-# upper drain jogs out to it along the row (draw_jogs), so that the two straps
-# of a half stand 1 um apart.
+# only yp and yn. XM3's gate is contacted outside the device and the upper
+# drain jogs out to it along its row, so that the two straps of a half stand
+# 1 um apart: straight, they ran 0.35 um apart and set most of the hysteresis.
 matched("cross_1", "XM3", "XM4", [("xp", "d"), ("yp", "u")], ("yn", "u", "L"), gap=CROSS_GAP)
 matched("cross_2", "XM4", "XM3", [("yn", None), ("xn", "u")], ("yp", "d", 1), gap=CROSS_GAP)
 
 # PMOS reset and loads
 # XM5 and XM6 take their gates from above, so that yp and yn cross the axis
-# there with a vdd track between them; below, each stays on its own side.
-x = -CROSS_GAP - width("XM5")
+# there with a vdd track between them
+x = -PMOS_GAP - width("XM5")
 matched("pmos", "XM5", "XM6", [("yp", "d"), ("vdd", "d")], ("yn", "u", 1), x)
 x -= GAP + width("XM7")
 matched("pmos", "XM7", "XM8", [("vdd", "u"), ("yp", "d"), ("vdd", "u")], ("clk_sa", "d", 2), x)
@@ -516,110 +489,90 @@ matched("pmos", "XM9", "XM10", [("vdd", "u"), ("xp", "d"), ("vdd", "u")], ("clk_
 
 
 #----- trim loads --------------------------------------------------------------
-# A bit's units stand together rather than spread, so that its gate line stays
-# short: spread, the gate lines along xp and xn doubled their wiring.
-TRIM_START  = 4.2
-ORDER       = [1, 2, 2, 3, 3, 3, 3, 4, 4, 4, 4, 4, 4, 4, 4]
-UNIT_PITCH  = width("capacitor") + GAP
-# capacitor pad under switch drain
-UNIT_SHIFT  = (sum(variant(*size("switch")).strips[1][0::2])
-               - sum(variant(*size("capacitor")).strips[1][0::2])) / 2
+# Each weight is one switch and one capacitor, drawn on the in side and
+# mirrored. Row A at the foot of input_2 holds weight 4, row B at the top of
+# input_1 the rest; both face the channel between them, where xn is one track.
+TRIM_START = 4.4
+ROW_A      = (4,)
+ROW_B      = (3, 2, 1, 0, "h")
+PAD_INDEX  = {4: 3, 3: 1, 2: 3, 1: 1, 0: 1, "h": 1}
+STRAPS     = []
+RISER      = {}
 
 
-def trim_unit(tier, x, bit, index, switch_dy, facing, supply, row):
-    """In side unit at x; bit None draws a dummy pair, 'h' the half unit."""
+def weight(tier, x, bit, switch_dy, facing, row):
     away = "u" if facing == "d" else "d"
     rise = UNIT_RISE if facing == "d" else -UNIT_RISE
-    if bit is None:
-        switch = Device(tier, "dummy", *size("switch"), x, [(supply, facing)] * 2,
-                        (supply, facing, 0), dy=switch_dy)
-    else:
-        name = "h" if bit == "h" else f"{bit}_{index}"
-        # half unit turned round: its pad and bit 0's face each other
-        switch = Device(tier, f"XSn{name}", *size("switch"), x,
-                        [(f"xn#{row}R", facing), (f"cn{name}", None)], (f"enn{bit}", facing, 1),
-                        mirror=bit == "h", dy=switch_dy)
-    if bit is None or bit == "h":
-        capacitor = Device(tier, "dummy", *size("capacitor"), x + UNIT_SHIFT,
-                           [("vss#R", away)] * 2, ("vss#R", away, 0), dy=switch_dy + rise)
-    else:
-        capacitor = Device(tier, f"XCn{name}", *size("capacitor"), x + UNIT_SHIFT,
-                           [("vss#R", away)] * 2, (f"cn{name}", "D" if facing == "d" else "U", 1),
+    kind, w, l, ng = SIZES[f"XSn{bit}"]
+    if bit != "h":
+        # the capacitor is the wider, centred on its switch
+        x += (variant(*size(f"XCn{bit}")).width - variant(*size(f"XSn{bit}")).width) / 2
+    strips = [(f"xn#{row}R" if k % 2 == 0 else f"cn{bit}", facing if k % 2 == 0 else None)
+              for k in range(ng + 1)]
+    switch = Device(tier, f"XSn{bit}", kind, (w, l, ng), x, strips,
+                    (f"enn{bit}", facing, PAD_INDEX[bit]), dy=switch_dy)
+    devices = [switch]
+    if bit != "h":
+        kind, w, l, ng = SIZES[f"XCn{bit}"]
+        shape = variant(kind, (w, l, ng))
+        capacitor = Device(tier, f"XCn{bit}", kind, (w, l, ng),
+                           x + (switch.shape.width - shape.width) / 2,
+                           [("vss#R", away)] * (ng + 1), (f"cn{bit}", "D" if facing == "d" else "U", 1),
                            dy=switch_dy + rise)
-    return switch, capacitor
+        devices.append(capacitor)
+    pair = [(d, twin(d, d.name.replace("n", "p", 1))) for d in devices]
+    STRAPS.append([side for side in zip(*pair)])
+    RISER[bit] = switch.layout_x(switch.pad()[0])
+    return max(d.right for d in devices)
 
 
-def trim_row(tier_name, switch_dy, facing, first, row):
-    tier = TIER[tier_name]
-    bits = [None, first] + ORDER + [None]
-    counters = {}
-    x = TRIM_START
-    for position, bit in enumerate(bits):
-        index = counters.get(bit, 0)
-        counters[bit] = index + 1
-        supply = "vdd#innerR" if position == 0 else "vdd#outerR"
-        switch, capacitor = trim_unit(tier, x, bit, index, switch_dy, facing, supply, row)
-        twin(switch, switch.name.replace("XSn", "XSp"))
-        twin(capacitor, capacitor.name.replace("XCn", "XCp"))
-        if bit is not None:
-            gate_x = switch.layout_x(sum(switch.shape.fingers[0][0::2]) / 2)
-            GATE_X.setdefault(bit, []).append(gate_x)
-            PAD_X[bit] = switch.layout_x(switch.pad()[0])
-        if capacitor.gate[1] in "UD":
-            STRAPS.append((switch, capacitor))
-        elif bit == "h":
-            OPEN.append(switch)
-        x += UNIT_PITCH
-    return x
-
-
-STRAPS = []
-OPEN = []
-GATE_X = {}
-PAD_X = {}
-
-
+# the capacitor's gate bar over the switch's far strips, or Metal1 on an open drain
 def draw_straps():
-    for switch, capacitor in STRAPS:
-        _, pad_y = capacitor.pad()
-        strip = switch.shape.strips[1]
-        end = strip[3] if capacitor.dy > switch.dy else strip[1]
-        for x in (switch.strip_x(1), -switch.strip_x(1)):
-            rect(METAL1, x - STRIP / 2, switch.layout_y(end), x + STRIP / 2,
-                 capacitor.layout_y(pad_y))
-    # the half unit's open drain alone is under Metal1's minimum area
-    for switch in OPEN:
-        strip = switch.shape.strips[1]
-        if switch.gate[1] == "d":
-            y1, y2 = strip[1], strip[3] + 0.35
-        else:
-            y1, y2 = strip[1] - 0.35, strip[3]
-        for x in (switch.strip_x(1), -switch.strip_x(1)):
-            rect(METAL1, x - STRIP / 2, switch.layout_y(y1), x + STRIP / 2, switch.layout_y(y2))
+    for sides in STRAPS:
+        for parts in sides:
+            switch = parts[0]
+            far = switch.shape.strips[1]
+            if len(parts) == 1:
+                up = switch.gate[1] == "d"
+                y1, y2 = (far[1], far[3] + 0.35) if up else (far[1] - 0.35, far[3])
+                x = switch.strip_x(1)
+                rect(METAL1, x - STRIP / 2, switch.layout_y(y1), x + STRIP / 2,
+                     switch.layout_y(y2))
+                continue
+            capacitor = parts[1]
+            pad_x, pad_y = capacitor.pad()
+            bar_y = capacitor.layout_y(pad_y)
+            up = capacitor.dy > switch.dy
+            xs = [switch.strip_x(k) for k in range(1, len(switch.strips), 2)]
+            xs.append(capacitor.layout_x(pad_x))
+            rect(METAL1, min(xs) - STRIP / 2, bar_y - 0.13, max(xs) + STRIP / 2, bar_y + 0.13)
+            for k in range(1, len(switch.strips), 2):
+                strip = switch.shape.strips[k]
+                end = switch.layout_y(strip[3] if up else strip[1])
+                x = switch.strip_x(k)
+                rect(METAL1, x - STRIP / 2, end, x + STRIP / 2, bar_y)
 
 
-# rows at tier foot and top
-RISE_B = finger("XM1", halves=True) - finger("switch")
-end_a = trim_row("input_2", 0.0, "d", 0, "A")
-trim_row("input_1", RISE_B, "u", "h", "B")
-
-# gate line risers, bit 0 and half apart
-RISER = {bit: sorted(xs)[len(xs) // 2] for bit, xs in GATE_X.items() if bit in (2, 3, 4)}
-RISER[1] = PAD_X[1] + 0.35
-RISER[0] = PAD_X[0] + 0.35
-RISER["h"] = PAD_X["h"] - 0.6
+RISE_B = finger("XM1", halves=True) - variant("pmos", SIZES["XSn0"][1:]).height
+rows = []
+for tier_name, bits, switch_dy, facing, row in (("input_2", ROW_A, 0.0, "d", "A"),
+                                                ("input_1", ROW_B, RISE_B, "u", "B")):
+    x = TRIM_START
+    for bit in bits:
+        x = weight(TIER[tier_name], x, bit, switch_dy, facing, row) + GAP
+    rows.append(x)
+TRIM_END = max(rows)
 
 # row end taps
 for tier_name, tie_dy, well_dy, facing in (
         ("input_2", UNIT_RISE, 0.0, "d"),
         ("input_1", RISE_B - UNIT_RISE - 0.3, RISE_B - 0.3, "u")):
     away = "u" if facing == "d" else "d"
-    for x, segment in ((TRIM_START - 1.57, "vdd#innerR"), (end_a + 0.3, "vdd#outerR")):
+    for x, segment in ((TRIM_START - 1.57, "vdd#innerR"), (TRIM_END + 0.3, "vdd#outerR")):
         twin(Device(TIER[tier_name], "ntap", "ntap1", (), x, [(segment, facing)], dy=well_dy),
              "ntap")
-    tie = Device(TIER[tier_name], "ptap", "ptap1", (), end_a + 0.3, [("vss#R", away)],
-                 dy=tie_dy)
-    twin(tie, "ptap")
+    twin(Device(TIER[tier_name], "ptap", "ptap1", (), TRIM_END + 0.3, [("vss#R", away)],
+                dy=tie_dy), "ptap")
 
 # StrongArm taps
 for tier_name, x, kind, net, facing in (("tail", 2.3, "ptap1", "vss", "d"),
@@ -637,12 +590,19 @@ for side, net in ((-1, "xp"), (1, "xn")):
     tag = "L" if side < 0 else "R"
     link(net, side * 3.0, [(below("input_2"), f"{net}#B{tag}"), (below("input_2"), f"{net}#A{tag}"),
                            below("cross_1"), below("pmos")])
-# clk_sa risers clear of the xp and xn risers
 link("clk_sa", -4.5, [below("tail"), below("pmos")])
 link("clk_sa", 4.5, [below("tail"), below("pmos")])
 
 
 #----- output latch ------------------------------------------------------------
+# A well 3 um tall or more grows a buried layer 1 um inside its edge, which
+# must not meet a tie's own in a notch: ties are centred on their tier's well.
+def well_centre(tier):
+    ys = [d.dy + b[k] for d in tier.devices if d.kind == "pmos" for b in d.shape.nwell
+          for k in (1, 3)]
+    return (min(ys) + max(ys)) / 2
+
+
 # Each half holds the gates driven by one side, so that yp and ypb stay short.
 def gate_column(x, n_name, p_name, n_strips, p_strips, n_gate, p_gate, n_tier, p_tier,
                 n_size=None, p_size=None, p_x=None, mirror=False):
@@ -652,11 +612,10 @@ def gate_column(x, n_name, p_name, n_strips, p_strips, n_gate, p_gate, n_tier, p
     return n, p
 
 
-def inverter(x, n_name, p_name, source, drain, n_tier, p_tier, n_size=None, p_size=None,
-             mirror=False):
+def inverter(x, n_name, p_name, source, drain, n_tier, p_tier, mirror=False):
     return gate_column(x, n_name, p_name, [("vss", "d"), (drain, "u")],
                        [("vdd", "u"), (drain, "d")], (source, "u", 0), (source, "d", 0),
-                       n_tier, p_tier, n_size, p_size, mirror=mirror)
+                       n_tier, p_tier, mirror=mirror)
 
 
 # enable gates at the axis, each drain beside the keeper drain of its own net
@@ -668,31 +627,31 @@ Device(TIER["latch_p"], "XO16", *size("XO16"), x, [("vdd", "u"), ("rb", "d")],
 x -= GAP + width("XO11")
 for device in inverter(x, "XO11", "XO12", "rb", "rx_out", "latch_n", "latch_p"):
     twin(device, {"XO11": "XO9", "XO12": "XO10"}[device.name])
-# XO8 under XO5 with its pad clear of it; XO5 keeps the place it had beside the
-# 0.3 um set-PMOS dummies that stood over XO8 (dropped: drawn, they over-compensated)
+
+# set NMOS, and set PMOS with its source toward the axis, so that vdd separates rx_out from rb
 x -= GAP + width("XO8")
-n = Device(TIER["latch_n"], "XO8", *size("XO8"), x,
-           [("vss", "d"), ("rb", "u"), ("vss", "d")], ("ypb", "u", 0))
-twin(n, "XO6")
-# source toward the axis, so that vdd separates rx_out from rb
-p = Device(TIER["latch_p"], "XO5", *size("XO5"),
-           x + width("XO8") - variant("pmos", (0.3, 0.13, 1)).width - GAP - width("XO5"),
-           [("rx_out", "d"), ("vdd", "u")], ("yp", "d", 1))
-twin(p, "XO7")
-x = p.x - GAP - width("XO1")
-# gates contacted on the outside, clear of ypb
+twin(Device(TIER["latch_n"], "XO8", *size("XO8"), x, [("vss", "d"), ("rb", "u"), ("vss", "d")],
+            ("ypb", "u", 0)), "XO6")
+x = x + width("XO8") - COLUMN - width("XO5")
+twin(Device(TIER["latch_p"], "XO5", *size("XO5"), x, [("rx_out", "d"), ("vdd", "u")],
+            ("yp", "d", 1)), "XO7")
+
+# yp inverter, gates contacted on the outside, clear of ypb
+x -= GAP + width("XO1") + 0.3
 for device in gate_column(x, "XO1", "XO2", [("vss", "d"), ("ypb", "u")],
                           [("vdd", "u"), ("ypb", "d")], ("yp", "u", "L"), ("yp", "d", "L"),
                           "latch_n", "latch_p"):
     twin(device, {"XO1": "XO3", "XO2": "XO4"}[device.name])
+
 # a column off XO1, so that enb loads yp no more than yn
 x -= GAP + width("XO13") + COLUMN
 inverter(x, "XO13", "XO14", "clk_en", "enb", "latch_n", "latch_p")
 LATCH_END = -x
 for tier_name, kind, net, facing in (("latch_n", "ptap1", "vss", "d"),
                                      ("latch_p", "ntap1", "vdd", "u")):
+    dy = well_centre(TIER[tier_name]) - 0.3 if kind == "ntap1" else 0.0
     for left in (-LATCH_END - 1.6, LATCH_END - GAP - width("XO13") + 0.6):
-        Device(TIER[tier_name], "tap", kind, (), left, [(net, facing)])
+        Device(TIER[tier_name], "tap", kind, (), left, [(net, facing)], dy=dy)
 
 # yp and yn risers over the XM7 and XM8 drains
 link("yp", -1.96, [above("cross_1"), below("pmos"), above("pmos"), above("latch_n")])
@@ -702,72 +661,88 @@ link("clk_en", -LATCH_END - 0.45, [above("latch_n")], "top")
 
 
 #----- trim decode -------------------------------------------------------------
-# shared inverters at the axis, one gate a column
+# The p side's gates on the left, the n side's mirrored on the right; the
+# inverters at the axis and bits 0 to 2 in the lower row pair, bits 3, 4 and
+# the half unit in the upper one.
 def decode_x(column):
     return AXIS_GAP + column * COLUMN
 
 
-def nor(x, n_names, p_names, inputs, output, middle):
-    """NMOS in parallel, PMOS in series through middle."""
+def decode_inverter(x, name, source, drain, pair, mirror=False):
+    n_name, p_name = name
+    return gate_column(x, n_name, p_name, [("vss", "d"), (drain, "u")],
+                       [("vdd", "u"), (drain, "d")], (source, "u", 0), (source, "d", 0),
+                       f"decode_n{pair}", f"decode_p{pair}", mirror=mirror)
+
+
+# NMOS in parallel, PMOS in series through middle
+def nor(x, bit, inputs, pair):
     devices = []
-    for k, (n_name, p_name, source) in enumerate(zip(n_names, p_names, inputs)):
+    output, middle = f"an{bit}", f"on{bit}"
+    for k, source in enumerate(inputs):
         p_strips = [("vdd", "u"), (middle, "u")] if k == 0 else [(middle, "u"), (output, "d")]
-        devices += gate_column(x + k * COLUMN, n_name, p_name, [("vss", "d"), (output, "u")],
-                               p_strips, (source, "u", 0), (source, "d", 0),
-                               "decode_n", "decode_p", size("nor_n"), size("nor_p"))
+        devices += gate_column(x + k * COLUMN, f"XD{bit}n{k + 1}", f"XD{bit}n{k + 3}",
+                               [("vss", "d"), (output, "u")], p_strips,
+                               (source, "u", 0), (source, "d", 0),
+                               f"decode_n{pair}", f"decode_p{pair}")
     return devices
 
 
-INPUTS = {}
-for column, (name, source, drain, side) in enumerate((("XD3", "sb", "s", 1),
-                                                      ("XD1", "trim5", "sb", -1),
-                                                      ("XD0i", "trim0", "tb0", 1),
-                                                      ("XD1i", "trim1", "tb1", -1),
-                                                      ("XD2i", "trim2", "tb2", 1),
-                                                      ("XD3i", "trim3", "tb3", -1),
-                                                      ("XD4i", "trim4", "tb4", 1),
-                                                      ("XDhi", "trim_h", "thb", -1))):
+INPUTS, OUTPUTS = {}, {}
+for column, (names, source, drain, side) in enumerate(((("XD3", "XD4"), "sb", "s", 1),
+                                                       (("XD1", "XD2"), "trim5", "sb", -1),
+                                                       (("XD0i1", "XD0i2"), "trim0", "tb0", 1),
+                                                       (("XD1i1", "XD1i2"), "trim1", "tb1", -1),
+                                                       (("XD2i1", "XD2i2"), "trim2", "tb2", 1),
+                                                       (("XD3i1", "XD3i2"), "trim3", "tb3", -1),
+                                                       (("XD4i1", "XD4i2"), "trim4", "tb4", 1),
+                                                       (("XDhi1", "XDhi2"), "trim_h", "thb", -1))):
     x = decode_x(column // 2)
     if side < 0:
-        x = -x - width("inverter_n")
-    n, p = inverter(x, name + "_n", name + "_p", source, drain, "decode_n", "decode_p",
-                    size("inverter_n"), size("inverter_p"), mirror=side < 0)
+        x = -x - width(names[0])
+    n, p = decode_inverter(x, names, source, drain, 1, mirror=side < 0)
     if source.startswith("trim"):
         INPUTS[source] = n.strip_x(0) - side * 0.3
-
-# decode taps
-for column in (4, 24):
-    for tier_name, kind, net, facing in (("decode_n", "ptap1", "vss", "d"),
-                                         ("decode_p", "ntap1", "vdd", "u")):
-        twin(Device(TIER[tier_name], "tap", kind, (), decode_x(column) + 0.3,
-                    [(net, facing)]), "tap")
+    # output risers halfway between the input risers
+    OUTPUTS[drain] = side * (decode_x(column // 2) + 0.35)
 
 # per bit: NOR, then the gate line driver
-for k, bit in enumerate((0, 1, 2, 3, 4, "h")):
-    column = 6 + 3 * k
+PLACE = {0: (1, 4), 1: (1, 7), 2: (1, 10), 3: (2, 0), 4: (2, 3), "h": (2, 6)}
+for bit in BITS:
+    pair, column = PLACE[bit]
     complement, sign = ("thb", "sb") if bit == "h" else (f"tb{bit}", "s")
-    devices = nor(decode_x(column), (f"XD{bit}n1", f"XD{bit}n2"), (f"XD{bit}n3", f"XD{bit}n4"),
-                  (complement, sign), f"an{bit}", f"on{bit}")
-    devices += inverter(decode_x(column + 2), f"XD{bit}n5", f"XD{bit}n6", f"an{bit}",
-                        f"enn{bit}", "decode_n", "decode_p", size("driver_n"), size("driver_p"))
+    devices = nor(decode_x(column), bit, (complement, sign), pair)
+    devices += decode_inverter(decode_x(column + 2), (f"XD{bit}n5", f"XD{bit}n6"), f"an{bit}",
+                               f"enn{bit}", pair)
     for device in devices:
         twin(device, device.name.replace(f"XD{bit}n", f"XD{bit}p"))
 
+# decode taps
+for pair, column in ((1, 13), (2, 9)):
+    for tier_name, kind, net, facing in ((f"decode_n{pair}", "ptap1", "vss", "d"),
+                                         (f"decode_p{pair}", "ntap1", "vdd", "u")):
+        twin(Device(TIER[tier_name], "tap", kind, (), decode_x(column) + 0.3,
+                    [(net, facing)]), "tap")
+
 for net, x in INPUTS.items():
-    link(net, x, [above("decode_n")], "bottom")
+    link(net, x, [above("decode_n1")], "bottom")
+for net in ("s", "sb", "tb3", "tb4", "thb"):
+    link(net, OUTPUTS[net], [above("decode_n1"), above("decode_n2")])
 for bit, x in RISER.items():
+    pair = PLACE[bit][0]
     for side, net in ((1, f"enn{bit}"), (-1, f"enp{bit}")):
-        link(net, side * x, [above("decode_n"), above("input_1")])
+        link(net, side * x, [above(f"decode_n{pair}"), above("input_1")])
 
 
 #----- supplies ----------------------------------------------------------------
 EDGE = max(d.right for t in TIERS for d in t.devices) + 1.2
 for side, tag in ((-1, "L"), (1, "R")):
-    link("vss", side * (EDGE - 0.3), [below("decode_n"), below("tail"),
+    link("vss", side * (EDGE - 0.3), [below("decode_n1"), below("decode_n2"), below("tail"),
                                       (below("input_1"), "vss#" + tag),
                                       (above("input_2"), "vss#" + tag), above("cross_1"),
                                       above("pmos")])
-    link("vdd", side * (EDGE - 0.9), [below("tail"), (above("input_1"), "vdd#outer" + tag),
+    link("vdd", side * (EDGE - 0.9), [above("decode_p1"), above("decode_p2"),
+                                      (above("input_1"), "vdd#outer" + tag),
                                       above("pmos"), above("latch_p")])
     link("vdd", side * 3.9, [(above("input_1"), "vdd#inner" + tag), below("pmos"),
                               above("pmos")])
@@ -800,7 +775,7 @@ HEIGHT = y
 
 
 #----- wells and implant -------------------------------------------------------
-def clusters(devices, reach=1.5):
+def clusters(devices, reach=2.5):
     groups = []
     for device in sorted(devices, key=lambda d: d.left):
         if groups and device.left - groups[-1][-1].right < reach:
@@ -838,24 +813,17 @@ for channel in CHANNELS:
 draw_links(0.0, HEIGHT)
 draw_straps()
 
-
-def draw_jogs():
-    """Upper cross-coupled drain along its row to the outside gate contact below."""
-    channel = above("cross_1")
-    for upper in TIER["cross_2"].devices:
-        if upper.name not in ("XM3", "XM4"):
-            continue
-        net = upper.strips[0][0]
-        lower = next(d for d in TIER["cross_1"].devices if d.gate and d.gate[0] == net)
-        strip = upper.shape.strips[0]
-        x_drain, y_row = upper.strip_x(0), upper.layout_y(strip[1])
-        x_gate = snap(lower.layout_x(lower.pad()[0]))
-        rect(METAL1, min(x_drain, x_gate) - STRIP / 2, y_row - STRIP, max(x_drain, x_gate) + STRIP / 2,
-             y_row)
-        rect(METAL1, x_gate - STRIP / 2, channel.track_y(net), x_gate + STRIP / 2, y_row)
-
-
-draw_jogs()
+# upper cross-coupled drain along its row to the outside gate contact below
+channel = above("cross_1")
+for upper in TIER["cross_2"].devices:
+    net = upper.strips[0][0]
+    lower = next(d for d in TIER["cross_1"].devices if d.gate and d.gate[0] == net)
+    strip = upper.shape.strips[0]
+    x_drain, y_row = upper.strip_x(0), upper.layout_y(strip[1])
+    x_gate = snap(lower.layout_x(lower.pad()[0]))
+    rect(METAL1, min(x_drain, x_gate) - STRIP / 2, y_row - STRIP, max(x_drain, x_gate) + STRIP / 2,
+         y_row)
+    rect(METAL1, x_gate - STRIP / 2, channel.track_y(net), x_gate + STRIP / 2, y_row)
 
 # vss shields on the axis, between the yp and yn straps and risers
 low = TIER["cross_1"].y + TIER["cross_1"].reach()[0]
@@ -867,6 +835,7 @@ centred(VIA1, 0.0, y, 0.19, 0.19)
 centred(VIA2, 0.0, y, 0.19, 0.19)
 rect(METAL3, -WIRE / 2, y - VIA_LONG / 2, WIRE / 2, above("latch_n").y_low)
 
+#----- ports -------------------------------------------------------------------
 port("clk_sa", -4.5, below("tail").track_y("clk_sa"))
 port("ip", -0.6, below("input_1").track_y("ip"))
 port("in", 0.6, below("input_1").track_y("in"))
@@ -875,7 +844,7 @@ port("clk_en", -LATCH_END - 0.45, HEIGHT - 0.2)
 for net, x in INPUTS.items():
     port(net, x, 0.2)
 for side in (-1, 1):
-    port("vss", side * (EDGE - 0.3), below("decode_n").track_y("vss"))
+    port("vss", side * (EDGE - 0.3), below("decode_n1").track_y("vss"))
     port("vdd", side * (EDGE - 0.9), above("latch_p").track_y("vdd"))
 
 #----- output ------------------------------------------------------------------

@@ -15,7 +15,7 @@ STRUCTURES_PORTS  := $(LAYOUT_DIR)/structures.spice
 PLOT_WINDOW_wire_seg := 42,-0.5,58,6.1
 PLOT_WINDOW_gl_fork  := -0.5,-0.5,8,3.2
 
-.PHONY: layout structures structures-drc plots
+.PHONY: layout structures structures-drc plots wiring
 
 #----- draw -------------------------------------------------------------------
 layout: $(DRAWN:%=$(LAYOUT_DIR)/%.gds) $(LAYOUT_CELLS:%=build/lvs/%.spice)
@@ -65,6 +65,14 @@ structures: $(STRUCTURES:%=$(LAYOUT_DIR)/%.gds) $(STRUCTURES_CONFIG)
 	signoff extract $(STRUCTURES_CONFIG) $(STRUCTURES)
 	python3 layout/extract_c.py --wire build/extracted/wire_seg.spice \
 	  --fork build/extracted/gl_fork.spice
+
+#----- wiring of the receiver's critical nets ---------------------------------
+WIRING_NETS := xp xn yp yn rx_out rb clk_sa tail s sb
+
+wiring: layout
+	rm -f build/extracted/gl_rx.spice
+	signoff extract signoff/rx_core.toml gl_rx
+	python3 layout/wiring.py build/extracted/gl_rx.spice $(WIRING_NETS)
 
 #----- kit DRC of the structures, one thread ----------------------------------
 structures-drc: $(STRUCTURES:%=$(LAYOUT_DIR)/%.gds) $(STRUCTURES_CONFIG)
