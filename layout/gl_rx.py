@@ -35,7 +35,7 @@ STRIP      = 0.16
 VIA_LONG   = 0.29      # via pad along its wire
 VIA_SHORT  = 0.21      # Metal1 via pad across
 WIRE       = 0.20      # Metal2 and Metal3 width
-UNIT_RISE  = 1.15      # trim capacitor above its switch
+UNIT_RISE  = 1.40      # trim capacitor above its switch
 COLUMN     = 1.05      # decode and latch column
 
 layout = pya.Layout()
@@ -387,7 +387,8 @@ class Channel:
 LINKS = []
 
 
-# stops: channels, or (channel, piece) pairs; edge runs the riser out for a port
+# stops: channels, or (channel, piece) pairs; edge runs the riser out for a
+# port, or up to a device's gate pad
 def link(net, x, channels, edge=None):
     stops = [c if isinstance(c, tuple) else (c, net) for c in channels]
     for channel, segment in stops:
@@ -406,6 +407,14 @@ def draw_links(bottom, top_edge):
             y1 = bottom
         elif edge == "top":
             y2 = top_edge
+        elif edge:
+            # up to a gate pad: Metal1 to Metal3 on the pad
+            pad_y = edge.layout_y(edge.pad()[1])
+            y2 = pad_y + VIA_LONG / 2
+            centred(METAL1, x, pad_y, 0.36, 0.26)
+            centred(VIA1, x, pad_y, 0.19, 0.19)
+            centred(METAL2, x, pad_y, 0.30, 0.50)
+            centred(VIA2, x, pad_y, 0.19, 0.19)
         for other, ox, oy1, oy2 in placed:
             if other != net and abs(ox - x) < WIRE + 0.21 and oy1 < y2 and y1 < oy2:
                 raise ValueError(f"risers {net} and {other} collide at x={x}")
@@ -492,10 +501,12 @@ matched("pmos", "XM9", "XM10", [("vdd", "u"), ("xp", "d"), ("vdd", "u")], ("clk_
 # Each weight is one switch and one capacitor, drawn on the in side and
 # mirrored. Row A at the foot of input_2 holds weight 4, row B at the top of
 # input_1 the rest; both face the channel between them, where xn is one track.
+# The switch gates are contacted on the far side and reached from below on
+# Metal3, so that no enable line runs in that channel.
 TRIM_START = 4.4
 ROW_A      = (4,)
 ROW_B      = (3, 2, 1, 0, "h")
-PAD_INDEX  = {4: 3, 3: 1, 2: 3, 1: 1, 0: 1, "h": 1}
+PAD_INDEX  = {4: 4, 3: 2, 2: 2, 1: 2, 0: 0, "h": 0}
 STRAPS     = []
 RISER      = {}
 
@@ -510,7 +521,7 @@ def weight(tier, x, bit, switch_dy, facing, row):
     strips = [(f"xn#{row}R" if k % 2 == 0 else f"cn{bit}", facing if k % 2 == 0 else None)
               for k in range(ng + 1)]
     switch = Device(tier, f"XSn{bit}", kind, (w, l, ng), x, strips,
-                    (f"enn{bit}", facing, PAD_INDEX[bit]), dy=switch_dy)
+                    (f"enn{bit}", away.upper(), PAD_INDEX[bit]), dy=switch_dy)
     devices = [switch]
     if bit != "h":
         kind, w, l, ng = SIZES[f"XCn{bit}"]
@@ -522,7 +533,7 @@ def weight(tier, x, bit, switch_dy, facing, row):
         devices.append(capacitor)
     pair = [(d, twin(d, d.name.replace("n", "p", 1))) for d in devices]
     STRAPS.append([side for side in zip(*pair)])
-    RISER[bit] = switch.layout_x(switch.pad()[0])
+    RISER[bit] = switch
     return max(d.right for d in devices)
 
 
@@ -533,7 +544,7 @@ def draw_straps():
             switch = parts[0]
             far = switch.shape.strips[1]
             if len(parts) == 1:
-                up = switch.gate[1] == "d"
+                up = switch.gate[1] == "U"
                 y1, y2 = (far[1], far[3] + 0.35) if up else (far[1] - 0.35, far[3])
                 x = switch.strip_x(1)
                 rect(METAL1, x - STRIP / 2, switch.layout_y(y1), x + STRIP / 2,
@@ -728,10 +739,11 @@ for net, x in INPUTS.items():
     link(net, x, [above("decode_n1")], "bottom")
 for net in ("s", "sb", "tb3", "tb4", "thb"):
     link(net, OUTPUTS[net], [above("decode_n1"), above("decode_n2")])
-for bit, x in RISER.items():
+for bit, switch in RISER.items():
     pair = PLACE[bit][0]
+    x = switch.layout_x(switch.pad()[0])
     for side, net in ((1, f"enn{bit}"), (-1, f"enp{bit}")):
-        link(net, side * x, [above(f"decode_n{pair}"), above("input_1")])
+        link(net, side * x, [above(f"decode_n{pair}")], switch)
 
 
 #----- supplies ----------------------------------------------------------------
