@@ -313,6 +313,46 @@ extracted receiver: gl_bias's input short at 32 um, 1.75 mV. None closes the row
 drawn wiring: shorter yp and yn, xp and xn clear of the enable lines, or a regeneration that does
 not stall at ss 0 C. The three trim rows stay in signoff/pending.
 
+### The re-sized receiver drawn again
+Seen: the receiver re-sized on its schematic (commit 31aa1c7, one switch and one capacitor a trim
+weight, 11 trim devices a side) no longer matched its drawing. layout/gl_rx.py now reads every size
+from ip/gl_rx.spice and draws each weight as one multi-finger switch with its capacitor beside it,
+row A (weight 4) and row B (the rest) facing the xp or xn channel beside the input pair. The decode
+stands below the tail in two row pairs (bits 0 to 2 below, bits 3, 4 and the half unit above), so
+that it is no wider than the core and its trim rows. DRC and LVS are clean (`signoff run
+signoff/rx_core.toml --only drc,lvs`) and the cell is 2114 um2 against 2553 um2. The wiring below is
+the total of every extracted capacitor on the net, ground and coupling (`make wiring`, signoff's
+extraction of commit ccbb0a7).
+
+| net | wiring (fF) | budget (fF) |
+|---|---|---|
+| xp, xn | 12.30, 12.30 | 5 |
+| yp, yn | 8.78, 8.87 | 3 |
+| rx_out, rb | 4.92, 4.12 | |
+| clk_sa | 13.12 | |
+| tail | 8.73 | |
+| s, sb | 13.64, 14.58 | |
+
+The couplings that set the hysteresis are yp to yn 0.49 fF and xp to xn 1.40 fF; rx_out to yp is
+0.19 fF against 0.27 fF from rb to yn, and rx_out to yn 0.15 fF against 0.13 fF from rb to yp, so
+the latch's couplings are not yet mirror-equal. The receiver's own bench gives rx_delay 217.9 ps at
+ss_cold (`signoff sim signoff/rx_core.toml rx --corner ss_cold`, 230 ps on the earlier drawing).
+Attempts, each DRC and LVS clean and extracted:
+
+| drawing | area (um2) | xp (fF) | yp (fF) | enable lines on xp (fF) |
+|---|---|---|---|---|
+| first drawing of the new netlist (commit 2b9fa19) | 2132 | 13.59 | 8.78 | 1.91 |
+| switch gates contacted on the far side, reached on Metal3 (commit ccbb0a7) | 2114 | 12.30 | 8.78 | 0.72 |
+
+Not closed: xp, xn, yp and yn stay more than twice over their budgets. Of xp's 12.3 fF, 3.1 fF go
+to vss and 2.1 fF to vdd (the channel tracks, the Metal3 riser through the cross-coupled and PMOS
+rows), 1.6 fF to tail (the input pair's own Metal1 strips), 1.4 fF to xn (the two channels where
+both cross the axis) and 1.1 fF to clk_sa (XM9's gate). Of yp's 8.8 fF, 3.8 fF go to vss and 2.4 fF
+to vdd, mostly on the Metal3 riser from the cross-coupled channel up to the latch. What is left is
+the floor plan: the stacked tiers make each internal node climb past rows that it does not
+touch, so the next step is a shorter stack (trim rows against the cross-coupled pair, the latch
+beside the PMOS row) rather than narrower wires.
+
 ### The link spends twice a repeated wire's power
 Seen: bench/repeated.sp, one full-swing wire of the pair's Metal4 drawing (the partner wire at
 ground) driven and repeated by four sg13g2_inv_8 stages a mm apart on the link bench's PRBS7 at 1
