@@ -350,8 +350,8 @@ rows), 1.6 fF to tail (the input pair's own Metal1 strips), 1.4 fF to xn (the tw
 both cross the axis) and 1.1 fF to clk_sa (XM9's gate). Of yp's 8.8 fF, 3.8 fF go to vss and 2.4 fF
 to vdd, mostly on the Metal3 riser from the cross-coupled channel up to the latch. What is left is
 the floor plan: the stacked tiers make each internal node climb past rows that it does not
-touch, so the next step is a shorter stack (trim rows against the cross-coupled pair, the latch
-beside the PMOS row) rather than narrower wires.
+touch. A shorter stack (the trim rows against the cross-coupled pair, a yp and yn riser that
+does not cross the PMOS row's channels twice) is what remains to be tried.
 
 ### The link spends twice a repeated wire's power
 Seen: bench/repeated.sp, one full-swing wire of the pair's Metal4 drawing (the partner wire at
