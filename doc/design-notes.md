@@ -351,7 +351,13 @@ both cross the axis) and 1.1 fF to clk_sa (XM9's gate). Of yp's 8.8 fF, 3.8 fF g
 to vdd, mostly on the Metal3 riser from the cross-coupled channel up to the latch. What is left is
 the floor plan: the stacked tiers make each internal node climb past rows that it does not
 touch. A shorter stack (the trim rows against the cross-coupled pair, a yp and yn riser that
-does not cross the PMOS row's channels twice) is what remains to be tried.
+does not cross the PMOS row's channels twice) is what remains to be tried. It cannot close xp and
+xn alone: the devices' own Metal1 strips count in the extraction, and the input pair's 2 um strips
+each run between two tail strips (xp to tail is 1.6 fF, almost all of it inside XM1). By the kit's
+Magic coefficients (Metal2 about 0.073 fF/um and Metal3 about 0.065 fF/um to ground, isolated) the
+38 um of Metal2 and 14 um of Metal3 that xp now takes come to 3.7 fF before any coupling, and the
+strips of XM1, XM3, XM9 and the 32 switch fingers to roughly 4 fF more. With these sizes xp and xn
+can reach 5 fF only if their routing falls to about 1 fF, that is 15 um of wire.
 
 ### The link spends twice a repeated wire's power
 Seen: bench/repeated.sp, one full-swing wire of the pair's Metal4 drawing (the partner wire at
