@@ -474,17 +474,16 @@ def matched(tier, name, other, strips, gate, x=None, gap=AXIS_GAP):
 Device(TIER["tail"], "XM0", *size("XM0"), -width("XM0") / 2,
        [("vss", "d"), ("tail", "u")] * 3 + [("vss", "d")], ("clk_sa", "d", 3))
 
-# input pair, common centroid
+# input and cross-coupled pairs in mirrored halves
+# Each pair is split into halves stacked on its own side, so that xp never
+# crosses the axis. Crossed over (common centroid), xp and xn ran side by side
+# across it in two channels, 1.4 fF between them. The cross-coupled gates are
+# contacted outside the devices and both drains face the channel between the
+# rows, which holds only yp, yn and a vss track.
 matched("input_1", "XM1", "XM2", [("tail", "d"), ("xp#BL", "u")] * 2, ("ip", "d", 1))
-matched("input_2", "XM2", "XM1", [("tail", "d"), ("xn", "u")] * 2, ("in", "d", 1))
-
-# cross-coupled NMOS, drains and gates facing each other
-# The upper row's sources face up, so that the channel between the rows holds
-# only yp and yn. XM3's gate is contacted outside the device and the upper
-# drain jogs out to it along its row, so that the two straps of a half stand
-# 1 um apart: straight, they ran 0.35 um apart and set most of the hysteresis.
+matched("input_2", "XM1", "XM2", [("tail", "d"), ("xp", "u")] * 2, ("ip", "d", 1))
 matched("cross_1", "XM3", "XM4", [("xp", "d"), ("yp", "u")], ("yn", "u", "L"), gap=CROSS_GAP)
-matched("cross_2", "XM4", "XM3", [("yn", None), ("xn", "u")], ("yp", "d", 1), gap=CROSS_GAP)
+matched("cross_2", "XM3", "XM4", [("xp", "u"), ("yp", "d")], ("yn", "d", "L"), gap=CROSS_GAP)
 
 # PMOS reset and loads
 # XM5 and XM6 take their gates from above, so that yp and yn cross the axis
@@ -824,18 +823,6 @@ for channel in CHANNELS:
     channel.draw()
 draw_links(0.0, HEIGHT)
 draw_straps()
-
-# upper cross-coupled drain along its row to the outside gate contact below
-channel = above("cross_1")
-for upper in TIER["cross_2"].devices:
-    net = upper.strips[0][0]
-    lower = next(d for d in TIER["cross_1"].devices if d.gate and d.gate[0] == net)
-    strip = upper.shape.strips[0]
-    x_drain, y_row = upper.strip_x(0), upper.layout_y(strip[1])
-    x_gate = snap(lower.layout_x(lower.pad()[0]))
-    rect(METAL1, min(x_drain, x_gate) - STRIP / 2, y_row - STRIP, max(x_drain, x_gate) + STRIP / 2,
-         y_row)
-    rect(METAL1, x_gate - STRIP / 2, channel.track_y(net), x_gate + STRIP / 2, y_row)
 
 # vss shields on the axis, between the yp and yn straps and risers
 low = TIER["cross_1"].y + TIER["cross_1"].reach()[0]
