@@ -502,10 +502,10 @@ matched("pmos", "XM9", "XM10", [("vdd", "u"), ("xp", "d"), ("vdd", "u")], ("clk_
 # input_1 the rest; both face the channel between them, where xn is one track.
 # The switch gates are contacted on the far side and reached from below on
 # Metal3, so that no enable line runs in that channel.
-TRIM_START = 4.4
+TRIM_START = 2.65
 ROW_A      = (4,)
 ROW_B      = (3, 2, 1, 0, "h")
-PAD_INDEX  = {4: 4, 3: 2, 2: 2, 1: 2, 0: 0, "h": 0}
+PAD_INDEX  = {4: 6, 3: 4, 2: 2, 1: 2, 0: 0, "h": 0}
 STRAPS     = []
 RISER      = {}
 
@@ -574,13 +574,12 @@ for tier_name, bits, switch_dy, facing, row in (("input_2", ROW_A, 0.0, "d", "A"
 TRIM_END = max(rows)
 
 # row end taps
-for tier_name, tie_dy, well_dy, facing in (
-        ("input_2", UNIT_RISE, 0.0, "d"),
-        ("input_1", RISE_B - UNIT_RISE - 0.3, RISE_B - 0.3, "u")):
+for tier_name, tie_dy, well_dy, facing, end in (
+        ("input_2", UNIT_RISE, 0.0, "d", rows[0]),
+        ("input_1", RISE_B - UNIT_RISE - 0.3, RISE_B - 0.3, "u", rows[1])):
     away = "u" if facing == "d" else "d"
-    for x, segment in ((TRIM_START - 1.57, "vdd#innerR"), (TRIM_END + 0.3, "vdd#outerR")):
-        twin(Device(TIER[tier_name], "ntap", "ntap1", (), x, [(segment, facing)], dy=well_dy),
-             "ntap")
+    twin(Device(TIER[tier_name], "ntap", "ntap1", (), end + 0.3, [("vdd#outerR", facing)],
+                dy=well_dy), "ntap")
     twin(Device(TIER[tier_name], "ptap", "ptap1", (), TRIM_END + 0.3, [("vss#R", away)],
                 dy=tie_dy), "ptap")
 
@@ -755,8 +754,7 @@ for side, tag in ((-1, "L"), (1, "R")):
     link("vdd", side * (EDGE - 0.9), [above("decode_p1"), above("decode_p2"),
                                       (above("input_1"), "vdd#outer" + tag),
                                       above("pmos"), above("latch_p")])
-    link("vdd", side * 3.9, [(above("input_1"), "vdd#inner" + tag), below("pmos"),
-                              above("pmos")])
+    link("vdd", side * 3.9, [below("pmos"), above("pmos")])
 
 
 #----- channels and heights ----------------------------------------------------
