@@ -316,48 +316,52 @@ not stall at ss 0 C. The three trim rows stay in signoff/pending.
 ### The re-sized receiver drawn again
 Seen: the receiver re-sized on its schematic (commit 31aa1c7, one switch and one capacitor a trim
 weight, 11 trim devices a side) no longer matched its drawing. layout/gl_rx.py now reads every size
-from ip/gl_rx.spice and draws each weight as one multi-finger switch with its capacitor beside it,
-row A (weight 4) and row B (the rest) facing the xp or xn channel beside the input pair. The decode
-stands below the tail in two row pairs (bits 0 to 2 below, bits 3, 4 and the half unit above), so
-that it is no wider than the core and its trim rows. DRC and LVS are clean (`signoff run
-signoff/rx_core.toml --only drc,lvs`) and the cell is 2114 um2 against 2553 um2. The wiring below is
-the total of every extracted capacitor on the net, ground and coupling (`make wiring`, signoff's
-extraction of commit ccbb0a7).
+from ip/gl_rx.spice and draws each weight as one multi-finger switch with its capacitor behind it,
+row A (weight 4) and row B (the rest) facing the xp or xn channel beside the input pair. The input
+and cross-coupled pairs are drawn in mirrored halves, two stacked halves of each device on its own
+side of the axis. The decode stands below the tail in two row pairs (bits 0 to 2 below, bits 3, 4
+and the half unit above), so that it is no wider than the trim rows. DRC and LVS are clean
+(`signoff run signoff/rx_core.toml --only drc,lvs`) and the cell is 1916 um2 against 2553 um2. The
+wiring below is the total of every extracted capacitor on the net, ground and coupling (`make
+wiring`, signoff's extraction of commit 261b5d5).
 
 | net | wiring (fF) | budget (fF) |
 |---|---|---|
-| xp, xn | 12.30, 12.30 | 5 |
-| yp, yn | 8.78, 8.87 | 3 |
+| xp, xn | 9.87, 9.85 | 5 |
+| yp, yn | 9.13, 9.18 | 3 |
 | rx_out, rb | 4.92, 4.12 | |
-| clk_sa | 13.12 | |
-| tail | 8.73 | |
-| s, sb | 13.64, 14.58 | |
+| clk_sa | 10.42 | |
+| tail | 8.54 | |
+| s, sb | 13.52, 16.67 | |
 
-The couplings that set the hysteresis are yp to yn 0.49 fF and xp to xn 1.40 fF; rx_out to yp is
+The couplings that set the hysteresis are yp to yn 0.47 fF and xp to xn 0.50 fF; rx_out to yp is
 0.19 fF against 0.27 fF from rb to yn, and rx_out to yn 0.15 fF against 0.13 fF from rb to yp, so
-the latch's couplings are not yet mirror-equal. The receiver's own bench gives rx_delay 217.9 ps at
-ss_cold (`signoff sim signoff/rx_core.toml rx --corner ss_cold`, 230 ps on the earlier drawing).
-Attempts, each DRC and LVS clean and extracted:
+the latch's couplings are not yet mirror-equal. The receiver's own bench gives rx_delay 215.0 ps at
+ss_cold on this drawing (`signoff sim signoff/rx_core.toml rx --corner ss_cold`; 230 ps on the
+earlier drawing), still over its 190 ps row. Attempts, each DRC and LVS clean and extracted:
 
-| drawing | area (um2) | xp (fF) | yp (fF) | enable lines on xp (fF) |
-|---|---|---|---|---|
-| first drawing of the new netlist (commit 2b9fa19) | 2132 | 13.59 | 8.78 | 1.91 |
-| switch gates contacted on the far side, reached on Metal3 (commit ccbb0a7) | 2114 | 12.30 | 8.78 | 0.72 |
+| drawing (commit) | area (um2) | xp (fF) | yp (fF) | xp to xn (fF) | enable lines on xp (fF) |
+|---|---|---|---|---|---|
+| first drawing of the new netlist (2b9fa19) | 2132 | 13.59 | 8.78 | 1.44 | 1.91 |
+| switch gates contacted on the far side and reached on Metal3 (ccbb0a7) | 2114 | 12.30 | 8.78 | 1.40 | 0.72 |
+| input and cross-coupled pairs in mirrored halves instead of common centroid (cb3193f) | 2094 | 10.54 | 9.13 | 0.50 | 0.72 |
+| trim rows 1.75 um nearer the input pair, inner well ties dropped (261b5d5) | 1916 | 9.87 | 9.13 | 0.50 | 0.72 |
 
-Not closed: xp, xn, yp and yn stay more than twice over their budgets. Of xp's 12.3 fF, 3.1 fF go
-to vss and 2.1 fF to vdd (the channel tracks, the Metal3 riser through the cross-coupled and PMOS
-rows), 1.6 fF to tail (the input pair's own Metal1 strips), 1.4 fF to xn (the two channels where
-both cross the axis) and 1.1 fF to clk_sa (XM9's gate). Of yp's 8.8 fF, 3.8 fF go to vss and 2.4 fF
-to vdd, mostly on the Metal3 riser from the cross-coupled channel up to the latch. What is left is
-the floor plan: the stacked tiers make each internal node climb past rows that it does not
-touch. A shorter stack (the trim rows against the cross-coupled pair, a yp and yn riser that
-does not cross the PMOS row's channels twice) is what remains to be tried. It cannot close xp and
-xn alone: the devices' own Metal1 strips count in the extraction, and the input pair's 2 um strips
-each run between two tail strips (xp to tail is 1.6 fF, almost all of it inside XM1). By the kit's
-Magic coefficients (Metal2 about 0.073 fF/um and Metal3 about 0.065 fF/um to ground, isolated) the
-38 um of Metal2 and 14 um of Metal3 that xp now takes come to 3.7 fF before any coupling, and the
-strips of XM1, XM3, XM9 and the 32 switch fingers to roughly 4 fF more. With these sizes xp and xn
-can reach 5 fF only if their routing falls to about 1 fF, that is 15 um of wire.
+Crossed over, the two pairs made xp and xn run side by side across the axis in two channels; in
+mirrored halves xp stays on its own side, at the cost of the pairs' cancellation of a gradient
+across the axis. The trim offsets that gradient with the rest of the raw offset.
+Not closed: xp, xn, yp and yn stay about twice and three times over their budgets. Of xp's 9.9 fF,
+2.4 fF go to vss and 1.1 fF to vdd, 1.7 fF to tail, 1.4 fF to clk_sa (XM9's gate and the clk_sa
+track beside xp above the cross-coupled pair) and 0.75 fF to yp (inside XM3). The devices' own
+Metal1 strips count in the extraction: the input pair's 2 um strips each run between two tail
+strips, which is most of the 1.7 fF to tail. By the kit's Magic coefficients (Metal2 about 0.073
+fF/um and Metal3 about 0.065 fF/um to ground, isolated) the 32 um of Metal2 and 13 um of Metal3 that
+xp takes come to 3.2 fF before any coupling; the switch rows alone need about 18 um of it, because
+the 32 switch fingers of a side stand 0.57 um apart, and the strips of XM1, XM3, XM9 and the
+switches add roughly 4 fF. With these sizes xp and xn cannot reach 5 fF. Of yp's 9.1 fF, 4.2 fF go
+to vss and 2.4 fF to vdd, mostly on the 16.5 um Metal3 riser from the cross-coupled channel past the
+PMOS row to the latch and on the latch channel's top track, where the latch's pins hold yp and yn.
+A latch whose yp and yn gates face the PMOS row's channel is what remains to be tried there.
 
 ### The link spends twice a repeated wire's power
 Seen: bench/repeated.sp, one full-swing wire of the pair's Metal4 drawing (the partner wire at
