@@ -349,7 +349,12 @@ earlier drawing), still over its 190 ps row. Attempts, each DRC and LVS clean an
 
 Crossed over, the two pairs made xp and xn run side by side across the axis in two channels; in
 mirrored halves xp stays on its own side, at the cost of the pairs' cancellation of a gradient
-across the axis. The trim offsets that gradient with the rest of the raw offset.
+across the axis. The trim offsets that gradient with the rest of the raw offset. Two more attempts
+on commit 261b5d5 were not adopted: xp and xn on one shared track above the cross-coupled pair,
+which saved a track but raised xp to 10.10 fF and left xn at 10.03 fF; and a vss track under yp and
+yn in the latch channel, fed from the axis shield, which took rb to yn from 0.27 to 0.14 fF and
+rx_out to yp from 0.19 to 0.15 fF but left rx_out to yn at 0.15 fF against 0.07 fF from rb to yp,
+and raised yp to 9.64 fF and clk_sa to 11.42 fF.
 Not closed: xp, xn, yp and yn stay about twice and three times over their budgets. Of xp's 9.9 fF,
 2.4 fF go to vss and 1.1 fF to vdd, 1.7 fF to tail, 1.4 fF to clk_sa (XM9's gate and the clk_sa
 track beside xp above the cross-coupled pair) and 0.75 fF to yp (inside XM3). The devices' own
