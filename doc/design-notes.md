@@ -313,6 +313,61 @@ extracted receiver: gl_bias's input short at 32 um, 1.75 mV. None closes the row
 drawn wiring: shorter yp and yn, xp and xn clear of the enable lines, or a regeneration that does
 not stall at ss 0 C. The three trim rows stay in signoff/pending.
 
+### The re-sized receiver drawn again
+Seen: the receiver re-sized on its schematic (commit 31aa1c7, one switch and one capacitor a trim
+weight, 11 trim devices a side) no longer matched its drawing. layout/gl_rx.py now reads every size
+from ip/gl_rx.spice and draws each weight as one multi-finger switch with its capacitor behind it,
+row A (weight 4) and row B (the rest) facing the xp or xn channel beside the input pair. The input
+and cross-coupled pairs are drawn in mirrored halves, two stacked halves of each device on its own
+side of the axis. The decode stands below the tail in two row pairs (bits 0 to 2 below, bits 3, 4
+and the half unit above), so that it is no wider than the trim rows. DRC and LVS are clean
+(`signoff run signoff/rx_core.toml --only drc,lvs`) and the cell is 1916 um2 against 2553 um2. The
+wiring below is the total of every extracted capacitor on the net, ground and coupling (`make
+wiring`, signoff's extraction of commit 261b5d5).
+
+| net | wiring (fF) | budget (fF) |
+|---|---|---|
+| xp, xn | 9.87, 9.85 | 5 |
+| yp, yn | 9.13, 9.18 | 3 |
+| rx_out, rb | 4.92, 4.12 | |
+| clk_sa | 10.42 | |
+| tail | 8.54 | |
+| s, sb | 13.52, 16.67 | |
+
+The couplings that set the hysteresis are yp to yn 0.47 fF and xp to xn 0.50 fF; rx_out to yp is
+0.19 fF against 0.27 fF from rb to yn, and rx_out to yn 0.15 fF against 0.13 fF from rb to yp, so
+the latch's couplings are not yet mirror-equal. The receiver's own bench gives rx_delay 215.0 ps at
+ss_cold on this drawing (`signoff sim signoff/rx_core.toml rx --corner ss_cold`; 230 ps on the
+earlier drawing), still over its 190 ps row. Attempts, each DRC and LVS clean and extracted:
+
+| drawing (commit) | area (um2) | xp (fF) | yp (fF) | xp to xn (fF) | enable lines on xp (fF) |
+|---|---|---|---|---|---|
+| first drawing of the new netlist (2b9fa19) | 2132 | 13.59 | 8.78 | 1.44 | 1.91 |
+| switch gates contacted on the far side and reached on Metal3 (ccbb0a7) | 2114 | 12.30 | 8.78 | 1.40 | 0.72 |
+| input and cross-coupled pairs in mirrored halves instead of common centroid (cb3193f) | 2094 | 10.54 | 9.13 | 0.50 | 0.72 |
+| trim rows 1.75 um nearer the input pair, inner well ties dropped (261b5d5) | 1916 | 9.87 | 9.13 | 0.50 | 0.72 |
+
+Crossed over, the two pairs made xp and xn run side by side across the axis in two channels; in
+mirrored halves xp stays on its own side, at the cost of the pairs' cancellation of a gradient
+across the axis. The trim offsets that gradient with the rest of the raw offset. Two more attempts
+on commit 261b5d5 were not adopted: xp and xn on one shared track above the cross-coupled pair,
+which saved a track but raised xp to 10.10 fF and left xn at 10.03 fF; and a vss track under yp and
+yn in the latch channel, fed from the axis shield, which took rb to yn from 0.27 to 0.14 fF and
+rx_out to yp from 0.19 to 0.15 fF but left rx_out to yn at 0.15 fF against 0.07 fF from rb to yp,
+and raised yp to 9.64 fF and clk_sa to 11.42 fF.
+Not closed: xp, xn, yp and yn stay about twice and three times over their budgets. Of xp's 9.9 fF,
+2.4 fF go to vss and 1.1 fF to vdd, 1.7 fF to tail, 1.4 fF to clk_sa (XM9's gate and the clk_sa
+track beside xp above the cross-coupled pair) and 0.75 fF to yp (inside XM3). The devices' own
+Metal1 strips count in the extraction: the input pair's 2 um strips each run between two tail
+strips, which is most of the 1.7 fF to tail. By the kit's Magic coefficients (Metal2 about 0.073
+fF/um and Metal3 about 0.065 fF/um to ground, isolated) the 32 um of Metal2 and 13 um of Metal3 that
+xp takes come to 3.2 fF before any coupling; the switch rows alone need about 18 um of it, because
+the 32 switch fingers of a side stand 0.57 um apart, and the strips of XM1, XM3, XM9 and the
+switches add roughly 4 fF. With these sizes xp and xn cannot reach 5 fF. Of yp's 9.1 fF, 4.2 fF go
+to vss and 2.4 fF to vdd, mostly on the 16.5 um Metal3 riser from the cross-coupled channel past the
+PMOS row to the latch and on the latch channel's top track, where the latch's pins hold yp and yn.
+A latch whose yp and yn gates face the PMOS row's channel is what remains to be tried there.
+
 ### The link spends twice a repeated wire's power
 Seen: bench/repeated.sp, one full-swing wire of the pair's Metal4 drawing (the partner wire at
 ground) driven and repeated by four sg13g2_inv_8 stages a mm apart on the link bench's PRBS7 at 1
