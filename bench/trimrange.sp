@@ -47,14 +47,16 @@ destroy all
 
 *----- clocked flip points -----------------------------------------------------
 * The bench holds the receiver (bon) with its code on b0..b5 and bh; the logic sleeps. Each transient
-* makes four decisions, as in bench/trim.sp, 8 halvings a code. Codes: 0; full scale of each sign;
-* 0 with the half unit on (64 + code); magnitude 5 of each sign
+* makes four decisions, as in bench/trim.sp. Codes: 0; full scale of each sign; 0 with the half unit
+* on (64 + code); magnitude 5 of each sign. Codes 0 and 64 take 10 halvings (0.0625 mV), because the
+* half unit is their difference in steps; the others 8
 alter vbon dc = $vh
 alter vf dc = 0.15
 set flips = ( )
 set codes = ( 0 63 31 64 5 37 )
 set los = ( -0.032 0 -0.128 -0.032 -0.048 -0.016 )
 set his = ( 0.032 0.128 0 0.032 0.016 0.048 )
+set halves = ( 10 8 8 10 8 8 )
 set pass = 1
 foreach code $codes
   let rest = $code
@@ -69,7 +71,7 @@ foreach code $codes
   set hi1 = $his[$pass]
   set lo0 = $los[$pass]
   set hi0 = $his[$pass]
-  repeat 8
+  repeat $halves[$pass]
     let mid1 = ($lo1 + $hi1) / 2
     let mid0 = ($lo0 + $hi0) / 2
     set mid1v = "$&mid1"

@@ -168,33 +168,34 @@ XDhn6  ennh  anh     vdd   vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=1
 
 *----- trim loads, ip side: raises the threshold when on -------------------
 * Weight K is a PMOS switch of K fingers 0.15 um wide in series with an NMOS gate capacitor of K
-* fingers 0.15 by 0.26 um, so that every finger scales with its weight and xp carries one device a
+* fingers 0.15 by 0.28 um, so that every finger scales with its weight and xp carries one device a
 * weight. PMOS because xp and xn start each decision at vdd, where an NMOS switch would be off. The
-* capacitor's 0.26 um length puts the half unit, a switch alone, at 0.47 to 0.50 of a step
+* capacitor's 0.28 um length puts the half unit, a switch alone, at 0.47 to 0.49 of a step and the
+* range at 49 mV at ss 0 C on the schematic; 0.26 um left the drawn cell at 39.9 mV
 XSp0  xp  enp0  cp0  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCp0  vss  cp0  vss  vss  sg13_lv_nmos  w=0.15u  l=0.26u  ng=1
+XCp0  vss  cp0  vss  vss  sg13_lv_nmos  w=0.15u  l=0.28u  ng=1
 XSp1  xp  enp1  cp1  vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=2
-XCp1  vss  cp1  vss  vss  sg13_lv_nmos  w=0.3u  l=0.26u  ng=2
+XCp1  vss  cp1  vss  vss  sg13_lv_nmos  w=0.3u  l=0.28u  ng=2
 XSp2  xp  enp2  cp2  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=4
-XCp2  vss  cp2  vss  vss  sg13_lv_nmos  w=0.6u  l=0.26u  ng=4
+XCp2  vss  cp2  vss  vss  sg13_lv_nmos  w=0.6u  l=0.28u  ng=4
 XSp3  xp  enp3  cp3  vdd  sg13_lv_pmos  w=1.2u  l=0.13u  ng=8
-XCp3  vss  cp3  vss  vss  sg13_lv_nmos  w=1.2u  l=0.26u  ng=8
+XCp3  vss  cp3  vss  vss  sg13_lv_nmos  w=1.2u  l=0.28u  ng=8
 XSp4  xp  enp4  cp4  vdd  sg13_lv_pmos  w=2.4u  l=0.13u  ng=16
-XCp4  vss  cp4  vss  vss  sg13_lv_nmos  w=2.4u  l=0.26u  ng=16
+XCp4  vss  cp4  vss  vss  sg13_lv_nmos  w=2.4u  l=0.28u  ng=16
 * weight 1/2: the switch alone, its far diffusion left open
 XSph  xp  enph  cph  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
 
 *----- trim loads, in side: lowers the threshold when on -------------------
 XSn0  xn  enn0  cn0  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
-XCn0  vss  cn0  vss  vss  sg13_lv_nmos  w=0.15u  l=0.26u  ng=1
+XCn0  vss  cn0  vss  vss  sg13_lv_nmos  w=0.15u  l=0.28u  ng=1
 XSn1  xn  enn1  cn1  vdd  sg13_lv_pmos  w=0.3u  l=0.13u  ng=2
-XCn1  vss  cn1  vss  vss  sg13_lv_nmos  w=0.3u  l=0.26u  ng=2
+XCn1  vss  cn1  vss  vss  sg13_lv_nmos  w=0.3u  l=0.28u  ng=2
 XSn2  xn  enn2  cn2  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=4
-XCn2  vss  cn2  vss  vss  sg13_lv_nmos  w=0.6u  l=0.26u  ng=4
+XCn2  vss  cn2  vss  vss  sg13_lv_nmos  w=0.6u  l=0.28u  ng=4
 XSn3  xn  enn3  cn3  vdd  sg13_lv_pmos  w=1.2u  l=0.13u  ng=8
-XCn3  vss  cn3  vss  vss  sg13_lv_nmos  w=1.2u  l=0.26u  ng=8
+XCn3  vss  cn3  vss  vss  sg13_lv_nmos  w=1.2u  l=0.28u  ng=8
 XSn4  xn  enn4  cn4  vdd  sg13_lv_pmos  w=2.4u  l=0.13u  ng=16
-XCn4  vss  cn4  vss  vss  sg13_lv_nmos  w=2.4u  l=0.26u  ng=16
+XCn4  vss  cn4  vss  vss  sg13_lv_nmos  w=2.4u  l=0.28u  ng=16
 * weight 1/2: the switch alone, its far diffusion left open
 XSnh  xn  ennh  cnh  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
 
