@@ -461,11 +461,11 @@ def finger(name, halves=False):
 
 
 # left device and its twin
-def matched(tier, name, other, strips, gate, x=None, gap=AXIS_GAP):
+def matched(tier, name, other, strips, gate, x=None, gap=AXIS_GAP, mirror=False, dy=0.0):
     kind, dimensions = size(name, name in HALVES)
     if x is None:
         x = -gap - variant(kind, dimensions).width
-    device = Device(TIER[tier], name, kind, dimensions, x, strips, gate)
+    device = Device(TIER[tier], name, kind, dimensions, x, strips, gate, mirror, dy)
     twin(device, other)
     return device
 
@@ -485,15 +485,29 @@ matched("input_2", "XM1", "XM2", [("tail", "d"), ("xp", "u")] * 2, ("ip", "d", 1
 matched("cross_1", "XM3", "XM4", [("xp", "d"), ("yp", "u")], ("yn", "u", "L"), gap=CROSS_GAP)
 matched("cross_2", "XM3", "XM4", [("xp", "u"), ("yp", "d")], ("yn", "d", "L"), gap=CROSS_GAP)
 
-# PMOS reset and loads
+# PMOS reset and loads, with the latch's yp-gated PMOS
 # XM5 and XM6 take their gates from above, so that yp and yn cross the axis
-# there with a vdd track between them
+# there with a vdd track between them. The set PMOS and the yp inverter's PMOS
+# stand between XM5 and XM7, and the inverter's NMOS below them in the cross
+# pair's row, so that yp runs only in the channel between the two rows.
 x = -PMOS_GAP - width("XM5")
 matched("pmos", "XM5", "XM6", [("yp", "d"), ("vdd", "d")], ("yn", "u", 1), x)
+x -= GAP + width("XO5")
+matched("pmos", "XO5", "XO7", [("rx_out", "u"), ("vdd", "u")], ("yp", "d", 0), x, mirror=True)
+x -= GAP + width("XO2")
+XO2 = matched("pmos", "XO2", "XO4", [("vdd", "u"), ("ypb", "d")], ("yp", "d", 0), x)
 x -= GAP + width("XM7")
-matched("pmos", "XM7", "XM8", [("vdd", "u"), ("yp", "d"), ("vdd", "u")], ("clk_sa", "d", 2), x)
+matched("pmos", "XM7", "XM8", [("vdd", "u"), ("yp", "d"), ("vdd", "u")], ("clk_sa", "d", 0), x)
 x -= GAP + width("XM9")
 matched("pmos", "XM9", "XM10", [("vdd", "u"), ("xp", "d"), ("vdd", "u")], ("clk_sa", "d", 2), x)
+PMOS_END = -x
+
+# yp inverter's NMOS at the top of the cross pair's row, under XO2
+strip = variant(*size("XO1")).strips[1]
+x = XO2.strip_x(1) - (strip[0] + strip[2]) / 2
+XO1 = matched("cross_2", "XO1", "XO3", [("vss", "d"), ("ypb", "u")], ("yp", "u", 0), x)
+XO1.dy = TIER["cross_2"].reach()[1] - XO1.reach()[1]
+TIER["cross_2"].devices[-1].dy = XO1.dy
 
 
 #----- trim loads --------------------------------------------------------------
@@ -583,12 +597,19 @@ for tier_name, tie_dy, well_dy, facing, end in (
     twin(Device(TIER[tier_name], "ptap", "ptap1", (), TRIM_END + 0.3, [("vss#R", away)],
                 dy=tie_dy), "ptap")
 
+# A well 3 um tall or more grows a buried layer 1 um inside its edge, which
+# must not meet a tie's own in a notch: ties are centred on their tier's well.
+def well_centre(tier):
+    ys = [d.dy + b[k] for d in tier.devices if d.kind == "pmos" for b in d.shape.nwell
+          for k in (1, 3)]
+    return (min(ys) + max(ys)) / 2
+
+
 # StrongArm taps
 for tier_name, x, kind, net, facing in (("tail", 2.3, "ptap1", "vss", "d"),
                                         ("cross_1", 2.0, "ptap1", "vss#R", "d"),
-                                        ("pmos", 4.7, "ntap1", "vdd", "u")):
-    # the PMOS well grows a buried layer; a centred tie joins it without a notch
-    dy = finger("XM7") / 2 - 0.3 if kind == "ntap1" else 0.0
+                                        ("pmos", PMOS_END + 0.52, "ntap1", "vdd", "u")):
+    dy = well_centre(TIER[tier_name]) - 0.3 if kind == "ntap1" else 0.0
     twin(Device(TIER[tier_name], "tap", kind, (), x, [(net, facing)], dy=dy), "tap")
 
 link("tail", 0.0, [below("input_1"), below("input_2")])
@@ -604,14 +625,6 @@ link("clk_sa", 4.5, [below("tail"), below("pmos")])
 
 
 #----- output latch ------------------------------------------------------------
-# A well 3 um tall or more grows a buried layer 1 um inside its edge, which
-# must not meet a tie's own in a notch: ties are centred on their tier's well.
-def well_centre(tier):
-    ys = [d.dy + b[k] for d in tier.devices if d.kind == "pmos" for b in d.shape.nwell
-          for k in (1, 3)]
-    return (min(ys) + max(ys)) / 2
-
-
 # Each half holds the gates driven by one side, so that yp and ypb stay short.
 def gate_column(x, n_name, p_name, n_strips, p_strips, n_gate, p_gate, n_tier, p_tier,
                 n_size=None, p_size=None, p_x=None, mirror=False):
@@ -637,23 +650,13 @@ x -= GAP + width("XO11")
 for device in inverter(x, "XO11", "XO12", "rb", "rx_out", "latch_n", "latch_p"):
     twin(device, {"XO11": "XO9", "XO12": "XO10"}[device.name])
 
-# set NMOS, and set PMOS with its source toward the axis, so that vdd separates rx_out from rb
+# set NMOS; the set PMOS and the yp inverter stand in the StrongArm's rows
 x -= GAP + width("XO8")
 twin(Device(TIER["latch_n"], "XO8", *size("XO8"), x, [("vss", "d"), ("rb", "u"), ("vss", "d")],
             ("ypb", "u", 0)), "XO6")
-x = x + width("XO8") - COLUMN - width("XO5")
-twin(Device(TIER["latch_p"], "XO5", *size("XO5"), x, [("rx_out", "d"), ("vdd", "u")],
-            ("yp", "d", 1)), "XO7")
 
-# yp inverter, gates contacted on the outside, clear of ypb
-x -= GAP + width("XO1") + 0.3
-for device in gate_column(x, "XO1", "XO2", [("vss", "d"), ("ypb", "u")],
-                          [("vdd", "u"), ("ypb", "d")], ("yp", "u", "L"), ("yp", "d", "L"),
-                          "latch_n", "latch_p"):
-    twin(device, {"XO1": "XO3", "XO2": "XO4"}[device.name])
-
-# a column off XO1, so that enb loads yp no more than yn
-x -= GAP + width("XO13") + COLUMN
+# enable inverter near XO8, so that the latch's wells meet over one tie a side
+x -= GAP + width("XO13") + 0.1
 inverter(x, "XO13", "XO14", "clk_en", "enb", "latch_n", "latch_p")
 LATCH_END = -x
 for tier_name, kind, net, facing in (("latch_n", "ptap1", "vss", "d"),
@@ -662,9 +665,13 @@ for tier_name, kind, net, facing in (("latch_n", "ptap1", "vss", "d"),
     for left in (-LATCH_END - 1.6, LATCH_END - GAP - width("XO13") + 0.6):
         Device(TIER[tier_name], "tap", kind, (), left, [(net, facing)], dy=dy)
 
-# yp and yn risers over the XM7 and XM8 drains
-link("yp", -1.96, [above("cross_1"), below("pmos"), above("pmos"), above("latch_n")])
-link("yn", 1.96, [above("cross_1"), below("pmos"), above("pmos"), above("latch_n")])
+# yp and yn risers over the XM5 and XM6 drains, the latch's inputs and
+# outputs up to it over the rows
+for side in (-1, 1):
+    yp, ypb, rx_out = ("yp", "ypb", "rx_out") if side < 0 else ("yn", "ynb", "rb")
+    link(yp, side * 0.99, [above("cross_1"), below("pmos"), above("pmos")])
+    link(ypb, side * 2.42, [below("pmos"), above("latch_n")])
+    link(rx_out, side * 1.7, [above("pmos"), above("latch_n")])
 link("rx_out", 0.6, [above("latch_n")], "top")
 link("clk_en", -LATCH_END - 0.45, [above("latch_n")], "top")
 
@@ -767,7 +774,6 @@ above("cross_1").rank = {"yp": 0, "vss": 0.3, "yn": 0.5}
 above("cross_2").rank = {"clk_sa": 0, "xp": 0.2, "xn": 0.4, "vdd": 0.6, "yp": 0.8, "yn": 0.8}
 above("pmos").rank = {"yp": 0, "vdd": 0.3, "yn": 0.5, "vss": 2}
 above("pmos").apart = {frozenset(("yn", "vss"))}
-above("latch_n").rank = {"yp": 2, "yn": 2}
 above("input_1").rank = {"xp#BL": 0, "xn#BR": 0, "xp#AL": 2, "xn#AR": 2}
 for channel in CHANNELS:
     channel.route()
