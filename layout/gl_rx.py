@@ -19,7 +19,7 @@ for line in open(SCHEMATIC):
                             float(values["l"].rstrip("u")), int(values["ng"]))
 
 # matched pairs, drawn in halves
-HALVES = ("XM1", "XM2", "XM3", "XM4")
+HALVES = ("XM1", "XM2")
 BITS   = (0, 1, 2, 3, 4, "h")
 
 #----- pitches and clearances (um) ---------------------------------------------
@@ -432,7 +432,7 @@ def port(net, x, y, layer=METAL3):
 # Mirrored about x = 0, the ip half on the left. The trim weights stand beside
 # the input pair, the decode below the tail in two row pairs, the latch above.
 TIERS = [Tier(name) for name in ("decode_n1", "decode_p1", "decode_n2", "decode_p2", "tail",
-                                 "input_1", "input_2", "cross_1", "cross_2", "pmos",
+                                 "input_1", "input_2", "cross", "pmos",
                                  "latch_n", "latch_p")]
 TIER = {t.name: t for t in TIERS}
 CHANNELS = [Channel(None, TIERS[0])] + [Channel(a, b) for a, b in zip(TIERS, TIERS[1:])] \
@@ -474,40 +474,42 @@ def matched(tier, name, other, strips, gate, x=None, gap=AXIS_GAP, mirror=False,
 Device(TIER["tail"], "XM0", *size("XM0"), -width("XM0") / 2,
        [("vss", "d"), ("tail", "u")] * 3 + [("vss", "d")], ("clk_sa", "d", 3))
 
-# input and cross-coupled pairs in mirrored halves
-# Each pair is split into halves stacked on its own side, so that xp never
-# crosses the axis. Crossed over (common centroid), xp and xn ran side by side
-# across it in two channels, 1.4 fF between them. The cross-coupled gates are
-# contacted outside the devices and both drains face the channel between the
-# rows, which holds only yp, yn and a vss track.
+# input pair in mirrored halves
+# Each input device is split into halves stacked on its own side, so that xp
+# never crosses the axis. Crossed over (common centroid), xp and xn ran side by
+# side across it in two channels, 1.4 fF between them.
 matched("input_1", "XM1", "XM2", [("tail", "d"), ("xp#BL", "u")] * 2, ("ip", "d", 1))
 matched("input_2", "XM1", "XM2", [("tail", "d"), ("xp", "u")] * 2, ("ip", "d", 1))
-matched("cross_1", "XM3", "XM4", [("xp", "d"), ("yp", "u")], ("yn", "u", "L"), gap=CROSS_GAP)
-matched("cross_2", "XM3", "XM4", [("xp", "u"), ("yp", "d")], ("yn", "d", "L"), gap=CROSS_GAP)
+
+# cross-coupled NMOS in one row, sources down to xp, drains and the gate
+# contacted at the inner source up into the channel below the PMOS row
+matched("cross", "XM3", "XM4", [("xp", "d"), ("yp", "u"), ("xp", "d")], ("yn", "u", 2),
+        gap=CROSS_GAP)
 
 # PMOS reset and loads, with the latch's yp-gated PMOS
-# XM5 and XM6 take their gates from above, so that yp and yn cross the axis
-# there with a vdd track between them. The set PMOS and the yp inverter's PMOS
+# XM5 and XM6 take their gates from below, beside the cross pair's gates on
+# the same nets, so that yp and yn cross the axis once each. The set PMOS and the yp inverter's PMOS
 # stand between XM5 and XM7, and the inverter's NMOS below them in the cross
 # pair's row, so that yp runs only in the channel between the two rows.
 x = -PMOS_GAP - width("XM5")
-matched("pmos", "XM5", "XM6", [("yp", "d"), ("vdd", "d")], ("yn", "u", 1), x)
+matched("pmos", "XM5", "XM6", [("yp", "d"), ("vdd", "u")], ("yn", "d", 1), x)
 x -= GAP + width("XO5")
 matched("pmos", "XO5", "XO7", [("rx_out", "u"), ("vdd", "u")], ("yp", "d", 0), x, mirror=True)
 x -= GAP + width("XO2")
 XO2 = matched("pmos", "XO2", "XO4", [("vdd", "u"), ("ypb", "d")], ("yp", "d", 0), x)
 x -= GAP + width("XM7")
-matched("pmos", "XM7", "XM8", [("vdd", "u"), ("yp", "d"), ("vdd", "u")], ("clk_sa", "d", 0), x)
+matched("pmos", "XM7", "XM8", [("vdd", "u"), ("yp", "d"), ("vdd", "u")], ("clk_sa#L", "d", 0), x)
 x -= GAP + width("XM9")
-matched("pmos", "XM9", "XM10", [("vdd", "u"), ("xp", "d"), ("vdd", "u")], ("clk_sa", "d", 2), x)
+XM9 = matched("pmos", "XM9", "XM10", [("vdd", "u"), ("xp", "d"), ("vdd", "u")],
+              ("clk_sa#L", "d", 2), x)
 PMOS_END = -x
 
 # yp inverter's NMOS at the top of the cross pair's row, under XO2
 strip = variant(*size("XO1")).strips[1]
 x = XO2.strip_x(1) - (strip[0] + strip[2]) / 2
-XO1 = matched("cross_2", "XO1", "XO3", [("vss", "d"), ("ypb", "u")], ("yp", "u", 0), x)
-XO1.dy = TIER["cross_2"].reach()[1] - XO1.reach()[1]
-TIER["cross_2"].devices[-1].dy = XO1.dy
+XO1 = matched("cross", "XO1", "XO3", [("vss#L", "d"), ("ypb", "u")], ("yp", "u", 0), x)
+XO1.dy = TIER["cross"].reach()[1] - XO1.reach()[1]
+TIER["cross"].devices[-1].dy = XO1.dy
 
 
 #----- trim loads --------------------------------------------------------------
@@ -607,7 +609,7 @@ def well_centre(tier):
 
 # StrongArm taps
 for tier_name, x, kind, net, facing in (("tail", 2.3, "ptap1", "vss", "d"),
-                                        ("cross_1", 2.0, "ptap1", "vss#R", "d"),
+                                        ("cross", 3.5, "ptap1", "vss#R", "d"),
                                         ("pmos", PMOS_END + 0.52, "ntap1", "vdd", "u")):
     dy = well_centre(TIER[tier_name]) - 0.3 if kind == "ntap1" else 0.0
     twin(Device(TIER[tier_name], "tap", kind, (), x, [(net, facing)], dy=dy), "tap")
@@ -615,13 +617,13 @@ for tier_name, x, kind, net, facing in (("tail", 2.3, "ptap1", "vss", "d"),
 link("tail", 0.0, [below("input_1"), below("input_2")])
 link("ip", -0.6, [below("input_1"), below("input_2")])
 link("in", 0.6, [below("input_1"), below("input_2")])
-# xp pieces on one riser
+# xp pieces on one riser, over the XM9 drain
 for side, net in ((-1, "xp"), (1, "xn")):
     tag = "L" if side < 0 else "R"
-    link(net, side * 3.0, [(below("input_2"), f"{net}#B{tag}"), (below("input_2"), f"{net}#A{tag}"),
-                           below("cross_1"), below("pmos")])
-link("clk_sa", -4.5, [below("tail"), below("pmos")])
-link("clk_sa", 4.5, [below("tail"), below("pmos")])
+    link(net, side * -XM9.strip_x(1), [(below("input_2"), f"{net}#B{tag}"),
+                                       (below("input_2"), f"{net}#A{tag}"),
+                                       below("cross"), below("pmos")])
+    link("clk_sa", side * 4.5, [below("tail"), (below("pmos"), f"clk_sa#{tag}")])
 
 
 #----- output latch ------------------------------------------------------------
@@ -665,11 +667,9 @@ for tier_name, kind, net, facing in (("latch_n", "ptap1", "vss", "d"),
     for left in (-LATCH_END - 1.6, LATCH_END - GAP - width("XO13") + 0.6):
         Device(TIER[tier_name], "tap", kind, (), left, [(net, facing)], dy=dy)
 
-# yp and yn risers over the XM5 and XM6 drains, the latch's inputs and
-# outputs up to it over the rows
+# the latch's inputs and outputs up to it over the PMOS row
 for side in (-1, 1):
     yp, ypb, rx_out = ("yp", "ypb", "rx_out") if side < 0 else ("yn", "ynb", "rb")
-    link(yp, side * 0.99, [above("cross_1"), below("pmos"), above("pmos")])
     link(ypb, side * 2.42, [below("pmos"), above("latch_n")])
     link(rx_out, side * 1.7, [above("pmos"), above("latch_n")])
 link("rx_out", 0.6, [above("latch_n")], "top")
@@ -756,24 +756,19 @@ EDGE = max(d.right for t in TIERS for d in t.devices) + 1.2
 for side, tag in ((-1, "L"), (1, "R")):
     link("vss", side * (EDGE - 0.3), [below("decode_n1"), below("decode_n2"), below("tail"),
                                       (below("input_1"), "vss#" + tag),
-                                      (above("input_2"), "vss#" + tag), above("cross_1"),
-                                      above("pmos")])
+                                      (above("input_2"), "vss#" + tag), above("pmos")])
     link("vdd", side * (EDGE - 0.9), [above("decode_p1"), above("decode_p2"),
                                       (above("input_1"), "vdd#outer" + tag),
                                       above("pmos"), above("latch_p")])
-    link("vdd", side * 3.9, [below("pmos"), above("pmos")])
 
 
 #----- channels and heights ----------------------------------------------------
-# yp and yn cross the axis with a supply track between them, and stay a track
-# away from xp, xn and clk_sa: a switching neighbour beside one of them alone
-# skews every decision. yp takes the lower track in both crossings, so that its
-# longer riser balances yn's longer gate strap above the PMOS row; a spacer
-# keeps the vss track there off yn.
-above("cross_1").rank = {"yp": 0, "vss": 0.3, "yn": 0.5}
-above("cross_2").rank = {"clk_sa": 0, "xp": 0.2, "xn": 0.4, "vdd": 0.6, "yp": 0.8, "yn": 0.8}
-above("pmos").rank = {"yp": 0, "vdd": 0.3, "yn": 0.5, "vss": 2}
-above("pmos").apart = {frozenset(("yn", "vss"))}
+# yp and yn cross the axis once each, a spacer apart, and stay a track away
+# from xp, xn, clk_sa and the latch's own nets: a switching neighbour beside
+# one of them alone skews every decision.
+above("cross").rank = {"clk_sa#L": 0, "clk_sa#R": 0, "xp": 0.2, "xn": 0.2, "ypb": 0.4,
+                       "ynb": 0.4, "yp": 0.8, "yn": 0.9}
+above("cross").apart = {frozenset(("yp", "yn"))}
 above("input_1").rank = {"xp#BL": 0, "xn#BR": 0, "xp#AL": 2, "xn#AR": 2}
 for channel in CHANNELS:
     channel.route()
@@ -827,16 +822,6 @@ for channel in CHANNELS:
     channel.draw()
 draw_links(0.0, HEIGHT)
 draw_straps()
-
-# vss shields on the axis, between the yp and yn straps and risers
-low = TIER["cross_1"].y + TIER["cross_1"].reach()[0]
-high = TIER["pmos"].y + TIER["pmos"].reach()[1]
-y = above("cross_1").track_y("vss")
-rect(METAL1, -STRIP / 2, low, STRIP / 2, high)
-centred(METAL1, 0.0, y, VIA_SHORT, VIA_LONG)
-centred(VIA1, 0.0, y, 0.19, 0.19)
-centred(VIA2, 0.0, y, 0.19, 0.19)
-rect(METAL3, -WIRE / 2, y - VIA_LONG / 2, WIRE / 2, above("latch_n").y_low)
 
 #----- ports -------------------------------------------------------------------
 port("clk_sa", -4.5, below("tail").track_y("clk_sa"))
