@@ -318,55 +318,63 @@ Seen: the receiver re-sized on its schematic (commit 31aa1c7, one switch and one
 weight, 11 trim devices a side) no longer matched its drawing. layout/gl_rx.py now reads every size
 from ip/gl_rx.spice and draws each weight as one multi-finger switch with its capacitor behind it,
 row A (weight 4) and row B (the rest) facing the xp or xn channel beside the input pair. The input
-and cross-coupled pairs are drawn in mirrored halves, two stacked halves of each device on its own
-side of the axis. The decode stands below the tail in two row pairs (bits 0 to 2 below, bits 3, 4
-and the half unit above), so that it is no wider than the trim rows. DRC and LVS are clean
-(`signoff run signoff/rx_core.toml --only drc,lvs`) and the cell is 1916 um2 against 2553 um2. The
+pair is drawn in mirrored halves, two stacked halves of each device on its own side of the axis. The
+decode stands below the tail in two row pairs (bits 0 to 2 below, bits 3, 4 and the half unit
+above), so that it is no wider than the trim rows.
+
+The latch's devices gated by yp and yn (XO1 to XO5 and XO7) now stand in the StrongArm's rows: the
+skewed inverters' NMOS at the top of the cross-coupled row, their PMOS and the set PMOS between XM5
+and XM7 in the PMOS row. The cross-coupled NMOS are drawn whole in one row, drains and gates facing
+the channel below the PMOS row, and XM5 and XM6 take their gates from that channel too, so yp and
+yn run in that one channel and cross the axis once each, a spacer track apart. ypb, ynb, rx_out and
+rb go up to the rest of the latch on Metal3. clk_sa is split at the axis in that channel. DRC and
+LVS are clean (`signoff run signoff/rx_core.toml --only drc,lvs`) and the cell is 1627 um2. The
 wiring below is the total of every extracted capacitor on the net, ground and coupling (`make
-wiring`, signoff's extraction of commit 261b5d5).
+wiring`, signoff's extraction of commit 101a638).
 
 | net | wiring (fF) | budget (fF) |
 |---|---|---|
-| xp, xn | 9.87, 9.85 | 5 |
-| yp, yn | 9.13, 9.18 | 3 |
-| rx_out, rb | 4.92, 4.12 | |
-| clk_sa | 10.42 | |
-| tail | 8.54 | |
+| xp, xn | 9.40, 9.36 | 5 |
+| yp, yn | 5.04, 4.93 | 3 |
+| ypb, ynb | 3.20, 2.73 | |
+| rx_out, rb | 4.65, 4.27 | |
+| clk_sa | 8.61 | |
+| tail | 8.50 | |
 | s, sb | 13.52, 16.67 | |
 
-The couplings that set the hysteresis are yp to yn 0.47 fF and xp to xn 0.50 fF; rx_out to yp is
-0.19 fF against 0.27 fF from rb to yn, and rx_out to yn 0.15 fF against 0.13 fF from rb to yp, so
-the latch's couplings are not yet mirror-equal. The receiver's own bench gives rx_delay 215.0 ps at
-ss_cold on this drawing (`signoff sim signoff/rx_core.toml rx --corner ss_cold`; 230 ps on the
-earlier drawing), still over its 190 ps row. Attempts, each DRC and LVS clean and extracted:
+The latch's couplings are now mirror-equal within 0.003 fF: rx_out to yp is 0.143 fF against
+0.146 fF from rb to yn, and rx_out to yn 0.004 fF against 0.004 fF from rb to yp. yp to yn rose
+from 0.47 to 1.25 fF and xp to xn is 0.59 fF. The receiver's own bench gives rx_delay 218.7 ps at
+ss_cold on this drawing (`signoff sim signoff/rx_core.toml rx --corner ss_cold`), against 215.0 ps
+on commit 261b5d5, so the shorter yp and yn did not shorten the delay. Attempts, each DRC and LVS
+clean and extracted:
 
-| drawing (commit) | area (um2) | xp (fF) | yp (fF) | xp to xn (fF) | enable lines on xp (fF) |
+| drawing (commit) | area (um2) | xp (fF) | yp (fF) | yp to yn (fF) | rx_delay at ss_cold (ps) |
 |---|---|---|---|---|---|
-| first drawing of the new netlist (2b9fa19) | 2132 | 13.59 | 8.78 | 1.44 | 1.91 |
-| switch gates contacted on the far side and reached on Metal3 (ccbb0a7) | 2114 | 12.30 | 8.78 | 1.40 | 0.72 |
-| input and cross-coupled pairs in mirrored halves instead of common centroid (cb3193f) | 2094 | 10.54 | 9.13 | 0.50 | 0.72 |
-| trim rows 1.75 um nearer the input pair, inner well ties dropped (261b5d5) | 1916 | 9.87 | 9.13 | 0.50 | 0.72 |
+| first drawing of the new netlist (2b9fa19) | 2132 | 13.59 | 8.78 | | |
+| switch gates contacted on the far side and reached on Metal3 (ccbb0a7) | 2114 | 12.30 | 8.78 | | 230 |
+| input and cross-coupled pairs in mirrored halves instead of common centroid (cb3193f) | 2094 | 10.54 | 9.13 | | |
+| trim rows 1.75 um nearer the input pair, inner well ties dropped (261b5d5) | 1916 | 9.87 | 9.13 | 0.47 | 215.0 |
+| latch's yp-gated devices in the cross and PMOS rows, cross pair still in halves (d7d2781) | 1825 | 10.24 | 8.71 | 0.47 | 217.7 |
+| cross pair whole in one row, all yp gates in one channel (101a638) | 1627 | 9.40 | 5.04 | 1.25 | 218.7 |
 
-Crossed over, the two pairs made xp and xn run side by side across the axis in two channels; in
-mirrored halves xp stays on its own side, at the cost of the pairs' cancellation of a gradient
-across the axis. The trim offsets that gradient with the rest of the raw offset. Two more attempts
-on commit 261b5d5 were not adopted: xp and xn on one shared track above the cross-coupled pair,
-which saved a track but raised xp to 10.10 fF and left xn at 10.03 fF; and a vss track under yp and
-yn in the latch channel, fed from the axis shield, which took rb to yn from 0.27 to 0.14 fF and
-rx_out to yp from 0.19 to 0.15 fF but left rx_out to yn at 0.15 fF against 0.07 fF from rb to yp,
-and raised yp to 9.64 fF and clk_sa to 11.42 fF.
-Not closed: xp, xn, yp and yn stay about twice and three times over their budgets. Of xp's 9.9 fF,
-2.4 fF go to vss and 1.1 fF to vdd, 1.7 fF to tail, 1.4 fF to clk_sa (XM9's gate and the clk_sa
-track beside xp above the cross-coupled pair) and 0.75 fF to yp (inside XM3). The devices' own
-Metal1 strips count in the extraction: the input pair's 2 um strips each run between two tail
-strips, which is most of the 1.7 fF to tail. By the kit's Magic coefficients (Metal2 about 0.073
-fF/um and Metal3 about 0.065 fF/um to ground, isolated) the 32 um of Metal2 and 13 um of Metal3 that
-xp takes come to 3.2 fF before any coupling; the switch rows alone need about 18 um of it, because
-the 32 switch fingers of a side stand 0.57 um apart, and the strips of XM1, XM3, XM9 and the
-switches add roughly 4 fF. With these sizes xp and xn cannot reach 5 fF. Of yp's 9.1 fF, 4.2 fF go
-to vss and 2.4 fF to vdd, mostly on the 16.5 um Metal3 riser from the cross-coupled channel past the
-PMOS row to the latch and on the latch channel's top track, where the latch's pins hold yp and yn.
-A latch whose yp and yn gates face the PMOS row's channel is what remains to be tried there.
+Three more attempts were not adopted. On commit 261b5d5, xp and xn on one shared track above the
+cross-coupled pair raised xp to 10.10 fF and left xn at 10.03 fF, and a vss track under yp and yn in
+the latch channel took rb to yn from 0.27 to 0.14 fF but raised yp to 9.64 fF and clk_sa to 11.42
+fF. On commit 101a638, a Metal1 vdd shield on the axis between the yp and yn gate straps (the cross
+pair and the PMOS loads moved 0.135 and 0.02 um out for it) took yp to yn only from 1.25 to 1.06 fF
+and raised yp to 5.38 fF.
+Not closed: yp and yn are 1.7 times their budget and xp and xn about twice theirs. In the halves,
+yp's 16.5 um Metal3 riser went from the cross-coupled channel past the PMOS row to the latch; the
+halves alone still needed 11 um of it. With the cross pair whole that riser is gone, and of yp's
+5.0 fF, 1.1 fF go to vss, 1.1 fF to vdd, 1.25 fF to yn, 0.68 fF to ypb and 0.44 fF to xp. The
+delay does not follow yp. Its cause is not yet found: the yp to yn coupling, ypb and rx_out now
+running up to the latch on Metal3, and the cross pair drawn as one two-finger device are to be
+separated on the schematic with each load added alone. Of xp's 9.4 fF, 2.7 fF go to vss, 1.6 fF to
+tail (the input pair's strips between tail strips) and 0.86 fF to clk_sa. By the kit's Magic
+coefficients the switch rows alone need about 18 um of Metal2 on xp, because the 32 switch fingers
+of a side stand 0.57 um apart, and the devices' strips add roughly 4 fF, so xp and xn cannot reach 5
+fF with these sizes. The trim rows against the cross pair's sources were not tried.
 
 ### The link spends twice a repeated wire's power
 Seen: bench/repeated.sp, one full-swing wire of the pair's Metal4 drawing (the partner wire at
