@@ -349,14 +349,14 @@ ss_cold on this drawing (`signoff sim signoff/rx_core.toml rx --corner ss_cold`)
 on commit 261b5d5, so the shorter yp and yn did not shorten the delay. Attempts, each DRC and LVS
 clean and extracted:
 
-| drawing (commit) | area (um2) | xp (fF) | yp (fF) | yp to yn (fF) | rx_delay at ss_cold (ps) |
-|---|---|---|---|---|---|
-| first drawing of the new netlist (2b9fa19) | 2132 | 13.59 | 8.78 | | |
-| switch gates contacted on the far side and reached on Metal3 (ccbb0a7) | 2114 | 12.30 | 8.78 | | 230 |
-| input and cross-coupled pairs in mirrored halves instead of common centroid (cb3193f) | 2094 | 10.54 | 9.13 | | |
-| trim rows 1.75 um nearer the input pair, inner well ties dropped (261b5d5) | 1916 | 9.87 | 9.13 | 0.47 | 215.0 |
-| latch's yp-gated devices in the cross and PMOS rows, cross pair still in halves (d7d2781) | 1825 | 10.24 | 8.71 | 0.47 | 217.7 |
-| cross pair whole in one row, all yp gates in one channel (101a638) | 1627 | 9.40 | 5.04 | 1.25 | 218.7 |
+| drawing (commit) | area (um2) | xp (fF) | yp (fF) | xp to xn (fF) | enable lines on xp (fF) | yp to yn (fF) | rx_delay at ss_cold (ps) |
+|---|---|---|---|---|---|---|---|
+| first drawing of the new netlist (2b9fa19) | 2132 | 13.59 | 8.78 | 1.44 | 1.91 | | |
+| switch gates contacted on the far side and reached on Metal3 (ccbb0a7) | 2114 | 12.30 | 8.78 | 1.40 | 0.72 | | 230 |
+| input and cross-coupled pairs in mirrored halves instead of common centroid (cb3193f) | 2094 | 10.54 | 9.13 | 0.50 | 0.72 | | |
+| trim rows 1.75 um nearer the input pair, inner well ties dropped (261b5d5) | 1916 | 9.87 | 9.13 | 0.50 | 0.72 | 0.47 | 215.0 |
+| latch's yp-gated devices in the cross and PMOS rows, cross pair still in halves (d7d2781) | 1825 | 10.24 | 8.71 | 0.50 | | 0.47 | 217.7 |
+| cross pair whole in one row, all yp gates in one channel (101a638) | 1627 | 9.40 | 5.04 | 0.59 | | 1.25 | 218.7 |
 
 Three more attempts were not adopted. On commit 261b5d5, xp and xn on one shared track above the
 cross-coupled pair raised xp to 10.10 fF and left xn at 10.03 fF, and a vss track under yp and yn in
