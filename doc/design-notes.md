@@ -352,7 +352,7 @@ clean and extracted:
 | drawing (commit) | area (um2) | xp (fF) | yp (fF) | xp to xn (fF) | enable lines on xp (fF) | yp to yn (fF) | rx_delay at ss_cold (ps) |
 |---|---|---|---|---|---|---|---|
 | first drawing of the new netlist (2b9fa19) | 2132 | 13.59 | 8.78 | 1.44 | 1.91 | | |
-| switch gates contacted on the far side and reached on Metal3 (ccbb0a7) | 2114 | 12.30 | 8.78 | 1.40 | 0.72 | | 230 |
+| switch gates contacted on the far side and reached on Metal3 (ccbb0a7) | 2114 | 12.30 | 8.78 | 1.40 | 0.72 | | |
 | input and cross-coupled pairs in mirrored halves instead of common centroid (cb3193f) | 2094 | 10.54 | 9.13 | 0.50 | 0.72 | | |
 | trim rows 1.75 um nearer the input pair, inner well ties dropped (261b5d5) | 1916 | 9.87 | 9.13 | 0.50 | 0.72 | 0.47 | 215.0 |
 | latch's yp-gated devices in the cross and PMOS rows, cross pair still in halves (d7d2781) | 1825 | 10.24 | 8.71 | 0.50 | | 0.47 | 217.7 |
