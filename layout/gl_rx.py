@@ -129,10 +129,11 @@ class Pin:
 # is a pad that no channel reaches, None leaves a strip alone.
 class Device:
 
-    def __init__(self, tier, name, kind, size, x, strips, gate=None, mirror=False, dy=0.0):
+    def __init__(self, tier, name, kind, size, x, strips, gate=None, mirror=False, dy=0.0,
+                 contact=True):
         self.tier, self.name, self.kind, self.size = tier, name, kind, size
         self.shape = variant(kind, size)
-        self.x, self.mirror, self.dy = x, mirror, dy
+        self.x, self.mirror, self.dy, self.contact = x, mirror, dy, contact
         self.strips, self.gate = strips, gate
         tier.devices.append(self)
 
@@ -211,6 +212,8 @@ class Device:
         else:
             y1, y2 = pad_y - PAD / 2, min(f[1] for f in fingers)
         rect(POLY, self.layout_x(x1), self.layout_y(y1), self.layout_x(x2), self.layout_y(y2))
+        if not self.contact:
+            return
         centred(CONT, self.layout_x(pad_x), self.layout_y(pad_y), 0.16, 0.16)
         centred(METAL1, self.layout_x(pad_x), self.layout_y(pad_y), STRIP, 0.26)
 
@@ -220,7 +223,7 @@ def twin(device, name):
     strips = [(swap(net), direction) for net, direction in device.strips]
     gate = (swap(device.gate[0]),) + tuple(device.gate[1:]) if device.gate else None
     return Device(device.tier, name, device.kind, device.size, -device.x - device.shape.width,
-                  strips, gate, not device.mirror, device.dy)
+                  strips, gate, not device.mirror, device.dy, device.contact)
 
 
 PAIRS = {"xp": "xn", "yp": "yn", "ip": "in", "sb": "s", "ypb": "ynb", "rx_out": "rb"}
@@ -267,7 +270,7 @@ class Channel:
         self.rank = {}
         self.apart = set()
         self.name = f"{below.name if below else 'edge'}/{above.name if above else 'edge'}"
-        self.links = {}
+        self.links, self.bridges = {}, {}
         self.tracks, self.direct, self.track_of = [], [], {}
 
     def pins(self):
@@ -282,7 +285,7 @@ class Channel:
         nets = {}
         for pin in self.pins():
             nets.setdefault(pin.net, []).append(pin)
-        for net in self.links:
+        for net in list(self.links) + list(self.bridges):
             nets.setdefault(net, [])
 
         # placement check
@@ -302,7 +305,7 @@ class Channel:
 
         spans = {}
         for net, members in nets.items():
-            xs = [p.x for p in members] + self.links.get(net, [])
+            xs = [p.x for p in members] + self.links.get(net, []) + self.bridges.get(net, [])
             left, right = min(xs) - VIA_LONG / 2, max(xs) + VIA_LONG / 2
             if right - left < 0.75:
                 middle = (left + right) / 2
@@ -332,8 +335,10 @@ class Channel:
         while waiting:
             # lower ranks first
             lowest = min(self.rank.get(n, 1) for n in waiting)
+            # by name on a tie: waiting is a set, whose order changes from run to run
             ready = sorted((n for n in waiting if self.rank.get(n, 1) == lowest
-                            and not (below.get(n, set()) & waiting)), key=lambda n: spans[n][0])
+                            and not (below.get(n, set()) & waiting)),
+                           key=lambda n: spans[n][0])
             if not ready:
                 raise ValueError(f"{self.name}: cyclic constraint among {sorted(waiting)}")
             track = []
@@ -381,6 +386,14 @@ class Channel:
                 continue
             centred(VIA1, pin.x, y, 0.19, 0.19)
             vias[pin.net] = pin.x
+        for net, xs in self.bridges.items():
+            for x in xs:
+                y = self.track_y(net)
+                centred(POLY, x, y, PAD, PAD)
+                centred(CONT, x, y, 0.16, 0.16)
+                # alone, so at least the minimum Metal1 area
+                centred(METAL1, x, y, 0.31, 0.31)
+                centred(VIA1, x, y, 0.19, 0.19)
 
 
 #----- links between channels on Metal3 ----------------------------------------
@@ -461,11 +474,12 @@ def finger(name, halves=False):
 
 
 # left device and its twin
-def matched(tier, name, other, strips, gate, x=None, gap=AXIS_GAP, mirror=False, dy=0.0):
+def matched(tier, name, other, strips, gate, x=None, gap=AXIS_GAP, mirror=False, dy=0.0,
+            contact=True):
     kind, dimensions = size(name, name in HALVES)
     if x is None:
         x = -gap - variant(kind, dimensions).width
-    device = Device(TIER[tier], name, kind, dimensions, x, strips, gate, mirror, dy)
+    device = Device(TIER[tier], name, kind, dimensions, x, strips, gate, mirror, dy, contact)
     twin(device, other)
     return device
 
@@ -483,16 +497,18 @@ matched("input_2", "XM1", "XM2", [("tail", "d"), ("xp", "u")] * 2, ("ip", "d", 1
 
 # cross-coupled NMOS in one row, sources down to xp, drains and the gate
 # contacted at the inner source up into the channel below the PMOS row
-matched("cross", "XM3", "XM4", [("xp", "d"), ("yp", "u"), ("xp", "d")], ("yn", "u", 2),
-        gap=CROSS_GAP)
+XM3 = matched("cross", "XM3", "XM4", [("xp", "d"), ("yp", "u"), ("xp", "d")], ("yn", "U", 2),
+              gap=CROSS_GAP, contact=False)
+XM4 = TIER["cross"].devices[-1]
 
 # PMOS reset and loads, with the latch's yp-gated PMOS
-# XM5 and XM6 take their gates from below, beside the cross pair's gates on
-# the same nets, so that yp and yn cross the axis once each. The set PMOS and the yp inverter's PMOS
-# stand between XM5 and XM7, and the inverter's NMOS below them in the cross
-# pair's row, so that yp runs only in the channel between the two rows.
+# The set PMOS and the yp inverter's PMOS stand between XM5 and XM7, and the
+# inverter's NMOS below them in the cross pair's row, so that yp runs only in
+# the channel between the two rows.
 x = -PMOS_GAP - width("XM5")
-matched("pmos", "XM5", "XM6", [("yp", "d"), ("vdd", "u")], ("yn", "d", 1), x)
+XM5 = matched("pmos", "XM5", "XM6", [("yp", "d"), ("vdd", "u")], ("yn", "D", 1), x,
+              contact=False)
+XM6 = TIER["pmos"].devices[-1]
 x -= GAP + width("XO5")
 matched("pmos", "XO5", "XO7", [("rx_out", "u"), ("vdd", "u")], ("yp", "d", 0), x, mirror=True)
 x -= GAP + width("XO2")
@@ -510,6 +526,28 @@ x = XO2.strip_x(1) - (strip[0] + strip[2]) / 2
 XO1 = matched("cross", "XO1", "XO3", [("vss#L", "d"), ("ypb", "u")], ("yp", "u", 0), x)
 XO1.dy = TIER["cross"].reach()[1] - XO1.reach()[1]
 TIER["cross"].devices[-1].dy = XO1.dy
+
+
+# XM3 and XM5 share one poly gate across the channel, contacted only at yn's
+# track. On Metal1 beside the yp drains, the gate risers were 1.25 fF of yp
+# to yn.
+BRIDGES = []
+
+
+def bridge(lower, upper):
+    x = snap(lower.layout_x(lower.pad()[0]))
+    above(lower.tier.name).bridges.setdefault(lower.gate[0], []).append(x)
+    BRIDGES.append((x, lower, upper))
+
+
+def draw_bridges():
+    for x, lower, upper in BRIDGES:
+        rect(POLY, x - STRIP / 2, lower.layout_y(lower.pad()[1]), x + STRIP / 2,
+             upper.layout_y(upper.pad()[1]))
+
+
+bridge(XM3, XM5)
+bridge(XM4, XM6)
 
 
 #----- trim loads --------------------------------------------------------------
@@ -822,6 +860,7 @@ for channel in CHANNELS:
     channel.draw()
 draw_links(0.0, HEIGHT)
 draw_straps()
+draw_bridges()
 
 #----- ports -------------------------------------------------------------------
 port("clk_sa", -4.5, below("tail").track_y("clk_sa"))
