@@ -338,7 +338,7 @@ class Channel:
             # by name on a tie: waiting is a set, whose order changes from run to run
             ready = sorted((n for n in waiting if self.rank.get(n, 1) == lowest
                             and not (below.get(n, set()) & waiting)),
-                           key=lambda n: spans[n][0])
+                           key=lambda n: (spans[n][0], n))
             if not ready:
                 raise ValueError(f"{self.name}: cyclic constraint among {sorted(waiting)}")
             track = []
