@@ -313,6 +313,57 @@ extracted receiver: gl_bias's input short at 32 um, 1.75 mV. None closes the row
 drawn wiring: shorter yp and yn, xp and xn clear of the enable lines, or a regeneration that does
 not stall at ss 0 C. The three trim rows stay in signoff/pending.
 
+### The receiver was sized for its raw offset, not for its trim
+Seen: the drawn receiver of commit b5ed9b4 missed its trim range at ss (34 mV), its hysteresis at
+ss_cold (1.8 LSB), cal10_error at ss and rx_delay, and took 193 uW with 101 uW in gl_clk and 55 uW
+into the clk_rx pin at tt. Its 12 um input pair had been sized as if the receiver were untrimmed.
+Run: the raw offset split by device group, on gl_rx's schematic of commit b5ed9b4 at ss_hot, the 16
+fixed seeds of the trim bench, each group alone with mismatch (the kit's mm_ok = 0 on every other
+device), the flip points bisected at code 0 in clocked operation as in bench/trim.sp (`signoff sim`
+of a scratch configuration, 16 samples a group).
+
+| device group | sigma of the raw offset (mV) |
+|---|---|
+| all | 6.55 |
+| cross NMOS XM3, XM4 (3.2/0.13 um) | 5.28 |
+| input pair XM1, XM2 (12/0.13 um) | 3.19 |
+| reset PMOS XM7 to XM10 | 1.61 |
+| output latch XO1 to XO16 | 0.28 |
+| cross PMOS XM5, XM6 | 0.20 |
+| trim units | 0.14 |
+| decode, gl_bias | no variation over the 16 samples |
+
+The squares add to 40.8 mV2 against 42.9 for all devices together. The cross NMOS set two thirds of
+the variance: during integration they carry the discharge of yp and yn, so their mismatch reaches the
+input divided only by the integration's gain. Fix: XM3 and XM4 at 0.18 um (4.4 um wide), which
+brought the sigma at ss_hot to 4.73 mV with no loss of delay (rx bench at ss_cold, 180 against
+179 ps); the pair keeps its size.
+Attempts toward the receiver's 60 uW and gl_clk's 40 uW budgets, each on the schematic with its
+estimated wire loads (trimrange, rx and a power bench of gl_rx and gl_clk clocked at 1 GHz with the
+data alternating every cycle, `signoff sim` of a scratch configuration):
+
+| receiver | gl_rx at tt (uW) | hysteresis at ss_cold (mV) | range at ss_cold (mV) | clk_sa to rx_out at ss_cold (ps) |
+|---|---|---|---|---|
+| tail 4, pair 4, cross 1.6/0.8 um, resets 1.6 and 1.0 um, NMOS varactor trim | 112 | 4.5 | 45.6 | 254 |
+| the same with the cross NMOS at 3.2 um | 117 | 2.5 | 42.3 | 240 |
+| the same with the cross NMOS at 4.0/0.2 um | 114 | 1.0 | 40.3 | 265 |
+| the same with the output latch halved | 101 | 3.5 | 45.9 | 260 |
+| tail 8, pair 8, resets 3.2 and 1.6 um | 152 | 1.0 | 39.4 | 205 |
+| tail 10, pair 12 (the core of b5ed9b4), one device a trim weight | 154 | 0.75 | 43.4 | 194 |
+| the same with a 14 um tail, 6.4 um output reset, x resets at 1.2 um | 168 | 0.5 | 26.6 | 187 |
+| chosen: tail 10, pair 12, cross 4.4/0.18 and 1.0 um, output latch for ss_cold | 164 | 0.5 | 47.9 | 186 |
+
+The small receivers stall at ss_cold: at 1.08 V and 0 C the cross-coupled pair's metastable point
+sits near both thresholds, so a decision near the threshold is still unresolved at the end of the
+evaluation phase when the nodes are small against the output latch's gates; the hysteresis and the
+delay both miss. An x reset of 1.2 um leaves the trim loads that are on short of vdd at the next
+decision, and the range collapses (D1). NMOS varactors on xp (gate on xp, diffusions on the enable
+line) need no switch, but their depletion capacitance loads xp when off and diluted the range.
+The receiver's 60 uW is therefore not reached: xp and xn alone take 2 x 29 fF x 1.44 V2 at 1 GHz,
+over 80 uW, at the size that holds the rows at ss_cold. gl_clk's NOR takes its wide PMOS on the static
+enable input and a narrow one on clk: 40 and 14 um instead of 18 and 18 um are 15 ps faster at ss_cold
+and put 22% less charge into the clock pin; gl_clk with its pin still takes 126 uW at tt against 40.
+
 ### The re-sized receiver drawn again
 Seen: the receiver re-sized on its schematic (commit 31aa1c7, one switch and one capacitor a trim
 weight, 11 trim devices a side) no longer matched its drawing. layout/gl_rx.py now reads every size
@@ -396,6 +447,53 @@ and PMOS rows by 0.2 um took yp to yn only to 0.52 fF and was not kept: what is 
 lie in the devices, each drain's Metal1 strip beside the other net's gate fingers, which the
 earlier drawing had too (0.47 fF in all).
 
+### The energy ledger of the re-sized receiver
+Run: the power bench of the sizing (gl_rx and gl_clk clocked at 1 GHz, the data alternating every
+cycle, tt) on gl_rx's schematic of commit 10ca451, with the x-node reset and trim switches, the
+y-node reset and cross PMOS, and the output latch with the decode each on a supply of its own
+(`signoff sim` of a scratch configuration). The x nodes take 81.7 uW, the y nodes 59.6 uW and the
+output latch with the decode 23.0 uW. 81.7 uW is 2 x 28.4 fF x 1.44 V2 at 1 GHz, against 28.8 fF a
+side from the per-net ledger (input pair drain and overlap 10.0, cross NMOS source and gate 9.1,
+trim switch drains 4.2, wire 3.6, x reset 1.8 fF). gl_clk takes 83.3 uW and its clock pin 42.8 uW.
+The link bench at tt on the drawn cell of commit 89e273f (`signoff sim signoff/gomlink.toml link
+--corner tt --at skew_ps=0`) gives gl_rx 173.4 uW, gl_clk 85.2 uW and the clk_rx pin 42.6 uW, against
+192.6, 100.7 and 54.8 uW on the receiver of commit b5ed9b4.
+
+### Near-threshold decisions are still unresolved when the reset begins at ss_cold
+Seen: cal10 on the re-sized receiver's schematic (`signoff sim` of a scratch configuration with gl_rx's
+schematic, commit 31aa1c7) ended one wake a code low at ss_cold with +10 mV (1.37 LSB) and at ss_hot
+with -10 mV (1.14 LSB); limit 1 LSB. A transient of the ss_cold case with the decisions saved shows,
+for the step of bit 0 in the second wake (code 37, half unit on, the threshold about 1.2 mV from the
+input), yp and yn at 0.47 and 0.48 V 450 ps after clk_sa rose: the StrongArm had not decided when the
+reset began. rx_out stood at 0.85 V then, and fell to 0 V during the reset phase, while yp and yn
+rose together and turned both halves of the output latch off in turn; the logic captured that 0 on
+the next falling edge and cleared the bit. The search therefore needs its decisions right at margins
+well under half a step, which the clocked hysteresis row (1 LSB) does not guarantee.
+Not mended: a majority of three decisions a magnitude step was proposed and reviewed (V13, V14 in the
+review table): it cannot remove a memory from one decision to the next and costs the logic's setup
+slack, so it was not built. On the drawn cell of commit 89e273f the same rows are met (cal10 at
+ss_hot and ss_cold: 0.34 to 0.80 LSB, `signoff sim signoff/gomlink.toml cal10`), and the CI run judges
+them; the regeneration at ss_cold is the lever that would give them margin.
+
+### What sets the drawn receiver's delay
+Run: the rx bench at ss_cold on gl_rx's extraction of commit 89e273f, as extracted and with chosen
+capacitors removed or moved to ground in a copy of the extracted netlist (`signoff sim` of a scratch
+configuration).
+
+| extracted gl_rx | clk_sa to rx_out at ss_cold (ps) |
+|---|---|
+| as extracted | 217.9 |
+| yp to yn coupling (1.25 fF) moved to ground at both ends | 201.3 |
+| every capacitor on rx_out removed (4.65 fF) | 200.3 |
+| every capacitor on rx_out and rb removed | 198.2 |
+| every capacitor on ypb and ynb removed | 214.2 |
+| every capacitor on yp and yn removed | 188.5 |
+| every capacitor on xp and xn removed | 211.5 |
+| every capacitor removed | 163.0 |
+
+The coupling between yp and yn, which swing apart, and the output rx_out's own wiring each cost about
+17 ps; the devices alone decide in 163 ps.
+
 ### The link spends twice a repeated wire's power
 Seen: bench/repeated.sp, one full-swing wire of the pair's Metal4 drawing (the partner wire at
 ground) driven and repeated by four sg13g2_inv_8 stages a mm apart on the link bench's PRBS7 at 1
@@ -428,57 +526,6 @@ claim either: it put the repeated wire at about 0.65 mW (an estimate) and the li
 0.24 mW, while the measured wire takes 0.253 mW, so half of it, 0.127 mW, lies below even the
 plan's budget for the link. The gating row (energy_vs_repeated, at most half the repeated wire's
 power at tt) stands in signoff/pending.
-
-### The receiver was sized for its raw offset, not for its trim
-Seen: the drawn receiver of commit b5ed9b4 missed its trim range at ss (34 mV), its hysteresis at
-ss_cold (1.8 LSB), cal10_error at ss and rx_delay, and took 193 uW with 101 uW in gl_clk and 55 uW
-into the clk_rx pin at tt. Its 12 um input pair had been sized as if the receiver were untrimmed.
-Run: the raw offset split by device group, on gl_rx's schematic of commit b5ed9b4 at ss_hot, the 16
-fixed seeds of the trim bench, each group alone with mismatch (the kit's mm_ok = 0 on every other
-device), the flip points bisected at code 0 in clocked operation as in bench/trim.sp (`signoff sim`
-of a scratch configuration, 16 samples a group).
-
-| device group | sigma of the raw offset (mV) |
-|---|---|
-| all | 6.55 |
-| cross NMOS XM3, XM4 (3.2/0.13 um) | 5.28 |
-| input pair XM1, XM2 (12/0.13 um) | 3.19 |
-| reset PMOS XM7 to XM10 | 1.61 |
-| output latch XO1 to XO16 | 0.28 |
-| cross PMOS XM5, XM6 | 0.20 |
-| trim units | 0.14 |
-| decode, gl_bias | no variation over the 16 samples |
-
-The squares add to 40.8 mV2 against 42.9 for all devices together. The cross NMOS set two thirds of
-the variance: during integration they carry the discharge of yp and yn, so their mismatch reaches the
-input divided only by the integration's gain. Fix: XM3 and XM4 at 0.18 um (4.4 um wide), which
-brought the sigma at ss_hot to 4.73 mV with no loss of delay (rx bench at ss_cold, 180 against
-179 ps); the pair keeps its size.
-Attempts toward the receiver's 60 uW and gl_clk's 40 uW budgets, each on the schematic with its
-estimated wire loads (trimrange, rx and a power bench of gl_rx and gl_clk clocked at 1 GHz with the
-data alternating every cycle, `signoff sim` of a scratch configuration):
-
-| receiver | gl_rx at tt (uW) | hysteresis at ss_cold (mV) | range at ss_cold (mV) | clk_sa to rx_out at ss_cold (ps) |
-|---|---|---|---|---|
-| tail 4, pair 4, cross 1.6/0.8 um, resets 1.6 and 1.0 um, NMOS varactor trim | 112 | 4.5 | 45.6 | 254 |
-| the same with the cross NMOS at 3.2 um | 117 | 2.5 | 42.3 | 240 |
-| the same with the cross NMOS at 4.0/0.2 um | 114 | 1.0 | 40.3 | 265 |
-| the same with the output latch halved | 101 | 3.5 | 45.9 | 260 |
-| tail 8, pair 8, resets 3.2 and 1.6 um | 152 | 1.0 | 39.4 | 205 |
-| tail 10, pair 12 (the core of b5ed9b4), one device a trim weight | 154 | 0.75 | 43.4 | 194 |
-| the same with a 14 um tail, 6.4 um output reset, x resets at 1.2 um | 168 | 0.5 | 26.6 | 187 |
-| chosen: tail 10, pair 12, cross 4.4/0.18 and 1.0 um, output latch for ss_cold | 164 | 0.5 | 47.9 | 186 |
-
-The small receivers stall at ss_cold: at 1.08 V and 0 C the cross-coupled pair's metastable point
-sits near both thresholds, so a decision near the threshold is still unresolved at the end of the
-evaluation phase when the nodes are small against the output latch's gates; the hysteresis and the
-delay both miss. An x reset of 1.2 um leaves the trim loads that are on short of vdd at the next
-decision, and the range collapses (D1). NMOS varactors on xp (gate on xp, diffusions on the enable
-line) need no switch, but their depletion capacitance loads xp when off and diluted the range.
-The receiver's 60 uW is therefore not reached: xp and xn alone take 2 x 29 fF x 1.44 V2 at 1 GHz,
-over 80 uW, at the size that holds the rows at ss_cold. gl_clk's NOR takes its wide PMOS on the static
-enable input and a narrow one on clk: 40 and 14 um instead of 18 and 18 um are 15 ps faster at ss_cold
-and put 22% less charge into the clock pin; gl_clk with its pin still takes 126 uW at tt against 40.
 
 ### The receiver and its clock take three to four times their budget
 Seen: the link benches print each analog block's supply power and the power to drive each clock pin
