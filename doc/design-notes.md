@@ -418,16 +418,15 @@ and raised yp to 5.38 fF.
 Not closed: yp and yn are 1.7 times their budget and xp and xn about twice theirs. In the halves,
 yp's 16.5 um Metal3 riser went from the cross-coupled channel past the PMOS row to the latch; the
 halves alone still needed 11 um of it. With the cross pair whole that riser is gone, and of yp's
-5.0 fF, 1.1 fF go to vss, 1.1 fF to vdd, 1.25 fF to yn, 0.68 fF to ypb and 0.44 fF to xp. The
-delay does not follow yp. Its cause is not yet found: the yp to yn coupling, ypb and rx_out now
-running up to the latch on Metal3, and the cross pair drawn as one two-finger device are to be
-separated on the schematic with each load added alone. Of xp's 9.4 fF, 2.7 fF go to vss, 1.6 fF to
+5.0 fF, 1.1 fF go to vss, 1.1 fF to vdd, 1.25 fF to yn, 0.68 fF to ypb and 0.44 fF to xp.  The
+delay does not follow yp: the coupling between yp and yn, which swing apart, rose, and rx_out's own
+wiring stayed (entry 'What sets the drawn receiver's delay' below). Of xp's 9.4 fF, 2.7 fF go to vss, 1.6 fF to
 tail (the input pair's strips between tail strips) and 0.86 fF to clk_sa. By the kit's Magic
 coefficients the switch rows alone need about 18 um of Metal2 on xp, because the 32 switch fingers
 of a side stand 0.57 um apart, and the devices' strips add roughly 4 fF, so xp and xn cannot reach 5
 fF with these sizes. The trim rows against the cross pair's sources were not tried.
 
-Of the drawn wiring, the yp to yn coupling and rx_out's load set most of the delay. In the channel
+The yp to yn coupling was cut next. In the channel
 between the cross row and the PMOS row the gate risers of XM3 and XM5 (yn) and of XM4 and XM6 (yp)
 ran on Metal1 from row to row, 0.54 um from the other net's drain riser and 0.76 um from each other
 at the axis. XM3 and XM5 now share one poly gate across that channel, contacted only where it meets
@@ -446,6 +445,11 @@ rx_out to yp stays 0.143 fF against 0.146 fF from rb to yn. Widening the axis ga
 and PMOS rows by 0.2 um took yp to yn only to 0.52 fF and was not kept: what is left is taken to
 lie in the devices, each drain's Metal1 strip beside the other net's gate fingers, which the
 earlier drawing had too (0.47 fF in all).
+
+The output latch was then rearranged (XO6 beside the rx_out keeper and clamp, the enable devices on
+rb's side, ypb and ynb crossing the axis under the latch): rx_out and rb fell to 3.68 and 3.77 fF and
+their coupling to 0.60 fF, but ynb, which drives the 0 path's pull-down, rose to 4.41 fF, and the
+delay at ss_cold rose to 211.0 ps. It was not adopted; the cell stays at commit 03cdce2's drawing.
 
 ### The energy ledger of the re-sized receiver
 Run: the power bench of the sizing (gl_rx and gl_clk clocked at 1 GHz, the data alternating every
