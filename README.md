@@ -26,7 +26,7 @@ R. Drost, ISSCC).
 | gl_fork | ip/gl_fork.spice | the pitchfork C_c (Metal4 sidewall), 36.3 fF from its drawn test structure |
 | gl_wire | ip/gl_wire.spice | the 4 mm Metal4 pair, 40 pi-sections, C per um from its drawn 100 um segment |
 | gl_bias | ip/gl_bias.spice, layout/gl_bias.py | precharge, input short, leaky keepers; drawn |
-| gl_rx | ip/gl_rx.spice, layout/gl_rx.py | StrongArm, output latch, switched-MOS trim (5 bits plus sign, and a half unit that makes the search round); drawn |
+| gl_rx | ip/gl_rx.spice, layout/gl_rx.py | StrongArm, output latch, switched-MOS trim (5 bits plus sign, one switch and capacitor a weight, and a half unit that makes the search round); drawn |
 | gl_clk | ip/gl_clk.spice | the receiver's sampling clock: one NOR gate |
 | gl_cal | rtl/gl_cal.sv | the start-up calibration sequencer |
 | gl_link | ip/gl_link.spice | the whole link (includes the blocks; not a sign-off cell) |
@@ -35,40 +35,45 @@ R. Drost, ISSCC).
 
 The link's rows were run on transistors with the kit's models: gl_rx and gl_bias as extracted from
 their layouts, the other blocks from their schematics with estimated wire loads, the logic in the
-loop. All figures come from the CI run of commit 2cbf6ff (`.ci/run` in a fresh clone: `signoff run`
-on each configuration in signoff/); the CI runs of commits 448590b and 5e7ebed printed the same
-figure in every row in 32 min 42 s and 33 min 22 s on 8 cores, and that of commit 99fddd2 the same
-but for the logic's setup slack, now met, in 31 min 39 s. The datasheet (doc/datasheet.md) has the
-rest.
+loop. All figures come from the CI run of commit 44de240 (`.ci/run` in a fresh clone with an empty
+HOME: `signoff run` on each configuration in signoff/, 31 min 22 s on 8 cores). signoff's tables
+label every gomlink figure "on the schematic"; the decks' cells.spice hold gl_rx and gl_bias as
+extracted by Magic. The datasheet (doc/datasheet.md) has the rest.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, 127 bits at 1 Gb/s | 0 | 0 | 0 | 0 | 0 | met |
-| latency, driver clk to rx_out (ps) | <= 800 | 663 | 762 | 762 | 611 | met |
-| analog power at 1 Gb/s (mW) | <= 0.7 at tt | 0.535 | | | | met |
+| latency, driver clk to rx_out (ps) | <= 800 | 637 | 726 | 724 | 596 | met |
+| analog power at 1 Gb/s (mW) | <= 0.7 at tt | 0.499 | | | | met |
 | wake-up, en to first correct bit (ns) | <= 100 | 40.4 | 41.4 | 41.4 | 40.3 | met |
-| inner eye at the sampling instant (mV) | >= 8 at ss_hot | | 89.6 | | | met |
-| received swing (mV) | reported | 49.6 | 44.8 | 44.9 | 54.3 | reported |
-| offset after trim, worst of 16 samples (mV) | <= 4 | 1.94 | 2.19 | 2.81 | 2.06 | met |
-| cal10: error after recovering +-10 mV (LSB) | <= 1 | 0.42 | 1.32 | 1.58 | 0.51 | unmet at ss, pending |
+| inner eye at the sampling instant (mV) | >= 8 at ss_hot | | 89.4 | | | met |
+| received swing (mV) | reported | 49.5 | 44.7 | 44.7 | 54.2 | reported |
+| offset after trim, worst of 16 samples (mV) | <= 4 | 2.31 | 1.31 | 1.31 | 2.94 | met |
+| offset before trim, sigma of 16 samples (mV) | reported | 8.7 | 8.0 | 7.3 | 11.0 | reported |
+| cal10: error after recovering +-10 mV (LSB) | <= 1 | 0.50 | 0.56 | 0.60 | 0.60 | met |
 | cal10: sign right | 1 | 1 | 1 | 1 | 1 | met |
-| sleep current at ff_hot (uA) | <= 1 | | | | 0.759 | met |
-| model against transistors: swing at the sampling instant (%) | <= 15 | 2.27 | 5.71 | 5.73 | 0.73 | met |
+| sleep current at ff_hot (uA) | <= 1 | | | | 0.806 | met |
+| model against transistors: swing at the sampling instant (%) | <= 15 | 2.18 | 5.98 | 5.94 | 0.19 | met |
 | model: pre-emphasis peak over settled swing | >= 1.2 | 1.92 | 1.92 | 1.92 | 1.92 | met |
 | model: settled swing against the divider, tau against its formula (%) | <= 5, <= 10 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| model: receiver step and hysteresis measured at the corner (mV) | reported | 2.40, -0.75 | 1.50, 0.5 | 1.39, 0 | 3.60, 0.75 | reported |
 | logic bench failures / reset unknowns | 0 / 0 | 0 / 0 | | | | met |
 | logic, stock flow: route violations / hold slack (ns) | 0 / >= 0 | 0 / 0.022 | | | | met |
-| logic, stock flow: setup slack, slow corner, 5% derate (ns) | >= 0 | 0.009 | | | | met (CI run of commit 99fddd2) |
+| logic, stock flow: setup slack, slow corner, 5% derate (ns) | >= 0 | 0.009 | | | | met |
 | driver launch t_drv (ps) | <= 90 (project) | 49.1 | 81.6 | 85.1 | 30.7 | met |
-| trim range in clocked operation (mV) | >= 40 (project) | 59.3 | 36.9 | 34.0 | 85.3 | unmet at ss, pending |
-| trim hysteresis (LSB / mV) | <= 1 / <= 2 (project) | 0.38 / 0.75 | 0.42 / 0.5 | 1.80 / 2.0 | 0.17 / 0.5 | unmet at ss_cold (LSB), pending |
-| half unit (LSB) | 0.4 to 0.6 (project) | 0.45 | 0.52 | 0.45 | 0.48 | met |
-| latency / errors with a -36 and +36 mV offset, ss_cold | <= 800 ps, 0 (project) | | | 763 to 769 ps, 0 | | met |
+| trim range in clocked operation (mV) | >= 40 (project) | 73.0 | 46.5 | 43.0 | 106.8 | met |
+| trim hysteresis (LSB / mV) | <= 1 / <= 2 (project) | 0.26 / 0.63 | 0.25 / 0.38 | 0.09 / 0.13 | 0.17 / 0.63 | met |
+| half unit (LSB) | 0.4 to 0.6 (project) | 0.47 | 0.54 | 0.49 | 0.46 | met |
+| latency / errors with a -36 and +36 mV offset, ss_cold | <= 800 ps, 0 (project) | | | 722 to 726 ps, 0 | | met |
+| latency / errors with the receiver's clock 80 ps late, ss_cold | <= 800 ps, 0 (project) | | | 799.8 ps, 0 | | met |
+| gl_rx power at tt (uW) | <= 60 (project) | 171.8 | | | | unmet, pending |
+| gl_clk with the clk_rx pin at tt (uW) | <= 40 (project) | 129.1 | | | | unmet, pending |
+| gl_drv, clk_tx pin, gl_bias at tt (uW) | reported (project) | 241.1, 73.3, 0 | | | | reported |
 | repeated full-swing wire, same PRBS7 (mW) | reported (project) | 0.253 | | | | reported |
-| analog power against the repeated wire (mW) | <= 0.1265, half of it (project) | 0.535 | | | | unmet, pending |
-| receiver input-referred noise, an estimate (uV rms) | reported (project) | 332 | 354 | 291 | 400 | reported |
+| analog power against the repeated wire (mW) | <= 0.1265, half of it (project) | 0.499 | | | | unmet, pending |
+| receiver input-referred noise, an estimate (uV rms) | reported (project) | 369 | 395 | 326 | 441 | reported |
 | stretch: 32 identical bits, errors | 0 | 0 | 0 | 0 | 0 | met (stretch) |
-| stretch: PRBS7 at 1.5 Gb/s, errors | 0 | 0 | 0 | 32 | 0 | unmet at ss_cold (stretch) |
+| stretch: PRBS7 at 1.5 Gb/s, errors | 0 | 0 | 43 | 34 | 0 | unmet at ss (stretch) |
 
 The drawn cells are signed off in signoff/rx_core.toml (kind analog), on their extracted netlists,
 figures from the same CI run:
@@ -76,17 +81,20 @@ figures from the same CI run:
 | cell | DRC | LVS | area (um2) | row on its own bench, extracted | status |
 |---|---|---|---|---|---|
 | gl_bias | clean | match | 84.3 | precharge settling 5.2 to 12.2 ns (limit 30) | met |
-| gl_rx | clean | match | 2552.9 | clk_sa to rx_out 103 to 233 ps (limit 190) | unmet at ss, pending |
+| gl_rx | clean | match | 1653.1 | clk_sa to rx_out 106 to 216 ps (limit 190) | unmet at ss, pending |
 
-On the extracted receiver the link's locked rows and the offset after trim are met; the trim's range
-at ss, its hysteresis at ss_cold and the cal10 recovery at ss are not, and stand in signoff/pending
-with their attempts. The link takes 2.1 times the
-power of a repeated full-swing wire of the same drawing, where the specification claims well under
-half; the driver, the receiver and its clock switch every cycle whatever the data (design notes,
-'The link spends twice a repeated wire's power'). Four planted faults check the checks: two in
-circuits (rx_sign_swapped, caught by the link with a 36 mV receiver offset of each sign; wire_n_width,
-caught by the model's swing row), one in the layout (bias_precharge_via) and one in the logic
-(cal_keep_inverted), each caught.
+The receiver is sized for its trim rather than for its raw offset (design notes, 'The receiver was
+sized for its raw offset, not for its trim'): its cross-coupled NMOS, two thirds of the raw offset's
+variance, are lengthened, and each trim weight is one switch and one capacitor of K fingers, so the
+drawn cell is 1653 um2 against 2553 um2 before. Every locked row is met on it, and so are the trim's
+range, hysteresis and half unit at every corner and the link with its receiver clock 80 ps late. Its
+own delay row at ss (216 ps against 190), its drawn wiring (9.4 fF on xp and xn, 4.5 fF on yp and yn,
+against 5 and 3 fF) and the power budgets of the receiver and its clock stand in signoff/pending
+with their attempts. The link takes 2.0 times the power of a repeated full-swing wire of the same
+drawing, where the specification claims well under half; the driver, the largest share, is the next
+step. Four planted faults check the checks: two in circuits (rx_sign_swapped, caught by the link with a 36 mV receiver offset of each sign;
+wire_n_width, caught by the model's swing row), one in the layout (bias_precharge_via) and one in
+the logic (cal_keep_inverted), each caught.
 
 ## Commands
 
@@ -96,7 +104,8 @@ caught by the model's swing row), one in the layout (bias_precharge_via) and one
     make test     # the project's own tests, then `signoff run` on each configuration in signoff/
 
 `make sim BENCH=trim CORNER=ss_cold` runs one bench at one corner; `make layout` draws the cells and
-test structures, `make structures` extracts the test structures' capacitance, `make plots` draws the
+test structures, `make wiring` extracts gl_rx and prints the wiring of its critical nets, `make
+structures` extracts the test structures' capacitance, `make plots` draws the
 layout pictures in doc/plots/, and `make crossings` runs each block's shortest bench at the corners'
 crossings (outside CI), `make logic-sweep` wakes the logic around the receiver model over a fine
 offset sweep (a record on the model, outside CI), `make skew` runs the link at tt and ss_cold over a

@@ -50,41 +50,45 @@ figure is given.
 
 ## 3. Results over corners
 
-The table gives every row at each corner from the CI run of commit 2cbf6ff (`signoff run
+The table gives every row at each corner from the CI run of commit 44de240 (`signoff run
 signoff/gomlink.toml` in a fresh clone). Source: transistors with the kit's models, gl_rx and gl_bias
 extracted from their layouts, the other blocks from their schematics with estimated wire loads, the
 calibration logic in the loop through d_cosim. Corners: tt 1.2 V 27 C with the nominal wire; ss_hot
 1.08 V 85 C and ss_cold 1.08 V 0 C with the high-R, high-C wire (wire_rsq 0.103, wire_cscale 1.10);
-ff_hot 1.32 V 85 C with the low-R, low-C wire (0.073, 0.90).
+ff_hot 1.32 V 85 C with the low-R, low-C wire (0.073, 0.90). signoff's own tables label these
+figures "on the schematic"; the decks' cells.spice hold gl_rx and gl_bias as extracted by Magic.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | PRBS7 errors, 127 bits at 1 Gb/s | 0 | 0 | 0 | 0 | 0 |
-| latency, clk_tx rising to rx_out 50% (ps) | <= 800 | 663 | 762 | 762 | 611 |
+| latency, clk_tx rising to rx_out 50% (ps) | <= 800 | 637 | 726 | 724 | 596 |
+| latency with the receiver's clock 80 ps late (ps) / errors | <= 800 / 0 | | | 799.8 / 0 | |
 | driver launch t_drv (ps) | <= 90 | 49.1 | 81.6 | 85.1 | 30.7 |
-| analog power at 1 Gb/s (mW) | <= 0.7 at tt | 0.535 | | | |
+| analog power at 1 Gb/s (mW) | <= 0.7 at tt | 0.499 | | | |
 | wake-up, en to first correct bit (ns) | <= 100 | 40.4 | 41.4 | 41.4 | 40.3 |
-| inner eye at the sampling instant (mV) | >= 8 at ss_hot | | 89.6 | | |
-| received swing at the sampling instant (mV) | reported | 49.6 | 44.8 | 44.9 | 54.3 |
-| offset after trim, worst of 16 samples (mV) | <= 4 | 1.94 | 2.19 | 2.81 | 2.06 |
-| offset before trim, sigma of 16 samples (mV) | reported | 11.8 | 10.8 | 9.7 | 14.4 |
-| cal10: error recovering -10 / +10 mV (LSB) | <= 1 | 0.15 / 0.42 | 1.02 / 1.32 | 1.46 / 1.58 | 0.51 / 0.03 |
+| inner eye at the sampling instant (mV) | >= 8 at ss_hot | | 89.4 | | |
+| received swing at the sampling instant (mV) | reported | 49.5 | 44.7 | 44.7 | 54.2 |
+| offset after trim, worst of 16 samples (mV) | <= 4 | 2.31 | 1.31 | 1.31 | 2.94 |
+| offset before trim, sigma of 16 samples (mV) | reported | 8.7 | 8.0 | 7.3 | 11.0 |
+| cal10: error recovering -10 / +10 mV (LSB) | <= 1 | 0.20 / 0.50 | 0.43 / 0.56 | 0.20 / 0.60 | 0.49 / 0.60 |
 | cal10: sign right | 1 | 1 | 1 | 1 | 1 |
-| trim range in clocked operation, smaller side (mV) | >= 40 | 59.3 | 36.9 | 34.0 | 85.3 |
-| trim step in clocked operation (mV) | reported | 1.95 | 1.20 | 1.11 | 2.86 |
-| half unit (steps) | 0.4 to 0.6 | 0.45 | 0.52 | 0.45 | 0.48 |
-| hysteresis, worst of codes 0, +-5, +-31 (steps / mV) | <= 1 / <= 2 | 0.38 / 0.75 | 0.42 / 0.5 | 1.80 / 2.0 | 0.17 / 0.5 |
-| latency / errors with a -36 and +36 mV offset | <= 800 ps / 0 | | | 763 to 769 / 0 | |
-| sleep current, clocks running (uA) | <= 1 at ff_hot | | | | 0.759 |
+| trim range in clocked operation, smaller side (mV) | >= 40 | 73.0 | 46.5 | 43.0 | 106.8 |
+| trim step in clocked operation (mV) | reported | 2.41 | 1.51 | 1.39 | 3.60 |
+| half unit (steps) | 0.4 to 0.6 | 0.47 | 0.54 | 0.49 | 0.46 |
+| hysteresis, worst of codes 0, +-5, +-31 (steps / mV) | <= 1 / <= 2 | 0.26 / 0.63 | 0.25 / 0.38 | 0.09 / 0.13 | 0.17 / 0.63 |
+| latency / errors with a -36 and +36 mV offset | <= 800 ps / 0 | | | 722 to 726 / 0 | |
+| sleep current, clocks running (uA) | <= 1 at ff_hot | | | | 0.806 |
 | stretch: 32 identical bits, errors | 0 | 0 | 0 | 0 | 0 |
-| stretch: PRBS7 at 1.5 Gb/s, errors | 0 | 0 | 0 | 32 | 0 |
+| stretch: PRBS7 at 1.5 Gb/s, errors | 0 | 0 | 43 | 34 | 0 |
 
-Not met: cal10's recovery at ss_hot and ss_cold, the trim range at ss_hot and ss_cold, the
-hysteresis in steps at ss_cold, and the 1.5 Gb/s stretch row at ss_cold; signoff/pending gives the
-reasons and the attempts. Sections 7 and 8 give the model's and the logic's rows.
+Not met: the 1.5 Gb/s stretch row at ss_hot and ss_cold (the driver's master path, next to be
+redesigned); signoff/pending gives the reasons. The power rows are in section 9, the model's and the
+logic's rows in sections 7 and 8. The hysteresis row passes, but near-threshold decisions at ss_cold
+are still unresolved when the reset phase begins, and cal10's margin rests on the drawn cell (design
+notes, 'Near-threshold decisions are still unresolved when the reset begins at ss_cold').
 
 The eye of the received differential voltage at ss_hot, folded on each of the link bench's 127 PRBS7
-bits around its sampling instant, opens 89.6 mV there (the same run).
+bits around its sampling instant, opens 89.4 mV there (the same run).
 
 ![Eye of v(ip) - v(in) at ss_hot](plots/eye_ss_hot.png)
 
@@ -97,17 +101,27 @@ The offsets of the 16 mismatch samples at each corner are shown before trim (sig
 
 The receiver core is drawn by klayout.db scripts (layout/) and signed off in signoff/rx_core.toml on
 its extracted netlist. The figures are from the same CI run (`signoff run signoff/rx_core.toml`); the
-row of each cell runs on a bench that holds that cell alone. Wiring is the sum of the extracted
-capacitances.
+row of each cell runs on a bench that holds that cell alone. gl_rx's wiring is the sum of the
+extracted capacitances on each net (`make wiring`).
 
-| cell | DRC | LVS | area (um2) | wiring (fF) | row | tt | ss_hot | ss_cold | ff_hot |
-|---|---|---|---|---|---|---|---|---|---|
-| gl_bias | clean | match | 84.3 | 7.7 | precharge settling (ns), <= 30 | 7.6 | 12.2 | 11.5 | 5.2 |
-| gl_rx | clean | match | 2552.9 | 295.6 | clk_sa to rx_out (ps), <= 190 | 145 | 233 | 230 | 103 |
+| cell | DRC | LVS | area (um2) | row | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| gl_bias | clean | match | 84.3 | precharge settling (ns), <= 30 | 7.6 | 12.2 | 11.5 | 5.2 |
+| gl_rx | clean | match | 1653.1 | clk_sa to rx_out (ps), <= 190 | 136 | 216 | 209 | 106 |
 
-The drawn receiver misses its own row at the slow corners: its yp and yn carry 8.3 fF of wiring
-against 2.7 fF estimated, and xp and xn 19 fF against 3.6 fF. The link's rows in section 3 run on it.
+The critical nets of the drawn receiver carry the wiring below, against the budgets of the plan.
+
+| net | xp, xn | yp, yn | rx_out, rb | ypb, ynb | clk_sa | yp to yn | xp to xn |
+|---|---|---|---|---|---|---|---|
+| wiring (fF) | 9.39, 9.36 | 4.56, 4.44 | 4.65, 4.27 | 3.20, 2.73 | 9.56 | 0.56 | 0.59 |
+| budget (fF) | 5 | 3 | | | | | |
+
+The receiver misses its own delay row at the slow corners: with every extracted capacitor removed it
+decides in 163 ps at ss_cold, and the coupling between yp and yn and rx_out's own wiring each add about
+17 ps (design notes, 'What sets the drawn receiver's delay'). The link's rows in section 3 run on it.
 Pictures of the drawn cells and test structures are in doc/plots/.
+
+![Drawn receiver gl_rx](plots/gl_rx.png)
 
 ## 5. Design values
 
@@ -120,9 +134,9 @@ The values below set the link's swing and time constants; the run or file that g
 | wire resistance | 440 ohm a wire at wire_rsq 0.088 | ip/gl_wire.spice |
 | pitchfork C_c | 36.3 fF (tines 25.5 um) | drawn pitchfork, extracted (`make structures`) |
 | swing V_s = VDD C_c/(C_c + C_w) | 49.9 mV at 1.2 V | `make structures`, with 15 fF of receiver load |
-| trim unit | 0.15/0.13 um PMOS switch, 0.15 x 0.21 um NMOS capacitor | ip/gl_rx.spice |
-| input pair | 12 um / 0.13 um, six fingers | ip/gl_rx.spice |
-| offset before trim, sigma of 16 samples | 9.7 to 14.4 mV over the corners | CI run of commit 2cbf6ff, trim bench, extracted receiver |
+| trim weight K | a PMOS switch of K fingers 0.15/0.13 um in series with an NMOS capacitor of K fingers 0.15 x 0.28 um; the half unit a 0.15/0.13 um switch alone | ip/gl_rx.spice |
+| input pair; cross NMOS | 12 um / 0.13 um, six fingers; 4.4 um / 0.18 um, two fingers (lengthened for the offset) | ip/gl_rx.spice |
+| offset before trim, sigma of 16 samples | 7.3 to 11.0 mV over the corners | CI run of commit 44de240, trim bench, extracted receiver |
 
 ## 6. Crossings
 

@@ -439,7 +439,7 @@ ss_cold`, each on the commit named).
 | drawing (commit) | area (um2) | xp, xn (fF) | yp, yn (fF) | ypb, ynb (fF) | rx_out, rb (fF) | clk_sa (fF) | yp to yn (fF) | rx_out to rb (fF) | rx_delay at ss_cold (ps) |
 |---|---|---|---|---|---|---|---|---|---|
 | as before (89e273f) | 1653 | 9.42, 9.38 | 5.04, 4.93 | 3.20, 2.73 | 4.65, 4.27 | 9.56 | 1.25 | 0.73 | 219.0 |
-| shared poly gates, router ties by name (b2c763e) | 1653 | 9.39, 9.36 | 4.54, 4.42 | 3.20, 2.73 | 4.65, 4.27 | 8.57 | 0.54 | 0.73 | 208.5 |
+| shared poly gates, router ties by name (b2c763e) | 1653 | 9.39, 9.36 | 4.56, 4.44 | 3.20, 2.73 | 4.65, 4.27 | 9.56 | 0.56 | 0.73 | 208.5 |
 
 rx_out to yp stays 0.143 fF against 0.146 fF from rb to yn. Widening the axis gaps of the cross
 and PMOS rows by 0.2 um took yp to yn only to 0.52 fF and was not kept: what is left is taken to
