@@ -33,9 +33,8 @@ XM10  xn    clk_sa  vdd   vdd  sg13_lv_pmos  w=2.5u  l=0.13u  ng=2
 *----- output latch ------------------------------------------------------------
 * yp and yn each drive one PMOS gate and one skewed inverter, so both carry the same load; the PMOS
 * sources sit at vdd, so a drain at either rail changes that load little. A 1 reaches rx_out one
-* stage after yp falls, a 0 two stages after yn falls; the inverters trip high so that the second
-* stage starts early
-* the inverters' 2.5 um PMOS start the 0 path as soon as yn dips
+* stage after yp falls, a 0 two stages after yn falls; the inverters' 2.5 um PMOS trip high so that
+* the second stage starts as soon as yn dips
 XO1   ypb     yp      vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1
 XO2   ypb     yp      vdd  vdd  sg13_lv_pmos  w=2.5u  l=0.13u  ng=1
 XO3   ynb     yn      vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u  ng=1

@@ -44,7 +44,7 @@ extracted by Magic. The datasheet (doc/datasheet.md) has the rest.
 |---|---|---|---|---|---|---|
 | PRBS7 errors, 127 bits at 1 Gb/s | 0 | 0 | 0 | 0 | 0 | met |
 | latency, driver clk to rx_out (ps) | <= 800 | 637 | 726 | 724 | 596 | met |
-| analog power at 1 Gb/s (mW) | <= 0.7 at tt | 0.499 | | | | met |
+| analog power at 1 Gb/s, vdd only (mW); with the two clock pins | <= 0.7 at tt | 0.499; 0.615 | | | | met |
 | wake-up, en to first correct bit (ns) | <= 100 | 40.4 | 41.4 | 41.4 | 40.3 | met |
 | inner eye at the sampling instant (mV) | >= 8 at ss_hot | | 89.4 | | | met |
 | received swing (mV) | reported | 49.5 | 44.7 | 44.7 | 54.2 | reported |
