@@ -35,10 +35,12 @@ R. Drost, ISSCC).
 
 The link's rows were run on transistors with the kit's models: gl_rx and gl_bias as extracted from
 their layouts, the other blocks from their schematics with estimated wire loads, the logic in the
-loop. All figures come from the CI run of commit 44de240 (`.ci/run` in a fresh clone with an empty
-HOME: `signoff run` on each configuration in signoff/, 31 min 22 s on 8 cores). signoff's tables
-label every gomlink figure "on the schematic"; the decks' cells.spice hold gl_rx and gl_bias as
-extracted by Magic. The datasheet (doc/datasheet.md) has the rest.
+loop, d switched by a kit sg13g2_buf_2 at clk_tx's falling edge and rx_out loaded by one kit
+sg13g2_buf_1; d that settles later in clk_tx's low half delays the launch at the slow corners
+(datasheet, section 1). All figures come from the CI run of commit 44de240 (`.ci/run` in a fresh
+clone with an empty HOME: `signoff run` on each configuration in signoff/, 31 min 22 s on 8 cores).
+signoff's tables label every gomlink figure "on the schematic"; the decks' cells.spice hold gl_rx
+and gl_bias as extracted by Magic. The datasheet (doc/datasheet.md) has the rest.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -65,7 +67,7 @@ extracted by Magic. The datasheet (doc/datasheet.md) has the rest.
 | trim hysteresis (LSB / mV) | <= 1 / <= 2 (project) | 0.26 / 0.63 | 0.25 / 0.38 | 0.09 / 0.13 | 0.17 / 0.63 | met |
 | half unit (LSB) | 0.4 to 0.6 (project) | 0.47 | 0.54 | 0.49 | 0.46 | met |
 | latency / errors with a -36 and +36 mV offset, ss_cold | <= 800 ps, 0 (project) | | | 722 to 726 ps, 0 | | met |
-| latency / errors with the receiver's clock 80 ps late, ss_cold | <= 800 ps, 0 (project) | | | 799.8 ps, 0 | | met |
+| latency / errors with the receiver's clock 80 ps late, ss_cold, d from the bench's buf_2 | <= 800 ps, 0 (project) | | | 799.8 ps, 0 | | met |
 | gl_rx power at tt (uW) | <= 60 (project) | 171.8 | | | | unmet, pending |
 | gl_clk with the clk_rx pin at tt (uW) | <= 40 (project) | 129.1 | | | | unmet, pending |
 | gl_drv, clk_tx pin, gl_bias at tt (uW) | reported (project) | 241.1, 73.3, 0 | | | | reported |

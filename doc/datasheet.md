@@ -14,13 +14,13 @@ The link's pins are listed below; the two ends sit 4 mm apart and each takes its
 | pin | direction | block | function |
 |---|---|---|---|
 | clk_tx | in | gl_drv | transmitter end's clock; a bit is launched on its rising edge |
-| d | in | gl_drv | data, changing on clk_tx's falling edge |
+| d | in | gl_drv | data, taken while clk_tx is low and launched on its next rising edge. The link's figures hold with d switched by a kit sg13g2_buf_2 at clk_tx's falling edge; d that settles later in the low half delays the launch at the slow corners. |
 | clk_rx | in | gl_clk, gl_cal | receiver end's clock; the receiver decides on its falling edge |
 | rst_n | in | gl_cal | asynchronous reset, active low: asleep, trim 0 |
 | en | in | gl_cal | wake request; falling returns the link to sleep at once |
-| cal_en | in | gl_cal | 1: search the trim on every wake; 0: apply trim_in |
+| cal_en | in | gl_cal | 1: search the trim on every wake; 0: apply trim_in, a code found by a calibration at the present supply and temperature |
 | trim_in[5:0] | in | gl_cal | trim applied when cal_en = 0 (trim_in[5] is the sign) |
-| rx_out | out | gl_rx | received data, held for a cycle; 0 while asleep |
+| rx_out | out | gl_rx | received data, held for a cycle; 0 while asleep. The link's figures hold with rx_out loaded by one kit sg13g2_buf_1 besides the logic's cmp input. With d from a kit flop on clk_tx's falling edge and rx_out loaded by a buf_1 and 5 fF of wire, the latency at ss exceeds the specification's 800 ps. |
 | ready | out | gl_cal | link usable |
 | sat | out | gl_cal | the offset lies beyond full scale less half a trim step |
 | vdd | supply | analog blocks | the supply whose power is specified |
@@ -38,6 +38,10 @@ change. A half-step unit on the side opposite the sign is switched on during the
 so that the search ends at the code nearest the offset. The sequencer then releases the inputs,
 enables the driver and raises ready, about 40 cycles after en.
 
+The trim is found at the wake's supply and temperature and does not follow them within a burst. A
+code found at 1.2 V and held while the supply rises to 1.32 V can leave more than the
+specification's 4 mV of offset, so the link is woken again after a supply change.
+
 Running, the driver sets each output one or two gate levels after clk_tx rises (t_drv), and each
 wire's far end moves by V_s = VDD C_c/(C_c + C_w) with the pre-emphasis of the capacitive drive. The
 leaky keepers in gl_bias hold the common mode near vdd with a millisecond time constant. The receiver
@@ -51,12 +55,14 @@ figure is given.
 ## 3. Results over corners
 
 The table gives every row at each corner from the CI run of commit 44de240 (`signoff run
-signoff/gomlink.toml` in a fresh clone). Source: transistors with the kit's models, gl_rx and gl_bias
-extracted from their layouts, the other blocks from their schematics with estimated wire loads, the
-calibration logic in the loop through d_cosim. Corners: tt 1.2 V 27 C with the nominal wire; ss_hot
-1.08 V 85 C and ss_cold 1.08 V 0 C with the high-R, high-C wire (wire_rsq 0.103, wire_cscale 1.10);
-ff_hot 1.32 V 85 C with the low-R, low-C wire (0.073, 0.90). signoff's own tables label these
-figures "on the schematic"; the decks' cells.spice hold gl_rx and gl_bias as extracted by Magic.
+signoff/gomlink.toml` in a fresh clone). Source: transistors with the kit's models, gl_rx and
+gl_bias extracted from their layouts, the other blocks from their schematics with estimated wire
+loads, the calibration logic in the loop through d_cosim, d switched by a kit sg13g2_buf_2 at
+clk_tx's falling edge and rx_out loaded by one kit sg13g2_buf_1 (section 1). Corners: tt 1.2 V 27 C
+with the nominal wire; ss_hot 1.08 V 85 C and ss_cold 1.08 V 0 C with the high-R, high-C wire
+(wire_rsq 0.103, wire_cscale 1.10); ff_hot 1.32 V 85 C with the low-R, low-C wire (0.073, 0.90).
+signoff's own tables label these figures "on the schematic"; the decks' cells.spice hold gl_rx and
+gl_bias as extracted by Magic.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -82,10 +88,12 @@ figures "on the schematic"; the decks' cells.spice hold gl_rx and gl_bias as ext
 | stretch: PRBS7 at 1.5 Gb/s, errors | 0 | 0 | 43 | 34 | 0 |
 
 Not met: the 1.5 Gb/s stretch row at ss_hot and ss_cold (the driver's master path, next to be
-redesigned); signoff/pending gives the reasons. The power rows are in section 9, the model's and the
-logic's rows in sections 7 and 8. The hysteresis row passes, but near-threshold decisions at ss_cold
-are still unresolved when the reset phase begins, and cal10's margin rests on the drawn cell (design
-notes, 'Near-threshold decisions are still unresolved when the reset begins at ss_cold').
+redesigned); signoff/pending gives the reasons. The row with the receiver's clock 80 ps late holds
+with the link bench's d source; with d from a kit flop on clk_tx's falling edge, its latency at
+ss_cold exceeds 800 ps. The power rows are in section 9, the model's and the logic's rows in
+sections 7 and 8. The hysteresis row passes, but near-threshold decisions at ss_cold are still
+unresolved when the reset phase begins, and cal10's margin rests on the drawn cell (design notes,
+'Near-threshold decisions are still unresolved when the reset begins at ss_cold').
 
 The eye of the received differential voltage at ss_hot, folded on each of the link bench's 127 PRBS7
 bits around its sampling instant, opens 89.4 mV there (the same run).
@@ -313,6 +321,7 @@ instant moved by the skew finds every bit right up to +400 ps. Across both corne
 without errors for receiver clocks from 400 ps early (with no margin left at ss_cold) to on time.
 
 The project rows errors_skew and latency_skew hold the link at ss_cold with the receiver's clock
-80 ps late. The link gives 64 errors and 839.6 ps there (`signoff sim` on the tree of commit
-dad016c), so both rows are unmet and stand in signoff/pending.
+80 ps late. On the present receiver both are met, 0 errors and 799.8 ps (section 3, CI run of
+commit 44de240), with d switched by the link bench's kit sg13g2_buf_2 at clk_tx's falling edge. With
+d from a kit flop on clk_tx's falling edge, the latency there exceeds 800 ps.
 
