@@ -313,27 +313,33 @@ def draw_trim(plt, data, source):
 def read_energy(run_folder):
     vdd, temp = conditions(need_file(run_folder, "spec", "link", "tt", "run.sp"))
     link = printed(need_file(run_folder, "spec", "link", "tt", "run.log"), "power_mw")
+    post = need_file(run_folder, "spec", "link", "tt", "post.log")
+    pins = 1e-3 * (printed(post, "power_clk_tx_pin_uw") + printed(post, "power_clk_rx_pin_uw"))
     repeated = printed(need_file(run_folder, "spec", "repeated", "tt", "run.log"), "power_mw")
-    return {"vdd": vdd, "temp": temp,
-            "powers": {"gomlink, analog supply": link, "repeated full-swing wire": repeated}}
+    return {"vdd": vdd, "temp": temp, "link": link, "pins": pins, "repeated": repeated}
 
 
 def draw_energy(plt, data, source):
-    powers = data["powers"]
-    per_bit_mm = {name: 1e-3 * p / RATE / LENGTH_MM * 1e15 for name, p in powers.items()}
+    # the link's bar stacks the charge into its two clock pins on its vdd power
+    fj = lambda mw: 1e-3 * mw / RATE / LENGTH_MM * 1e15
+    link, pins, repeated = data["link"], data["pins"], data["repeated"]
     fig, axes = figure(plt, f"Energy at {RATE / 1e9:g} Gb/s over {LENGTH_MM:g} mm, PRBS7 at tt",
                        f"{source}, link and repeated-wire benches at tt "
                        f"({data['vdd']:g} V, {data['temp']:g} C)")
-    names = list(per_bit_mm)
-    bars = axes.bar(names, [per_bit_mm[n] for n in names], width=0.5, color=["tab:blue", "0.6"])
-    for bar, name in zip(bars, names):
-        axes.text(bar.get_x() + bar.get_width() / 2, bar.get_height(),
-                  f"{per_bit_mm[name]:.1f} fJ/bit/mm\n({powers[name]:.3f} mW)",
+    names = ["gomlink", "repeated full-swing wire"]
+    axes.bar(names[0], fj(link), width=0.5, color="tab:blue", label="gomlink, vdd")
+    axes.bar(names[0], fj(pins), bottom=fj(link), width=0.5, color="lightsteelblue",
+             label="gomlink, clk_tx and clk_rx pins")
+    axes.bar(names[1], fj(repeated), width=0.5, color="0.6")
+    for name, total, text in ((names[0], link + pins, f"({link:.3f} + {pins:.3f} mW)"),
+                              (names[1], repeated, f"({repeated:.3f} mW)")):
+        axes.text(name, fj(total), f"{fj(total):.1f} fJ/bit/mm\n{text}",
                   ha="center", va="bottom", fontsize=8)
-    axes.set_ylim(0, 1.3 * max(per_bit_mm.values()))
+    axes.set_ylim(0, 1.3 * fj(max(link + pins, repeated)))
     axes.set_ylabel("energy (fJ/bit/mm)", fontsize=9)
     axes.tick_params(axis="x", labelsize=9)
     axes.grid(False, axis="x")
+    axes.legend(fontsize=8, loc="upper right")
     save(plt, fig, "energy.png")
 
 

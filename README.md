@@ -72,7 +72,7 @@ and gl_bias as extracted by Magic. The datasheet (doc/datasheet.md) has the rest
 | gl_clk with the clk_rx pin at tt (uW) | <= 40 (project) | 129.1 | | | | unmet, pending |
 | gl_drv, clk_tx pin, gl_bias at tt (uW) | reported (project) | 241.1, 73.3, 0 | | | | reported |
 | repeated full-swing wire, same PRBS7 (mW) | reported (project) | 0.253 | | | | reported |
-| analog power against the repeated wire (mW) | <= 0.1265, half of it (project) | 0.499 | | | | unmet, pending |
+| analog power against the repeated wire, vdd; with the two clock pins (mW) | <= 0.1265, half of it (project) | 0.499; 0.615 | | | | unmet, pending |
 | receiver input-referred noise, an estimate (uV rms) | reported (project) | 369 | 395 | 326 | 441 | reported |
 | stretch: 32 identical bits, errors | 0 | 0 | 0 | 0 | 0 | met (stretch) |
 | stretch: PRBS7 at 1.5 Gb/s, errors | 0 | 0 | 43 | 34 | 0 | unmet at ss (stretch) |
@@ -90,11 +90,12 @@ sized for its raw offset, not for its trim'): its cross-coupled NMOS, two thirds
 variance, are lengthened, and each trim weight is one switch and one capacitor of K fingers, so the
 drawn cell is 1653 um2 against 2553 um2 before. Every locked row is met on it, and so are the trim's
 range, hysteresis and half unit at every corner and the link with its receiver clock 80 ps late. Its
-own delay row at ss (216 ps against 190), its drawn wiring (9.4 fF on xp and xn, 4.5 fF on yp and yn,
-against 5 and 3 fF) and the power budgets of the receiver and its clock stand in signoff/pending
-with their attempts. The link takes 2.0 times the power of a repeated full-swing wire of the same
-drawing, where the specification claims well under half; the driver, the largest share, is the next
-step. Four planted faults check the checks: two in circuits (rx_sign_swapped, caught by the link with a 36 mV receiver offset of each sign;
+own delay row at ss (216 ps against 190), its drawn wiring (9.4 fF on xp and xn, 4.5 fF on yp and
+yn, against 5 and 3 fF) and the power budgets of the receiver and its clock stand in signoff/pending
+with their attempts. The link takes 2.4 times the power of a repeated full-swing wire of the same
+drawing with its two clock pins (2.0 times on vdd alone), where the specification claims well under
+half; the driver, the largest share, is the next step. Four planted faults check the checks: two in
+circuits (rx_sign_swapped, caught by the link with a 36 mV receiver offset of each sign;
 wire_n_width, caught by the model's swing row), one in the layout (bias_precharge_via) and one in
 the logic (cal_keep_inverted), each caught.
 

@@ -70,7 +70,7 @@ gl_bias as extracted by Magic.
 | latency, clk_tx rising to rx_out 50% (ps) | <= 800 | 637 | 726 | 724 | 596 |
 | latency with the receiver's clock 80 ps late (ps) / errors | <= 800 / 0 | | | 799.8 / 0 | |
 | driver launch t_drv (ps) | <= 90 | 49.1 | 81.6 | 85.1 | 30.7 |
-| analog power at 1 Gb/s (mW) | <= 0.7 at tt | 0.499 | | | |
+| analog power at 1 Gb/s, vdd; with the two clock pins (mW) | <= 0.7 at tt | 0.499; 0.615 | | | |
 | wake-up, en to first correct bit (ns) | <= 100 | 40.4 | 41.4 | 41.4 | 40.3 |
 | inner eye at the sampling instant (mV) | >= 8 at ss_hot | | 89.4 | | |
 | received swing at the sampling instant (mV) | reported | 49.5 | 44.7 | 44.7 | 54.2 |
@@ -249,30 +249,33 @@ the model').
 
 A repeated full-swing wire of the pair's drawing carries the same PRBS7 at 1 Gb/s at tt in
 bench/repeated.sp: one wire with its partner at ground, driven and repeated by four sg13g2_inv_8
-stages a mm apart. The comparison below is from the CI run of commit 2cbf6ff.
+stages a mm apart. The figures in this section are from the CI run of commit f943422 (`.ci/run` in
+a fresh clone with an empty HOME; its netlists differ from commit 44de240's in comments only, and
+its tt power and latency are those of section 3). gomlink's power counts the charge into its two
+clock pins.
 
 | link | power at 1 Gb/s (mW) | energy (fJ a bit and a mm) | delay (ps) |
 |---|---|---|---|
-| gomlink (driver, receiver and clock) | 0.535 | 134 | 663 (latency, clk_tx to rx_out) |
+| gomlink: vdd; with the clk_tx and clk_rx pins | 0.499; 0.615 | 124.8; 153.8 | 637 (latency, clk_tx to rx_out) |
 | repeated full-swing wire | 0.253 | 63.2 | 419 (data buffer to the far end) |
 
 ![Energy of the link and of a repeated wire](plots/energy.png)
 
-gomlink takes 2.1 times the repeated wire's power, where the specification claims well under half
-(the row energy_vs_repeated, unmet and listed in signoff/pending). The link bench measures each
-block's supply through a 0 V source in its vdd pin, and each clock pin's charging current between
-the bench's clock buffer and the pin; the blocks add up to power_mw, which leaves the clock pins out.
-The split below is from the link bench at tt (`signoff sim` on the tree of commit dad016c).
+gomlink takes 2.4 times the repeated wire's power with its clock pins (2.0 times on vdd alone),
+where the specification claims well under half (the row energy_vs_repeated, which signoff judges on
+vdd's 0.499 mW, unmet and listed in signoff/pending). The link bench measures each block's supply
+through a 0 V source in its vdd pin, and each clock pin's charging current between the bench's clock
+buffer and the pin; the blocks add up to power_mw, vdd's power.
 
 | block | power at 1 Gb/s, tt (uW) | row |
 |---|---|---|
-| gl_drv, driver with its clocked output stage | 241.2 | reported |
-| gl_rx, StrongArm receiver with trim loads | 192.6 | <= 60, unmet |
-| gl_clk, receiver clock gate and buffer | 100.7 | reported |
-| gl_bias, precharge and keepers | 0.001 | reported |
+| gl_drv, driver with its clocked output stage | 241.1 | reported |
+| gl_rx, StrongArm receiver with trim loads | 171.8 | <= 60, unmet |
+| gl_clk, receiver clock gate | 86.5 | reported |
+| gl_bias, precharge and keepers | 0.0 | reported |
 | clk_tx pin, driven by the chip's clock | 73.3 | reported |
-| clk_rx pin, driven by the chip's clock | 54.8 | reported |
-| gl_clk with the clk_rx pin | 155.5 | <= 40, unmet |
+| clk_rx pin, driven by the chip's clock | 42.6 | reported |
+| gl_clk with the clk_rx pin | 129.1 | <= 40, unmet |
 
 The data's own work, the charge of one output's C_1 and coupled C_c on each data change, is about
 38 uW; the rest is switched every clock cycle whatever the data.
