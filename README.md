@@ -48,7 +48,7 @@ and gl_bias as extracted by Magic. The datasheet (doc/datasheet.md) has the rest
 | latency, driver clk to rx_out (ps) | <= 800 | 637 | 726 | 724 | 596 | met |
 | analog power at 1 Gb/s, vdd only (mW); with the two clock pins | <= 0.7 at tt | 0.499; 0.615 | | | | met |
 | wake-up, en to first correct bit (ns) | <= 100 | 40.4 | 41.4 | 41.4 | 40.3 | met |
-| inner eye at the sampling instant (mV) | >= 8 at ss_hot | | 89.4 | | | met |
+| inner eye at the sampling instant (mV) | >= 8 at ss_hot | | 89.3 | | | met |
 | received swing (mV) | reported | 49.5 | 44.7 | 44.7 | 54.2 | reported |
 | offset after trim, worst of 16 samples (mV) | <= 4 | 2.31 | 1.31 | 1.31 | 2.94 | met |
 | offset before trim, sigma of 16 samples (mV) | reported | 8.7 | 8.0 | 7.3 | 11.0 | reported |

@@ -72,7 +72,7 @@ gl_bias as extracted by Magic.
 | driver launch t_drv (ps) | <= 90 | 49.1 | 81.6 | 85.1 | 30.7 |
 | analog power at 1 Gb/s, vdd; with the two clock pins (mW) | <= 0.7 at tt | 0.499; 0.615 | | | |
 | wake-up, en to first correct bit (ns) | <= 100 | 40.4 | 41.4 | 41.4 | 40.3 |
-| inner eye at the sampling instant (mV) | >= 8 at ss_hot | | 89.4 | | |
+| inner eye at the sampling instant (mV) | >= 8 at ss_hot | | 89.3 | | |
 | received swing at the sampling instant (mV) | reported | 49.5 | 44.7 | 44.7 | 54.2 |
 | offset after trim, worst of 16 samples (mV) | <= 4 | 2.31 | 1.31 | 1.31 | 2.94 |
 | offset before trim, sigma of 16 samples (mV) | reported | 8.7 | 8.0 | 7.3 | 11.0 |
@@ -96,7 +96,7 @@ unresolved when the reset phase begins, and cal10's margin rests on the drawn ce
 'Near-threshold decisions are still unresolved when the reset begins at ss_cold').
 
 The eye of the received differential voltage at ss_hot, folded on each of the link bench's 127 PRBS7
-bits around its sampling instant, opens 89.4 mV there (the same run).
+bits around its sampling instant, opens 89.3 mV there (the same run).
 
 ![Eye of v(ip) - v(in) at ss_hot](plots/eye_ss_hot.png)
 
